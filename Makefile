@@ -1,0 +1,44 @@
+# ======================================================================
+# Makefile  Fine-gain stage: main run, tests and sign-off
+# ======================================================================
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all stage test pytest signoff lock pending clean
+
+all: stage
+
+# Whole stage at the typical corner, gain per code
+stage:
+	$(SIGNOFF) sim signoff/finegain.toml function --corner tt
+
+# Measurement tests, then every sign-off configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		result=$${PIPESTATUS[0]}; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+		[ $$result -eq 0 ] || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
+	exit $$status
+
+lock:
+	$(SIGNOFF) lock
+
+pending:
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,85 @@
+finegain function: gain of codes 0, 5, 10 and 15 from the next stage's held samples
+* ======================================================================
+* function.sp  Whole stage, gain per code and output common mode
+* ======================================================================
+.include ../cells/finegain.spice
+.include next_stage.spice
+
+* ----------------------------------------------------------------------
+* Input per side for 0.4 V differential output, codes 0, 5, 10, 15
+* ----------------------------------------------------------------------
+.param a0  = {0.2*(87.5-0)/(87.5+0)}
+.param a5  = {0.2*(87.5-5)/(87.5+5)}
+.param a10 = {0.2*(87.5-10)/(87.5+10)}
+.param a15 = {0.2*(87.5-15)/(87.5+15)}
+
+* ----------------------------------------------------------------------
+* Supplies, bias current and references
+* ----------------------------------------------------------------------
+vdd   vdd   0     {vdd}
+vss   vss   0     0
+ibias vdd   ibias 5u
+vvocm vocms 0     0.9
+rvocm vocms vocm  500
+
+* ----------------------------------------------------------------------
+* Clock: sampling phase first, falling edge at 600 ns
+* ----------------------------------------------------------------------
+vclk  clks  0     pulse({vdd} 0 600n 1n 1n 399n 1u)
+rclk  clks  clk   50
+
+* ----------------------------------------------------------------------
+* Input: three warm-up cycles, then each code at +x and -x
+* ----------------------------------------------------------------------
+* Values change 50 ns into the sampling phase.
+vx    xs    0     pwl(0 0 3.05u 0 3.051u {a0} 4.05u {a0} 4.051u {-a0}
++ 5.05u {-a0} 5.051u {a5} 6.05u {a5} 6.051u {-a5}
++ 7.05u {-a5} 7.051u {a10} 8.05u {a10} 8.051u {-a10}
++ 9.05u {-a10} 9.051u {a15} 10.05u {a15} 10.051u {-a15})
+bip   vips  0     v = 0.9 + v(xs)
+bin   vins  0     v = 0.9 - v(xs)
+rip   vips  inp   2k
+rin   vins  inn   2k
+
+* ----------------------------------------------------------------------
+* Gain bits: code 0 to cycle 4, 5 in 5-6, 10 in 7-8, 15 in 9-10
+* ----------------------------------------------------------------------
+vbit02 ga    0    pwl(0 0 5.05u 0 5.051u {vdd} 7.05u {vdd} 7.051u 0
++ 9.05u 0 9.051u {vdd})
+vbit13 gb    0    pwl(0 0 7.05u 0 7.051u {vdd})
+rg0   ga    gain0 1k
+rg2   ga    gain2 1k
+rg1   gb    gain1 1k
+rg3   gb    gain3 1k
+
+* ----------------------------------------------------------------------
+* Stage and next stage
+* ----------------------------------------------------------------------
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
++ finegain
+xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
+
+.ic v(outp)=0.9 v(outn)=0.9
+
+.control
+set num_threads=1
+save v(clks) v(vips) v(vins) v(ga) v(gb) v(outp) v(outn) v(holdp) v(holdn)
++ v(bottomp) v(bottomn)
+tran 1n 11.06u 0 2n
+let clk   = v(clks)
+let vip   = v(vips)
+let vin   = v(vins)
+let g3    = v(gb)
+let g2    = v(ga)
+let g1    = v(gb)
+let g0    = v(ga)
+let outp  = v(outp)
+let outn  = v(outn)
+let holdp = v(holdp) - v(bottomp)
+let holdn = v(holdn) - v(bottomn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata function.txt clk vip vin g3 g2 g1 g0 outp outn holdp holdn
+.endc
+.end

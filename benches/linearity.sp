@@ -1,0 +1,78 @@
+finegain linearity: gain of all 16 codes from the next stage's held samples
+* ======================================================================
+* linearity.sp  Whole stage, gain of every code for the line fit
+* ======================================================================
+.include ../cells/finegain.spice
+.include next_stage.spice
+
+* ----------------------------------------------------------------------
+* Supplies, bias current and references
+* ----------------------------------------------------------------------
+vdd   vdd   0     {vdd}
+vss   vss   0     0
+ibias vdd   ibias 5u
+vvocm vocms 0     0.9
+rvocm vocms vocm  500
+
+* ----------------------------------------------------------------------
+* Clock: sampling phase first, falling edge at 600 ns
+* ----------------------------------------------------------------------
+vclk  clks  0     pulse({vdd} 0 600n 1n 1n 399n 1u)
+rclk  clks  clk   50
+
+* ----------------------------------------------------------------------
+* Gain bits: a binary count, one code every two cycles from cycle 3
+* ----------------------------------------------------------------------
+* Bits change 50 ns into the sampling phase.
+vbit0 g0s   0     pulse(0 {vdd} 5.05u  1n 1n 1.999u  4u)
+vbit1 g1s   0     pulse(0 {vdd} 7.05u  1n 1n 3.999u  8u)
+vbit2 g2s   0     pulse(0 {vdd} 11.05u 1n 1n 7.999u  16u)
+vbit3 g3s   0     pulse(0 {vdd} 19.05u 1n 1n 15.999u 32u)
+rg0   g0s   gain0 1k
+rg1   g1s   gain1 1k
+rg2   g2s   gain2 1k
+rg3   g3s   gain3 1k
+
+* ----------------------------------------------------------------------
+* Input: +x then -x for each code, 0.4 V differential at the output
+* ----------------------------------------------------------------------
+vsign sign  0     pulse(1 -1 4.05u 1n 1n 0.999u 2u)
+bcode code  0     v = 8*u(v(g3s)-0.9) + 4*u(v(g2s)-0.9) + 2*u(v(g1s)-0.9)
++ + u(v(g0s)-0.9)
+bx    xs    0     v = u(time-3.05e-6) * v(sign) * 0.2*(87.5-v(code))/(87.5+v(code))
+bip   vips  0     v = 0.9 + v(xs)
+bin   vins  0     v = 0.9 - v(xs)
+rip   vips  inp   2k
+rin   vins  inn   2k
+
+* ----------------------------------------------------------------------
+* Stage and next stage
+* ----------------------------------------------------------------------
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
++ finegain
+xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
+
+.ic v(outp)=0.9 v(outn)=0.9
+
+.control
+set num_threads=1
+save v(clks) v(vips) v(vins) v(g3s) v(g2s) v(g1s) v(g0s) v(outp) v(outn)
++ v(holdp) v(holdn) v(bottomp) v(bottomn)
+tran 1n 35.06u 0 2n
+let clk   = v(clks)
+let vip   = v(vips)
+let vin   = v(vins)
+let g3    = v(g3s)
+let g2    = v(g2s)
+let g1    = v(g1s)
+let g0    = v(g0s)
+let outp  = v(outp)
+let outn  = v(outn)
+let holdp = v(holdp) - v(bottomp)
+let holdn = v(holdn) - v(bottomn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata linearity.txt clk vip vin g3 g2 g1 g0 outp outn holdp holdn
+.endc
+.end

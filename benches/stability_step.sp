@@ -1,0 +1,74 @@
+finegain stability_step: phase margin from the overshoot of a small step
+* ======================================================================
+* stability_step.sp  Whole stage, small-step overshoot at code 15
+* ======================================================================
+.include ../cells/finegain.spice
+.include next_stage.spice
+
+* 20 mV differential at the output keeps the loop out of slewing
+.param xs15 = {0.01*(87.5-15)/(87.5+15)}
+
+* ----------------------------------------------------------------------
+* Supplies, bias current and references
+* ----------------------------------------------------------------------
+vdd   vdd   0     {vdd}
+vss   vss   0     0
+ibias vdd   ibias 5u
+vvocm vocms 0     0.9
+rvocm vocms vocm  500
+
+* ----------------------------------------------------------------------
+* Clock: three normal cycles, then a 2 us amplify phase
+* ----------------------------------------------------------------------
+vclk  clks  0     pwl(0 {vdd}
++ 0.6u {vdd} 0.601u 0 1.0u 0 1.001u {vdd}
++ 1.6u {vdd} 1.601u 0 2.0u 0 2.001u {vdd}
++ 2.6u {vdd} 2.601u 0 3.0u 0 3.001u {vdd}
++ 3.6u {vdd} 3.601u 0 5.6u 0 5.601u {vdd})
+rclk  clks  clk   50
+
+vx    xs    0     pwl(0 0 3.05u 0 3.051u {xs15})
+bip   vips  0     v = 0.9 + v(xs)
+bin   vins  0     v = 0.9 - v(xs)
+rip   vips  inp   2k
+rin   vins  inn   2k
+vbits gs    0     {vdd}
+rg0   gs    gain0 1k
+rg1   gs    gain1 1k
+rg2   gs    gain2 1k
+rg3   gs    gain3 1k
+
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
++ finegain
+xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
+
+.ic v(outp)=0.9 v(outn)=0.9
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 0.1n 5.55u 0 0.5n
+let vd = v(outp) - v(outn)
+meas tran final  find vd at=5.55u
+meas tran peak   max  vd from=3.61u to=4.4u
+if final < 5m
+  echo "stability_step: the output step is missing"
+  quit 1
+end
+
+* Second-order estimate: damping from overshoot, margin from damping.
+* Without overshoot the damping is 1 or more, and 76.3 degrees is then a
+* lower bound.
+let overshoot = (peak - final)/final
+if overshoot > 1e-4
+  let logo = ln(overshoot)
+  let zeta = -logo/sqrt(pi^2 + logo^2)
+else
+  let zeta = 1
+end
+let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+let overshoot_pct = 100*overshoot
+echo "overshoot_pct = $&overshoot_pct"
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,63 @@
+finegain startup: output common mode after a supply ramp from 0 V
+* ======================================================================
+* startup.sp  Whole stage, start-up from discharged capacitors
+* ======================================================================
+.include ../cells/finegain.spice
+.include next_stage.spice
+
+* ----------------------------------------------------------------------
+* Supply ramp and references that follow it
+* ----------------------------------------------------------------------
+* Every node starts at 0 V (uic), so every capacitor is discharged. The
+* clock, the common-mode reference and the code bits scale with the
+* supply, as they would on the chip.
+vdd   vdd   0     pwl(0 0 10u {vdd})
+vss   vss   0     0
+ibias vdd   ibias 5u
+bvocm vocms 0     v = 0.9*v(vdd)/{vdd}
+rvocm vocms vocm  500
+
+vunit unit  0     pulse(1 0 600n 1n 1n 399n 1u)
+bclk  clks  0     v = v(unit)*v(vdd)
+rclk  clks  clk   50
+
+* ----------------------------------------------------------------------
+* Zero input at the common mode, code 15
+* ----------------------------------------------------------------------
+bip   vips  0     v = 0.5*v(vdd)
+bin   vins  0     v = 0.5*v(vdd)
+rip   vips  inp   2k
+rin   vins  inn   2k
+bbits gs    0     v = v(vdd)
+rg0   gs    gain0 1k
+rg1   gs    gain1 1k
+rg2   gs    gain2 1k
+rg3   gs    gain3 1k
+
+* ----------------------------------------------------------------------
+* Stage and next stage
+* ----------------------------------------------------------------------
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
++ finegain
+xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
+
+.control
+set num_threads=1
+save v(vdd) v(clks) v(vips) v(vins) v(gs) v(outp) v(outn)
+tran 1n 21u 0 2n uic
+let vdd  = v(vdd)
+let clk  = v(clks)
+let vip  = v(vips)
+let vin  = v(vins)
+let g3   = v(gs)
+let g2   = v(gs)
+let g1   = v(gs)
+let g0   = v(gs)
+let outp = v(outp)
+let outn = v(outn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata startup.txt vdd clk vip vin g3 g2 g1 g0 outp outn
+.endc
+.end

@@ -1,0 +1,167 @@
+* ======================================================================
+* capacitor_array.spice  Merged MIM array with bottom-plate switches
+* ======================================================================
+
+.subckt capacitor_array vdd vss inp inn sump sumn outp outn vcmtop p1 p1b p1e p1eb p1d p1db p2 p2b
++ s0 s0b h0 h0b f0 f0b s1 s1b h1 h1b f1 f1b s2 s2b h2 h2b f2 f2b s3 s3b h3 h3b f3 f3b
+
+* Every bottom-plate gate is built from one unit transmission gate,
+* lvt NMOS 1/0.15 and PMOS 1.5/0.15, per 10 fF that it drives. The
+* unit keeps on-resistance times capacitance under 2.5 ns across
+* 0.55 to 1.25 V even at ss and -20 C, where both devices are near
+* threshold around 0.9 V.
+
+* ----------------------------------------------------------------------
+* Fixed sampling units, side P
+* ----------------------------------------------------------------------
+
+XCSP     sump        bottomp     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=87 mult=87
+XCSHP1   middlesp    bottomp     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCSHP2   middlesp    sump        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+
+* input switch, 87.5 units
+XMINPN   bottomp     p1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=88 mult=88
+XMINPP   bottomp     p1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=88 mult=88
+
+* ----------------------------------------------------------------------
+* Fixed sampling units, side N
+* ----------------------------------------------------------------------
+
+XCSN     sumn        bottomn     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=87 mult=87
+XCSHN1   middlesn    bottomn     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCSHN2   middlesn    sumn        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+
+XMINNN   bottomn     p1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=88 mult=88
+XMINNP   bottomn     p1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=88 mult=88
+
+* ----------------------------------------------------------------------
+* Fixed share switch, P to N
+* ----------------------------------------------------------------------
+
+* sees the two 87.5-unit plates in series
+XMSHN    bottomp     p2          bottomn     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=44 mult=44
+XMSHP    bottomp     p2b         bottomn     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=44 mult=44
+
+* ----------------------------------------------------------------------
+* Fixed feedback units
+* ----------------------------------------------------------------------
+
+XCFP     sump        outp        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=72 mult=72
+XCFHP1   middlefp    outp        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCFHP2   middlefp    sump        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+
+XCFN     sumn        outn        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=72 mult=72
+XCFHN1   middlefn    outn        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCFHN2   middlefn    sumn        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+
+* ----------------------------------------------------------------------
+* Merged group 0, one unit a side
+* ----------------------------------------------------------------------
+
+XCG0P    sump        group0p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=1 mult=1
+XCG0N    sumn        group0n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=1 mult=1
+
+* sample
+XMS0PN   group0p     s0          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
+XMS0PP   group0p     s0b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
+XMS0NN   group0n     s0          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
+XMS0NP   group0n     s0b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
+
+* share, kept at one unit gate
+XMH0N    group0p     h0          group0n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
+XMH0P    group0p     h0b         group0n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
+
+* feedback
+XMF0PN   group0p     f0          outp        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
+XMF0PP   group0p     f0b         outp        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
+XMF0NN   group0n     f0          outn        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
+XMF0NP   group0n     f0b         outn        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
+
+* ----------------------------------------------------------------------
+* Merged group 1, two units a side
+* ----------------------------------------------------------------------
+
+XCG1P    sump        group1p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
+XCG1N    sumn        group1n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
+
+XMS1PN   group1p     s1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
+XMS1PP   group1p     s1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
+XMS1NN   group1n     s1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
+XMS1NP   group1n     s1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
+
+XMH1N    group1p     h1          group1n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
+XMH1P    group1p     h1b         group1n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
+
+XMF1PN   group1p     f1          outp        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
+XMF1PP   group1p     f1b         outp        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
+XMF1NN   group1n     f1          outn        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
+XMF1NP   group1n     f1b         outn        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
+
+* ----------------------------------------------------------------------
+* Merged group 2, four units a side
+* ----------------------------------------------------------------------
+
+XCG2P    sump        group2p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
+XCG2N    sumn        group2n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
+
+XMS2PN   group2p     s2          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
+XMS2PP   group2p     s2b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
+XMS2NN   group2n     s2          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
+XMS2NP   group2n     s2b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
+
+XMH2N    group2p     h2          group2n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
+XMH2P    group2p     h2b         group2n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
+
+XMF2PN   group2p     f2          outp        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
+XMF2PP   group2p     f2b         outp        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
+XMF2NN   group2n     f2          outn        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
+XMF2NP   group2n     f2b         outn        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
+
+* ----------------------------------------------------------------------
+* Merged group 3, eight units a side
+* ----------------------------------------------------------------------
+
+XCG3P    sump        group3p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
+XCG3N    sumn        group3n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
+
+XMS3PN   group3p     s3          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=8 mult=8
+XMS3PP   group3p     s3b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
+XMS3NN   group3n     s3          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=8 mult=8
+XMS3NP   group3n     s3b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
+
+XMH3N    group3p     h3          group3n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
+XMH3P    group3p     h3b         group3n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
+
+XMF3PN   group3p     f3          outp        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=8 mult=8
+XMF3PP   group3p     f3b         outp        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
+XMF3NN   group3n     f3          outn        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=8 mult=8
+XMF3NP   group3n     f3b         outn        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
+
+* ----------------------------------------------------------------------
+* Top-plate and middle-node resets
+* ----------------------------------------------------------------------
+
+* top plates, about 2 pF a side settled well inside p1
+XMTP     sump        p1e         vcmtop      vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMTN     sumn        p1e         vcmtop      vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* Half-width dummies on p1eb take back about half of the channel
+* charge that the top-plate switches release as p1e falls.
+XMDP     sump        p1eb        sump        vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMDN     sumn        p1eb        sumn        vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* half-unit middle nodes, 20 fF each
+XMRSP    middlesp    p1e         vcmtop      vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMRSN    middlesn    p1e         vcmtop      vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMRFP    middlefp    p1e         vcmtop      vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMRFN    middlefn    p1e         vcmtop      vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------
+* Output short
+* ----------------------------------------------------------------------
+
+* sees 1 pF load and up to 87.5 feedback units a side, in series
+XMOSN    outp        p1d         outn        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=94 mult=94
+XMOSP    outp        p1db        outn        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=94 mult=94
+
+.ends capacitor_array

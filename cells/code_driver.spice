@@ -1,0 +1,52 @@
+* ======================================================================
+* code_driver.spice  Sample, share and feedback gates of one group
+* ======================================================================
+
+.subckt code_driver vdd vss bit p1 p2 sample sampleb share shareb feedback feedbackb n=1
+
+* ----------------------------------------------------------------------
+* Code bit
+* ----------------------------------------------------------------------
+
+XMN1     bit_bar             bit                 vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMP1     bit_bar             bit                 vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMN2     bit_true            bit_bar             vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMP2     bit_true            bit_bar             vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------
+* Sample and share
+* ----------------------------------------------------------------------
+
+XMN3     sample_request      p1                  sample_request_mid  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMN4     sample_request_mid  bit_true            vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP3     sample_request      p1                  vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP4     sample_request      bit_true            vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMN5     share_request       p2                  share_request_mid   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMN6     share_request_mid   bit_true            vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP5     share_request       p2                  vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP6     share_request       bit_true            vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMN7     sample_true         sample_request      vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMP7     sample_true         sample_request      vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMN8     share_true          share_request       vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMP8     share_true          share_request       vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* output stages, n times for a group of n units
+XMN9     sample              sample_request      vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
+XMP9     sample              sample_request      vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
+XMN10    sampleb             sample_true         vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
+XMP10    sampleb             sample_true         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
+XMN11    share               share_request       vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
+XMP11    share               share_request       vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
+XMN12    shareb              share_true          vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
+XMP12    shareb              share_true          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
+
+* ----------------------------------------------------------------------
+* Feedback
+* ----------------------------------------------------------------------
+
+XMN13    feedback            bit_true            vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
+XMP13    feedback            bit_true            vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
+XMN14    feedbackb           bit_bar             vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
+XMP14    feedbackb           bit_bar             vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
+
+.ends code_driver

@@ -1,0 +1,56 @@
+* ======================================================================
+* finegain.spice  Fine-gain switched-capacitor stage, top level
+* ======================================================================
+
+.subckt finegain vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0
++ ibias vocm strobe
+
+* ----------------------------------------------------------------------
+* Bias, amplifier and common-mode feedback
+* ----------------------------------------------------------------------
+xbias  vdd vss ibias vbp vbpc vbnc vbn vbncm vcmtop                bias
+xota   vdd vss sump sumn outp outn vbp vbpc vbnc vbn vcmfb         ota
+xcmfb  vdd vss outp outn vocm vbncm vcmfb p1 p1b p2 p2b            cmfb
+
+* ----------------------------------------------------------------------
+* Phases and code drivers
+* ----------------------------------------------------------------------
+xphase vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe         phase_generator
+
+xbit0  vdd vss gain0 p1 p2 s0 s0b h0 h0b f0 f0b  code_driver n=1
+xbit1  vdd vss gain1 p1 p2 s1 s1b h1 h1b f1 f1b  code_driver n=2
+xbit2  vdd vss gain2 p1 p2 s2 s2b h2 h2b f2 f2b  code_driver n=4
+xbit3  vdd vss gain3 p1 p2 s3 s3b h3 h3b f3 f3b  code_driver n=8
+
+* ----------------------------------------------------------------------
+* Capacitor array
+* ----------------------------------------------------------------------
+xarray vdd vss inp inn sump sumn outp outn vcmtop
++ p1 p1b p1e p1eb p1d p1db p2 p2b
++ s0 s0b h0 h0b f0 f0b s1 s1b h1 h1b f1 f1b
++ s2 s2b h2 h2b f2 f2b s3 s3b h3 h3b f3 f3b
++ capacitor_array
+
+* ----------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------
+* Summing nodes run over the whole array on met4 (about 300 um) and carry
+* the top plates' own fringe, so they get the largest estimate.
+cw_sump   sump   vss  30f
+cw_sumn   sumn   vss  30f
+cw_outp   outp   vss  40f
+cw_outn   outn   vss  40f
+cw_inp    inp    vss  30f
+cw_inn    inn    vss  30f
+cw_p1     p1     vss  30f
+cw_p1b    p1b    vss  30f
+cw_p2     p2     vss  30f
+cw_p2b    p2b    vss  30f
+cw_p1e    p1e    vss  15f
+cw_p1eb   p1eb   vss  15f
+cw_p1d    p1d    vss  10f
+cw_p1db   p1db   vss  10f
+cw_vcmtop vcmtop vss  20f
+cw_vcmfb  vcmfb  vss   5f
+
+.ends finegain

@@ -1,0 +1,108 @@
+==========================================
+Fine-gain stage: design review of the plan
+==========================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second reading of the plan added two more
+cases. Each finding is listed in the next table with its failing case, its
+severity, the fix taken and the test or run that covers it. A row name is a
+row of the sign-off configuration signoff/finegain.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The kit's MIM uses ``mult`` only in its mismatch term, so a group of 8
+       written with ``mult=8`` holds one unit. Code 0 then reads +1.17 dB and
+       the line deviation is 0.23 dB.
+     - Function and step linearity fail at every corner.
+     - A group of N units is one instance with ``m=N mult=N``.
+     - Row array_groups (each group reads 1, 2, 4 and 8 units within 1%),
+       rows function_typical and function.
+   * - 2
+     - With the summing nodes near 0.5 V, the PMOS pair's source sits near
+       1.6 V at ss_cold, leaving the tail 20 to 70 mV.
+     - Tail current, gm, slew and gain collapse at the ss corners.
+     - vcmtop near 0.25 V from the bench current in a kit poly resistor, and
+       the input pair in its own n-well tied to its source.
+     - Row ota_tail_margin at every corner, through the input kick.
+   * - 3
+     - At ss_cold a mid-rail transmission gate is near threshold. A gate
+       sized for nominal conditions is near 27 kOhm, giving HD3 near
+       -52 dBc.
+     - thd fails at ss_cold, and the share gates slow settling.
+     - Gates sized for on-resistance times driven capacitance of 2.5 ns or
+       less over 0.55 to 1.25 V.
+     - Row switch_rc at ss_cold, and row thd at ss_cold.
+   * - 4
+     - A folded cascode slews each side with half the tail. With 40 uA and
+       2.0 pF of effective load at ss_hot, settling needs more than 400 ns.
+     - Settling fails at the ss corners.
+     - Tail 24 uA or more, folded branches 12 uA or more, gm 140 uS or more
+       at ss_hot, kit MIM loads.
+     - Row settling (both step directions) at every corner, rows
+       ota_transconductance and ota_time_constant (into 2.0 pF).
+   * - 5
+     - The start-up bench read the ramp, and with refresh capacitors of a
+       quarter of the sense capacitors the common mode was still 38 mV off
+       after ten cycles.
+     - startup fails at ss_cold or passes by accident.
+     - Ten amplify phases counted from the end of the ramp, 21 us from
+       discharged capacitors, refresh capacitors at least half the sense
+       capacitors.
+     - Row startup, which prints the error after every amplify phase and
+       the time of its measure.
+   * - 6
+     - In the amplify phase the summing nodes, the share nodes, the
+       half-unit middle nodes and vcmfb have no DC path, so the operating
+       point fails or puts the outputs on a rail.
+     - Phase margins and noise are unmeasured or wrong.
+     - Bench-only paths of 10 GOhm from sources at the sampling-phase
+       voltages, noiseless, and a printed operating point.
+     - Rows stability_operating_point, stability_summing_nodes and
+       noise_operating_point, and row phase_margin_step (a transient
+       cross-check at tt).
+   * - 7
+     - A register on the rising clock edge changes the feedback switches
+       before p2 has opened, which moves the sample in flight by 50 mV.
+     - Every code change corrupts one sample.
+     - The gain register takes the code on the rising edge of p1.
+     - Not built yet: the gain register is on the pending list.
+   * - 8
+     - The mismatch budget was understated (0.0033 dB, not 0.001 dB), and
+       at ff_hot noise rises to about 265 uV.
+     - Margin only.
+     - Budgets corrected, and faults aimed at short benches.
+     - Row noise at every corner, and the error budget.
+   * - 9
+     - Near 1.1 V at ss_cold both devices of a bottom-plate transmission
+       gate are about 0.1 V below threshold, so with ordinary widths the
+       on-resistance times capacitance is tens of ns and signal-dependent.
+     - Tracking error near 1% at the thd input frequency, against 0.05%
+       allowed.
+     - See section 2.
+     - Row switch_rc at ss_cold, and row thd_high_common_mode (input common
+       mode 1.0 V).
+   * - 10
+     - The next stage must sample at the end of p2, which it cannot see, and
+       the output short closed about 2 ns after p2 opened.
+     - A next stage with its own clock buffers captures a collapsing
+       output.
+     - A buffered strobe that ends with p2 is a port, and the output short
+       closes on its own phase p1d, 4 ns or more after strobe has fallen.
+       The function bench reads the held voltage of a switched 1 pF load.
+     - Rows phase_strobe_gap, function_typical and function.
+
+2 Open findings
+===============
+
+To be completed with the first whole-stage runs.

@@ -1,0 +1,249 @@
+# ======================================================================
+# measure.py  Gain, linearity, settling, THD and start-up figures
+# ======================================================================
+
+import math
+from collections import namedtuple
+
+import numpy as np
+
+# ----------------------------------------------------------------------
+# Targets and limits of the method
+# ----------------------------------------------------------------------
+
+GAIN_OFFSET      = 87.5        # G(k) = (87.5 + k)/(87.5 - k)
+CODES            = 16
+COMMON_MODE      = 0.9         # V
+WARM_UP_INPUT    = 1e-3        # V, smaller inputs are skipped
+FUNCTION_CODES   = (0, 5, 10, 15)
+SETTLING_CODE    = 15
+NORMAL_AMPLIFY   = 400e-9      # s
+LONG_AMPLIFY     = 4e-6        # s, shortest long phase
+SAME_INPUT       = 1e-3        # relative, normal against long step
+COHERENCE_LEAK   = 1e-6        # input power outside bin M over bin M
+HARMONICS        = range(2, 10)
+RAMP_WINDOW      = 1e-3        # V from the final supply
+STARTUP_PHASES   = 10
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+IdealTable = namedtuple("IdealTable", "codes gain gain_db slope_db intercept_db deviation_db")
+
+
+def ideal_gain(code):
+    return (GAIN_OFFSET + code) / (GAIN_OFFSET - code)
+
+
+def line_fit(codes, gains_db):
+    codes = np.asarray(codes, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    matrix = np.column_stack([codes, np.ones_like(codes)])
+    (slope, intercept), *_ = np.linalg.lstsq(matrix, gains_db, rcond=None)
+    return slope, intercept, gains_db - (slope * codes + intercept)
+
+
+def ideal_table():
+    codes = np.arange(CODES)
+    gain = ideal_gain(codes)
+    gain_db = 20 * np.log10(gain)
+    slope, intercept, residual = line_fit(codes, gain_db)
+    return IdealTable(codes, gain, gain_db, slope, intercept, float(np.max(np.abs(residual))))
+
+
+# ----------------------------------------------------------------------
+# Gain per code
+# ----------------------------------------------------------------------
+
+def measured_cycles(cycles):
+    return [cycle for cycle in cycles if abs(cycle.input) >= WARM_UP_INPUT]
+
+
+def gain_per_code(cycles):
+    measured = measured_cycles(cycles)
+    if not measured:
+        raise MeasurementError(f"no cycle has an input of {WARM_UP_INPUT * 1e3:g} mV or more")
+
+    # Runs of one code
+    runs = []
+    for cycle in measured:
+        if cycle.code < 0:
+            raise MeasurementError(f"the gain code changes inside the cycle sampled at "
+                                   f"{cycle.sample_time * 1e6:.3f} us")
+        if runs and runs[-1][0] == cycle.code:
+            runs[-1][1].append(cycle)
+        else:
+            runs.append((cycle.code, [cycle]))
+
+    # Gain of each pair
+    ratios = {}
+    for code, run in runs:
+        if len(run) % 2:
+            raise MeasurementError(f"code {code} has an incomplete pair, with an odd number "
+                                   f"of cycles from {run[0].sample_time * 1e6:.3f} us")
+        for first, second in zip(run[0::2], run[1::2]):
+            if first.input * second.input >= 0:
+                raise MeasurementError(f"code {code} has a pair without a positive and a "
+                                       f"negative input at {first.sample_time * 1e6:.3f} us")
+            ratio = (first.output - second.output) / (first.input - second.input)
+            ratios.setdefault(code, []).append(ratio)
+
+    gains = {code: float(np.mean(values)) for code, values in sorted(ratios.items())}
+    for code, gain in gains.items():
+        if gain <= 0:
+            raise MeasurementError(f"code {code} has a gain of the wrong sign")
+    return gains, measured
+
+
+def gain_figures(gains, measured):
+    error_db = max(abs(20 * math.log10(gain / ideal_gain(code))) for code, gain in gains.items())
+    vocm_mv = max(abs(cycle.common_mode - COMMON_MODE) for cycle in measured) * 1e3
+    return error_db, vocm_mv
+
+
+def function_figures(cycles):
+    gains, measured = gain_per_code(cycles)
+    missing = [str(code) for code in FUNCTION_CODES if code not in gains]
+    if missing:
+        raise MeasurementError(f"the record has no measured cycles at code {', '.join(missing)}")
+    error_db, vocm_mv = gain_figures(gains, measured)
+
+    figures = [("gain_error_db", error_db), ("vocm_error_mv", vocm_mv)]
+    figures += [(f"gain_db_k{code:02d}", 20 * math.log10(gain)) for code, gain in gains.items()]
+    return figures
+
+
+def linearity_figures(cycles):
+    gains, measured = gain_per_code(cycles)
+    missing = [str(code) for code in range(CODES) if code not in gains]
+    if missing:
+        raise MeasurementError(f"the record has no measured cycles at code {', '.join(missing)}")
+    codes = list(gains)
+    gains_db = [20 * math.log10(gain) for gain in gains.values()]
+    _, _, residual = line_fit(codes, gains_db)
+    error_db, _ = gain_figures(gains, measured)
+
+    figures = [("deviation_db", float(np.max(np.abs(residual)))), ("gain_error_db", error_db)]
+    figures += [(f"gain_db_k{code:02d}", value) for code, value in zip(codes, gains_db)]
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------
+
+def settling_figures(cycles):
+    steps = [cycle for cycle in measured_cycles(cycles) if cycle.code == SETTLING_CODE]
+    normal = [cycle for cycle in steps
+              if 0.75 * NORMAL_AMPLIFY <= cycle.amplify_time <= 1.25 * NORMAL_AMPLIFY]
+    long = [cycle for cycle in steps if cycle.amplify_time >= LONG_AMPLIFY]
+
+    errors = {}
+    for sign, label in ((1, "positive"), (-1, "negative")):
+        short_step = next((cycle for cycle in normal if cycle.input * sign > 0), None)
+        long_step = next((cycle for cycle in long if cycle.input * sign > 0), None)
+        if short_step is None or long_step is None:
+            phase = "normal" if short_step is None else "long"
+            raise MeasurementError(f"the record has no {phase} amplify phase with a {label} "
+                                   f"input at code {SETTLING_CODE}")
+        if abs(short_step.input - long_step.input) > SAME_INPUT * abs(long_step.input):
+            raise MeasurementError(f"the {label} steps of the normal and the long amplify "
+                                   f"phase have different inputs")
+
+        # The normal output is scaled to the long step's input. A small
+        # source difference then does not read as settling error.
+        normal_output = short_step.output * long_step.input / short_step.input
+        if long_step.output == 0:
+            raise MeasurementError(f"the {label} long step has no output")
+        errors[label] = abs(normal_output - long_step.output) / abs(long_step.output) * 100
+
+    return [("error_pct", max(errors.values())),
+            ("error_pos_pct", errors["positive"]),
+            ("error_neg_pct", errors["negative"])]
+
+
+# ----------------------------------------------------------------------
+# Harmonic distortion
+# ----------------------------------------------------------------------
+
+def bin_powers(samples):
+    spectrum = np.fft.rfft(samples)
+    power = 2 * np.abs(spectrum) ** 2
+    power[0] /= 2
+    if len(samples) % 2 == 0:
+        power[-1] /= 2
+    return power / len(samples) ** 2
+
+
+def folded_bin(harmonic, cycles_in_record, samples):
+    position = harmonic * cycles_in_record % samples
+    return min(position, samples - position)
+
+
+def thd_figures(cycles, cycles_in_record=7, samples=64, skip=6):
+    if samples < 4 or skip < 0 or not 0 < cycles_in_record < samples / 2:
+        raise MeasurementError(f"{cycles_in_record} cycles in {samples} samples is no valid record")
+    if math.gcd(cycles_in_record, samples) != 1:
+        raise MeasurementError(f"{cycles_in_record} cycles in {samples} samples are not coprime")
+    if len(cycles) < skip + samples:
+        raise MeasurementError(f"the record has {len(cycles)} cycles and needs {skip + samples}")
+    chosen = cycles[skip:skip + samples]
+    inputs = np.array([cycle.input for cycle in chosen])
+    outputs = np.array([cycle.output for cycle in chosen])
+    if not np.all(np.isfinite(inputs)):
+        raise MeasurementError("the record has no input columns")
+
+    # Coherence of the sampled input
+    power = bin_powers(inputs)
+    fundamental = power[cycles_in_record]
+    leak = np.sum(power[1:]) - fundamental
+    if fundamental <= 0 or leak > COHERENCE_LEAK * fundamental:
+        raise MeasurementError(f"the sampled input is not a coherent sine of "
+                               f"{cycles_in_record} cycles in {samples} samples")
+
+    # Harmonics folded into the first Nyquist zone
+    bins = {folded_bin(harmonic, cycles_in_record, samples) for harmonic in HARMONICS}
+    if bins & {0, cycles_in_record}:
+        raise MeasurementError(f"a harmonic folds onto DC or the fundamental with "
+                               f"{cycles_in_record} cycles in {samples} samples")
+    power = bin_powers(outputs)
+    harmonic_power = sum(power[index] for index in bins)
+    if power[cycles_in_record] <= 0 or harmonic_power <= 0:
+        raise MeasurementError("the output spectrum has no fundamental or no harmonic power")
+
+    thd_dbc = 10 * math.log10(harmonic_power / power[cycles_in_record])
+    vpp = 2 * math.sqrt(2 * power[cycles_in_record])
+    return [("thd_dbc", thd_dbc), ("fundamental_vpp", vpp)]
+
+
+# ----------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------
+
+def ramp_end(record):
+    time, supply = record.time, record["vdd"]
+    distance = np.abs(supply - supply[-1]) - RAMP_WINDOW
+    first = int(np.flatnonzero(distance <= 0)[0])
+    if first == 0:
+        return float(time[0])
+    before, after = distance[first - 1], distance[first]
+    return float(time[first - 1] + before * (time[first] - time[first - 1]) / (before - after))
+
+
+def startup_figures(record, cycles):
+    # Only amplify phases that begin after the ramp count, so that none of
+    # the ten is helped along by the ramp itself.
+    settled = ramp_end(record)
+    phases = [cycle for cycle in cycles if cycle.sample_time > settled]
+    if len(phases) < STARTUP_PHASES:
+        raise MeasurementError(f"the record has {len(phases)} amplify phases after the supply ramp "
+                               f"and needs {STARTUP_PHASES}")
+
+    errors_mv = [abs(cycle.common_mode - COMMON_MODE) * 1e3 for cycle in phases]
+    figures = [(f"phase_{number:02d}_mv", error) for number, error in enumerate(errors_mv, start=1)]
+    tenth = phases[STARTUP_PHASES - 1]
+    figures += [("measure_time_us", tenth.end_time * 1e6),
+                ("vocm_error_mv", errors_mv[STARTUP_PHASES - 1])]
+    return figures

@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+# ======================================================================
+# make_cases.py  Generator of the synthetic bench records
+# ======================================================================
+"""This script generated every record in this folder. They are written in
+the format of ngspice's wrdata, which has no comment line.
+
+    function.txt             codes 0, 5, 10 and 15 with known gains, shuffled columns
+    function_hold.txt        the same cycles with the next stage's hold columns
+    function_truncated.txt   function.txt cut inside its last row
+    function_garbled.txt     function.txt with a value that is not a number
+    function_no_outn.txt     function.txt without the outn column
+    function_nan.txt         function.txt with a NaN in outp
+    function_unpaired.txt    code 10 with a positive input alone
+    function_no_code15.txt   codes 0, 5 and 10 only
+    header_only.txt          column names and no rows
+    linearity.txt            16 codes about a known line, 0.03 dB deviation
+    settling_pos.txt         positive step settles worse, positive first
+    settling_neg.txt         negative step settles worse, negative first
+    thd.txt                  coherent sine with known harmonics
+    thd_incoherent.txt       7.5 sine cycles in 64 samples
+    startup.txt              supply ramp and a known common-mode decay
+
+Run it from any folder. An argument names another folder to write to.
+"""
+
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# ----------------------------------------------------------------------
+# Bench timing and levels
+# ----------------------------------------------------------------------
+
+VDD        = 1.8
+SAMPLE     = 600e-9
+AMPLIFY    = 400e-9
+LONG       = 5e-6
+EDGE       = 1e-9
+RESET      = 10e-9         # outputs return to common mode in p1
+RISE       = 100e-9        # outputs reach their value in p2
+HOLD_KICK  = 5e-9
+TAIL       = 50e-9
+CM         = 0.9
+
+
+def ideal_gain(code):
+    return (87.5 + code) / (87.5 - code)
+
+
+@dataclass
+class Step:
+    input:   float
+    code:    int
+    output:  float
+    common:  float = CM
+    amplify: float = AMPLIFY
+
+
+def pair_steps(code, gain, inputs, offset, common=(CM, CM)):
+    return [Step(value, code, gain * value + offset, level) for value, level in zip(inputs, common)]
+
+
+# ----------------------------------------------------------------------
+# Record builder
+# ----------------------------------------------------------------------
+
+def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=False):
+    """Return (names, table) for the steps, one clock cycle each."""
+    knots = {name: [] for name in ("clk", "vip", "vin", "g3", "g2", "g1", "g0", "outp", "outn")}
+    if hold_scale is not None:
+        knots.update(holdp=[], holdn=[])
+
+    start = 0.0
+    previous_held = (CM, CM)
+    for number, step in enumerate(steps):
+        bits = [VDD * (step.code >> shift & 1) for shift in (3, 2, 1, 0)]
+        final = (step.common + step.output / 2, step.common - step.output / 2)
+        levels = {"vip": CM + step.input / 2, "vin": CM - step.input / 2,
+                  "g3": bits[0], "g2": bits[1], "g1": bits[2], "g0": bits[3]}
+        fall = start + SAMPLE
+        end = fall + step.amplify
+
+        # Clock, inputs and bits
+        if number == 0:
+            knots["clk"].append((0.0, VDD))
+            for name, value in levels.items():
+                knots[name].append((0.0, value))
+        else:
+            knots["clk"] += [(start, 0.0), (start + EDGE, VDD)]
+            for name, value in levels.items():
+                knots[name].append((start + EDGE, value))
+        knots["clk"] += [(fall, VDD), (fall + EDGE, 0.0)]
+        for name in levels:
+            knots[name].append((end, levels[name]))
+
+        # Output reset and settling
+        for name, value in zip(("outp", "outn"), final):
+            knots[name] += [(start + RESET, step.common), (fall + EDGE, step.common),
+                            (fall + EDGE + RISE, value), (end, value)]
+
+        # The hold copy is scaled at the closing edge, so that a read before
+        # the edge gives a wrong gain.
+        if hold_scale is not None:
+            held = (step.common + hold_scale * step.output / 2,
+                    step.common - hold_scale * step.output / 2)
+            for name, value, old, new in zip(("holdp", "holdn"), final, previous_held, held):
+                if number == 0:
+                    knots[name].append((0.0, old))
+                knots[name] += [(fall, old), (fall + EDGE, step.common),
+                                (fall + EDGE + RISE, value), (end, value),
+                                (end + HOLD_KICK, new)]
+            previous_held = held
+        start = end
+
+    # Closing rising edge
+    knots["clk"] += [(start, 0.0), (start + EDGE, VDD)]
+    stop = start + TAIL if cut is None else cut
+
+    # Time grid and columns
+    grid = sorted({time for column in knots.values() for time, _ in column if time < stop} | {stop})
+    grid = np.array(grid)
+    columns = {}
+    for name, column in knots.items():
+        times, values = zip(*column)
+        columns[name] = np.interp(grid, times, values)
+    if input_wave is not None:
+        wave = input_wave(grid)
+        columns["vip"], columns["vin"] = CM + wave / 2, CM - wave / 2
+    if supply is not None:
+        columns["vdd"] = supply(grid)
+    if extra:
+        columns["vcmfb"] = 0.75 + 0.01 * np.sin(grid / 3e-6)
+    return ["time", *columns], np.column_stack([grid, *columns.values()])
+
+
+def render(names, table, order=None):
+    order = order or names
+    index = [names.index(name) for name in order]
+    lines = ["".join(f" {name:<15}" for name in order)]
+    for row in table:
+        lines.append("".join(f" {row[column]: .8e} " for column in index))
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Function and linearity
+# ----------------------------------------------------------------------
+
+FUNCTION_ERROR  = {0: 0.002, 5: -0.001, 10: 0.0005, 15: -0.004}
+FUNCTION_OFFSET = 0.015
+PAIR_SPLIT      = 1e-3     # the two pairs of code 5 differ by this much
+
+SHUFFLED = ["clk", "outn", "time", "g0", "vip", "g1", "vcmfb", "outp", "g2", "vin", "g3"]
+
+
+def function_steps(without=()):
+    def gain(code, scale=1.0):
+        return ideal_gain(code) * (1 + FUNCTION_ERROR[code]) * scale
+
+    steps = [Step(0.0, 0, 0.04, 0.86), Step(0.0, 0, 0.04, 0.86)]
+    steps += pair_steps(0, gain(0), (0.3, -0.3), FUNCTION_OFFSET, (0.905, 0.897))
+    steps += pair_steps(5, gain(5, 1 + PAIR_SPLIT), (-0.3, 0.3), FUNCTION_OFFSET)
+    steps += pair_steps(5, gain(5, 1 - PAIR_SPLIT), (0.2, -0.2), FUNCTION_OFFSET)
+    steps += pair_steps(10, gain(10), (0.25, -0.25), FUNCTION_OFFSET, (0.9, 0.8875))
+    steps += [Step(0.0, 15, 0.0, 0.95)]
+    steps += pair_steps(15, gain(15), (-0.35, 0.35), FUNCTION_OFFSET, (0.91, 0.91))
+    steps = [step for number, step in enumerate(steps) if number not in without]
+    return steps + [Step(0.35, 15, gain(15) * 0.35 + FUNCTION_OFFSET)]
+
+
+def incomplete_cut(steps):
+    finished = sum(SAMPLE + step.amplify for step in steps[:-1])
+    return finished + SAMPLE + 200e-9
+
+
+LINE_DEVIATION = 0.03      # dB
+LINE_OFFSET    = 0.01
+
+
+def linearity_steps():
+    codes = np.arange(16)
+    slope, intercept = np.polyfit(codes, 20 * np.log10(ideal_gain(codes)), 1)
+    bow = (codes - 7.5) ** 2 - 21.25
+    gains_db = slope * codes + intercept + LINE_DEVIATION * bow / np.max(np.abs(bow))
+
+    steps = [Step(0.0, 0, 0.0), Step(0.0, 0, 0.0)]
+    for code, gain_db in zip(codes, gains_db):
+        inputs = (0.3, -0.3) if code % 2 else (-0.3, 0.3)
+        steps += pair_steps(int(code), 10 ** (gain_db / 20), inputs, LINE_OFFSET)
+    return steps
+
+
+# ----------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------
+
+SETTLING_OFFSET = 0.003
+STEP_INPUT      = 0.5
+
+
+def settling_steps(errors, negative_first):
+    gain = ideal_gain(15)
+
+    def pair(sign, error):
+        value = sign * STEP_INPUT
+        return [Step(0.0, 15, 0.0),
+                Step(value, 15, gain * value * (1 - error) + SETTLING_OFFSET),
+                Step(0.0, 15, 0.0),
+                Step(value, 15, gain * value + SETTLING_OFFSET, amplify=LONG)]
+
+    first, second = ((-1, errors["negative"]), (1, errors["positive"]))
+    if not negative_first:
+        first, second = second, first
+    return [Step(0.0, 0, 0.0), Step(0.2, 0, 0.2)] + pair(*first) + pair(*second)
+
+
+# ----------------------------------------------------------------------
+# Harmonic distortion
+# ----------------------------------------------------------------------
+
+THD_AMPLITUDE  = 0.5       # V, differential output
+THD_OFFSET     = 0.004
+THD_HARMONICS  = {2: (-70, 0.3), 3: (-74, -0.7), 7: (-80, 1.1), 10: (-60, 0.0)}
+THD_SKIP       = 6
+THD_SAMPLES    = 64
+THD_EXTRA      = 2
+PHASE          = 0.4
+
+
+def thd_record(cycles_in_record):
+    frequency = cycles_in_record / (THD_SAMPLES * (SAMPLE + AMPLIFY))
+    amplitude = THD_AMPLITUDE / ideal_gain(15)
+
+    def wave(time):
+        return amplitude * np.sin(2 * math.pi * frequency * time + PHASE)
+
+    steps = []
+    for number in range(THD_SKIP + THD_SAMPLES + THD_EXTRA):
+        sample_time = number * (SAMPLE + AMPLIFY) + SAMPLE + EDGE / 2
+        angle = 2 * math.pi * frequency * sample_time + PHASE
+        output = THD_OFFSET + THD_AMPLITUDE * math.sin(angle)
+        for harmonic, (level, phase) in THD_HARMONICS.items():
+            output += THD_AMPLITUDE * 10 ** (level / 20) * math.sin(harmonic * angle + phase)
+        if number < THD_SKIP:
+            output += 0.05 * (THD_SKIP - number) / THD_SKIP
+        if number >= THD_SKIP + THD_SAMPLES:
+            output = 0.3
+        steps.append(Step(float(wave(sample_time)), 15, output))
+    return build(steps, input_wave=wave)
+
+
+# ----------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------
+
+SUPPLY_TAU     = 1.3e-6
+DECAY_START    = 8e-6
+DECAY_TAU      = 2.5e-6
+DECAY_STEP     = 0.3
+STARTUP_CYCLES = 21
+
+
+def startup_common(end):
+    return CM - DECAY_STEP * min(1.0, math.exp(-(end - DECAY_START) / DECAY_TAU))
+
+
+def startup_record():
+    steps = []
+    for number in range(STARTUP_CYCLES):
+        end = (number + 1) * (SAMPLE + AMPLIFY)
+        steps.append(Step(0.0, 0, 0.0, startup_common(end)))
+    return build(steps, supply=lambda time: VDD * (1 - np.exp(-time / SUPPLY_TAU)))
+
+
+# ----------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------
+
+def cases():
+    steps = function_steps()
+    names, table = build(steps, cut=incomplete_cut(steps), extra=True)
+    function = render(names, table, SHUFFLED)
+    rows = function.split("\n")
+
+    # Damaged copies of the function record
+    header = rows[0].split()
+    garbled = rows[:]
+    fields = garbled[40].split()
+    fields[4] = fields[4].replace("e", "x")
+    garbled[40] = "  ".join(fields)
+    nan = rows[:]
+    fields = nan[30].split()
+    fields[header.index("outp")] = "nan"
+    nan[30] = "  ".join(fields)
+
+    unpaired = function_steps(without={9})
+    no_code15 = function_steps(without={10, 11, 12})[:-1]
+
+    yield "function.txt", function
+    yield "function_hold.txt", render(*build(steps, hold_scale=0.99, cut=incomplete_cut(steps)))
+    yield "function_truncated.txt", function[:-20]
+    yield "function_garbled.txt", "\n".join(garbled)
+    yield "function_no_outn.txt", render(names, table, [name for name in SHUFFLED if name != "outn"])
+    yield "function_nan.txt", "\n".join(nan)
+    yield "function_unpaired.txt", render(*build(unpaired, cut=incomplete_cut(unpaired)))
+    yield "function_no_code15.txt", render(*build(no_code15))
+    yield "header_only.txt", rows[0] + "\n"
+    yield "linearity.txt", render(*build(linearity_steps()))
+    yield "settling_pos.txt", render(*build(settling_steps(
+        {"positive": 4e-4, "negative": 1e-4}, negative_first=False)))
+    yield "settling_neg.txt", render(*build(settling_steps(
+        {"positive": 2e-4, "negative": 3e-4}, negative_first=True)))
+    yield "thd.txt", render(*thd_record(7))
+    yield "thd_incoherent.txt", render(*thd_record(7.5))
+    yield "startup.txt", render(*startup_record())
+
+
+def main(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in cases():
+        (folder / name).write_text(text)
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent)

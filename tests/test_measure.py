@@ -1,0 +1,126 @@
+# ======================================================================
+# test_measure.py  Gain, line, settling, THD and start-up arithmetic
+# ======================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from finegain.cycles import Cycle
+from finegain.measure import (MeasurementError, folded_bin, gain_per_code, ideal_gain,
+                              ideal_table, line_fit, settling_figures, thd_figures)
+
+
+def cycle(input, output, code, start=0.0, amplify=400e-9, common=0.9):
+    return Cycle(start + 600e-9, start + 600e-9 + amplify, input, output, common, code)
+
+
+# ----------------------------------------------------------------------
+# Ideal gain and line
+# ----------------------------------------------------------------------
+
+def test_ideal_gain_table():
+    table = ideal_table()
+    assert list(table.codes) == list(range(16))
+    assert table.gain[0] == 1.0
+    assert table.gain[15] == pytest.approx(102.5 / 72.5)
+    assert table.gain_db[15] == pytest.approx(3.0077, abs=1e-4)
+    assert round(table.deviation_db, 4) == 0.0082
+
+
+def test_line_fit_of_a_line_leaves_no_residual():
+    slope, intercept, residual = line_fit([0, 3, 7, 12], [1.0, 1.6, 2.4, 3.4])
+    assert slope == pytest.approx(0.2)
+    assert intercept == pytest.approx(1.0)
+    assert np.max(np.abs(residual)) < 1e-12
+
+
+# ----------------------------------------------------------------------
+# Gain per code
+# ----------------------------------------------------------------------
+
+def test_pair_order_and_offset_cancel():
+    offset = 0.02
+    cycles = [cycle(0.0, 0.3, 7),
+              cycle(0.25, 0.5 + offset, 7), cycle(-0.25, -0.5 + offset, 7),
+              cycle(-0.1, -0.3 + offset, 9), cycle(0.1, 0.3 + offset, 9)]
+    gains, measured = gain_per_code(cycles)
+    assert gains == pytest.approx({7: 2.0, 9: 3.0})
+    assert len(measured) == 4
+
+
+def test_inverted_output_fails():
+    cycles = [cycle(0.2, -0.2, 0), cycle(-0.2, 0.2, 0)]
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        gain_per_code(cycles)
+
+
+def test_pair_of_one_sign_fails():
+    cycles = [cycle(0.2, 0.2, 0), cycle(0.1, 0.1, 0)]
+    with pytest.raises(MeasurementError, match="positive and a negative"):
+        gain_per_code(cycles)
+
+
+def test_code_changing_inside_a_cycle_fails():
+    cycles = [cycle(0.2, 0.2, -1), cycle(-0.2, -0.2, 0)]
+    with pytest.raises(MeasurementError, match="changes inside"):
+        gain_per_code(cycles)
+
+
+# ----------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------
+
+def test_settling_needs_the_same_input():
+    cycles = [cycle(0.5, 0.70, 15), cycle(0.5, 0.71, 15, 1e-6, 5e-6),
+              cycle(-0.5, -0.70, 15, 7e-6), cycle(-0.49, -0.69, 15, 8e-6, 5e-6)]
+    with pytest.raises(MeasurementError, match="different inputs"):
+        settling_figures(cycles)
+
+
+def test_settling_ignores_other_codes():
+    cycles = [cycle(0.5, 0.50, 3), cycle(0.5, 0.7, 15, 1e-6), cycle(0.5, 0.707, 15, 2e-6, 5e-6),
+              cycle(-0.5, -0.7, 15, 8e-6), cycle(-0.5, -0.707, 15, 9e-6, 5e-6)]
+    figures = dict(settling_figures(cycles))
+    assert figures["error_pos_pct"] == pytest.approx(0.007 / 0.707 * 100)
+    assert figures["error_neg_pct"] == pytest.approx(0.007 / 0.707 * 100)
+
+
+# ----------------------------------------------------------------------
+# Harmonic distortion
+# ----------------------------------------------------------------------
+
+def sine_cycles(cycles_in_record, samples, harmonics):
+    angle = 2 * math.pi * cycles_in_record * np.arange(samples) / samples + 0.2
+    output = 0.4 * np.sin(angle)
+    for harmonic, amplitude in harmonics.items():
+        output += amplitude * np.sin(harmonic * angle)
+    return [cycle(0.3 * math.sin(phase), value, 15, number * 1e-6)
+            for number, (phase, value) in enumerate(zip(angle, output))]
+
+
+def test_folded_harmonic_bins():
+    assert [folded_bin(h, 7, 64) for h in range(2, 10)] == [14, 21, 28, 29, 22, 15, 8, 1]
+
+
+def test_thd_counts_a_folded_harmonic():
+    cycles = sine_cycles(3, 16, {6: 0.004})
+    figures = dict(thd_figures(cycles, 3, 16, 0))
+    assert figures["thd_dbc"] == pytest.approx(20 * math.log10(0.004 / 0.4), abs=1e-6)
+    assert figures["fundamental_vpp"] == pytest.approx(0.8)
+
+
+def test_thd_refuses_a_harmonic_on_the_fundamental():
+    with pytest.raises(MeasurementError, match="folds onto"):
+        thd_figures(sine_cycles(3, 8, {}), 3, 8, 0)
+
+
+def test_thd_refuses_cycles_that_share_a_factor():
+    with pytest.raises(MeasurementError, match="coprime"):
+        thd_figures(sine_cycles(6, 64, {}), 6, 64, 0)
+
+
+def test_thd_needs_enough_cycles():
+    with pytest.raises(MeasurementError, match="needs 70"):
+        thd_figures(sine_cycles(7, 64, {}), 7, 64, 6)
