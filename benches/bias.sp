@@ -34,7 +34,8 @@ echo "vcmtop_v = $&vcmtopop"
 * ----------------------------------------------------------------------
 
 * Every node starts discharged. A second operating point would leave an
-* output far from its value above when the ramp has settled.
+* output far from its value in the operating point (plot op1) once the
+* ramp has settled.
 tran 5n 8u uic
 let worst = 0
 let measured = 0

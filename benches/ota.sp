@@ -14,7 +14,13 @@ Xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop bias
 * Open-loop OTA
 * ----------------------------------------------------------------------
 
-Vid     vid      0        dc 0 ac 1
+* A slow integrator on the input holds the differential output at
+* v(target) for the operating point, and is open above 1 mHz.
+Vtarget target   0        0
+Gservo  0        servo    value={1n*(v(outp)-v(outn)-v(target))}
+Cservo  servo    0        1
+Rservo  servo    0        1e15
+Vid     vid      servo    dc 0 ac 1
 Eip     sumpsrc  vcmtop   vid 0  0.5
 Ein     sumnsrc  vcmtop   vid 0 -0.5
 Rip     sumpsrc  sump     1k
@@ -124,26 +130,14 @@ echo "supply_ua = $&supply"
 * DC gain over the swing
 * ----------------------------------------------------------------------
 
-dc vid -1m 1m 0.5u
-let vod = v(outp)-v(outn)
-let vidzero = -1e30
-let vidhigh = -1e30
-let vidlow  = -1e30
-meas dc vidzero when vod=0
-meas dc vidhigh when vod=0.5
-meas dc vidlow  when vod=-0.5
-set vidzero = "$&vidzero"
-set vidhigh = "$&vidhigh"
-set vidlow  = "$&vidlow"
-
-alter vid dc = $vidhigh
+alter vtarget dc = 0.5
 ac dec 1 1 10
 let gaindb = db(v(outp)-v(outn))
 let gainhigh = -1e30
 meas ac gainhigh find gaindb at=1
 set gainhigh = "$&gainhigh"
 
-alter vid dc = $vidlow
+alter vtarget dc = -0.5
 ac dec 1 1 10
 let gaindb = db(v(outp)-v(outn))
 let gainlow = -1e30
@@ -154,7 +148,7 @@ set gainlow = "$&gainlow"
 * Bandwidth and gm at zero output
 * ----------------------------------------------------------------------
 
-alter vid dc = $vidzero
+alter vtarget dc = 0
 ac dec 20 1 1g
 let gaindb = db(v(outp)-v(outn))
 let gmvec  = mag(i(vshp)-i(vshn))
@@ -172,7 +166,7 @@ end
 if $gainlow < gainmin
   let gainmin = $gainlow
 end
-if $vidhigh > -1e29 & $vidlow > -1e29 & gainmin > -1e29
+if gainmin > -1e29
   echo "dc_gain_db = $&gainmin"
 end
 if gm > 0

@@ -57,10 +57,18 @@ xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
 + finegain
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
-.ic v(outp)=0.9 v(outn)=0.9
+* The sense capacitors of the common-mode feedback start with the charge
+* they hold once settled (outputs at 0.9 V, vcmfb at vbncm), because the
+* loop otherwise takes ten cycles or more to pull the outputs off a rail.
+.param vcmfb0 = 0.6
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.vcmfb)={vcmfb0}
 
 .control
 set num_threads=1
+op
+let settled_vcmfb = v(xdut.vbncm)
+alterparam vcmfb0 = $&settled_vcmfb
+reset
 save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn)
 tran 1n 16.26u 0 2n
 let clk  = v(clks)

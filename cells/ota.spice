@@ -19,7 +19,7 @@ XM2  foldn sumn  tail  tail  sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=10 mult=10 ad=1
 * PMOS loads
 * ----------------------------------------------------------------------
 
-* 13 uA a side, equal to half the tail so that slewing never starves a cascode
+* 13 uA a side, half the tail, so that slewing does not cut off a cascode
 XM3  loadp vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2 l=1   m=13 mult=13 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XM4  loadn vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2 l=1   m=13 mult=13 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XM5  outp  vbpc  loadp vdd   sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=13 mult=13 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -32,7 +32,7 @@ XM6  outn  vbpc  loadn vdd   sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=13 mult=13 ad=0
 XM7  outp  vbnc  foldp vss   sky130_fd_pr__nfet_01v8 w=4 l=1   m=13 mult=13 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XM8  outn  vbnc  foldn vss   sky130_fd_pr__nfet_01v8 w=4 l=1   m=13 mult=13 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* fixed part 18 uA a side
+* fixed part 18 uA a side, L = 2 for output resistance
 XM9  foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=2   m=18 mult=18 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XM10 foldn vbn   vss   vss   sky130_fd_pr__nfet_01v8 w=4 l=2   m=18 mult=18 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
