@@ -66,7 +66,7 @@ alterparam vcmfb0 = $&settled_vcmfb
 reset
 save v(clks) v(vips) v(vins) v(g3s) v(g2s) v(g1s) v(g0s) v(outp) v(outn)
 + v(holdp) v(holdn) v(bottomp) v(bottomn)
-tran 1n 35.06u 0 2n
+tran 1n 35.06u 0 10n
 let clk   = v(clks)
 let vip   = v(vips)
 let vin   = v(vins)

@@ -4,21 +4,24 @@
 
 * The next stage samples each output on a 1 pF kit MIM with bottom-plate
 * sampling: its bottom-plate switch opens as strobe falls, and the
-* transmission gate to the output opens about 0.5 ns later, on strobe
-* passed through three inverters. The sample is the voltage across the
+* transmission gate to the output opens 0.4 to 1 ns later, on strobe
+* passed through two slow inverters. The sample is the voltage across the
 * capacitor (hold minus bottom).
 .subckt next_stage vdd vss outp outn strobe holdp holdn bottomp bottomn
 
 * ----------------------------------------------------------------------
 * Delayed gate drive for the transmission gates
 * ----------------------------------------------------------------------
-xi1n s1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+* With less delay, at ss_cold the gate's lvt NMOS turned off before the
+* bottom-plate switch, on a signal-dependent edge, and the held samples
+* carried 0.8 mV of third-order error at full scale.
+xi1n s1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi1p s1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xi1p s1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xi2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xi2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

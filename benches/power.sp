@@ -58,7 +58,7 @@ let settled_vcmfb = v(xdut.vbncm)
 alterparam vcmfb0 = $&settled_vcmfb
 reset
 save i(vdd)
-tran 1n 7.01u 0 2n
+tran 1n 7.01u 0 10n
 meas tran isupply avg i(vdd) from=3u to=7u
 if isupply > -1e-12
   echo "power: the supply current average did not come out"

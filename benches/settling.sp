@@ -70,7 +70,7 @@ let settled_vcmfb = v(xdut.vbncm)
 alterparam vcmfb0 = $&settled_vcmfb
 reset
 save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn)
-tran 1n 16.26u 0 2n
+tran 1n 16.26u 0 10n
 let clk  = v(clks)
 let vip  = v(vips)
 let vin  = v(vins)

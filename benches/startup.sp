@@ -44,7 +44,7 @@ xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 .control
 set num_threads=1
 save v(vdd) v(clks) v(vips) v(vins) v(gs) v(outp) v(outn)
-tran 1n 21u 0 2n uic
+tran 1n 21u 0 10n uic
 let vdd  = v(vdd)
 let clk  = v(clks)
 let vip  = v(vips)

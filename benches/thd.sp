@@ -64,7 +64,7 @@ alterparam vcmfb0 = $&settled_vcmfb
 reset
 save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn) v(holdp) v(holdn)
 + v(bottomp) v(bottomn)
-tran 1n 70.05u 0 2n
+tran 1n 70.05u 0 10n
 let clk   = v(clks)
 let vip   = v(vips)
 let vin   = v(vins)

@@ -42,9 +42,115 @@ sampling-phase voltage through the 10 GOhm, which leaves 0.07 mV.
 4 Input-referred noise over its limit at 85 C
 =============================================
 
-The noise estimate at tt and 85 C was 314 uV against 300 uV. The sampled
-kT/C of the summing nodes gives 153 uV, as budgeted, but the amplifier and
-its switches give 275 uV at the output against 150 uV budgeted. Most of it
-is the drain-current noise of the folded cascode's NMOS sinks (about 130 uV
-from the sinks on vbn and 89 uV from those on vcmfb, each side), whose
-transconductance is larger than the input pair's.
+The noise estimate at 85 C was 314 uV at tt and 337 uV at ff_hot against
+300 uV. The sampled kT/C of the summing nodes gives 153 uV at tt, as
+budgeted, but the amplifier and its switches gave 275 uV at the output
+against 150 uV budgeted. Most of it was the drain-current noise of the
+folded cascode's NMOS sinks (about 130 uV from the sinks on vbn and 89 uV
+from those on vcmfb, each side), whose transconductance (gm/Id of 17 to 20)
+was 2.4 times the input pair's. Note 12 gives the fix.
+
+5 PMOS reference current 9% high
+================================
+
+The NMOS sink that feeds the bias network's PMOS reference had no cascode
+and sat at 0.7 V drain-source voltage, so it drew 1.09 uA for 1 uA. The OTA
+took 58 to 61 uA for 52 uA, and the balance point of vcmfb moved away from
+vbncm. That sink is now cascoded on vbnc. A cascoded loop can rest at zero
+current, so a start-up device (XN8, w = 0.42 um, l = 4 um) from vbp to vcmtop
+with its gate on ibias was added. It is below threshold in normal operation.
+The bias bench's supply ramp shows no second operating point at any corner.
+
+6 OTA DC gain 68 dB
+===================
+
+The first OTA gave 68.1 dB at tt. Its NMOS sinks (l = 1 um, drains near
+0.2 V) had 6.3 uS of output conductance, which held the folding side to
+about 12.5 MOhm. The sinks were lengthened to l = 2 um and the NMOS cascodes
+to l = 1 um, and the triode device that sets the fold nodes was lengthened
+so that the fold nodes rose to about 0.29 V. The gain became 72.5 dB at tt
+and 70.1 dB at ss_hot (ota bench). Note 12 changed the sinks again.
+
+7 Common-mode feedback too slow at ss_cold
+==========================================
+
+With sense capacitors of 16 units and refresh capacitors of 8 units, the
+common-mode error at the tenth amplify phase was 23.9 mV at ss_cold (cmfb
+bench). The start-up transient clips the outputs for two cycles and leaves
+about 260 mV, which a refresh of half the sense capacitance shrinks by only
+a third each cycle. Both are now 12 units, the same 240 fF a side, so the
+error halves each cycle and reads 4.7 mV.
+
+8 OTA bench stalled under signoff
+=================================
+
+signoff runs ngspice in its "hs a" compatibility mode, and there a DC sweep
+of the OTA's input fell into gmin and source stepping at every point at
+ss_hot and ff_hot (more than 6 minutes, stopped by hand), where plain
+ngspice took 4 s. The OTA bench now holds the differential output at 0 V or
++/-0.5 V with a slow bench servo on the input and reads the gain by AC at
+1 Hz, in about 2 s a corner.
+
+9 Merged groups read 1.2% high in the array bench
+=================================================
+
+The first array bench integrated the summing-node source current after the
+run, and group 1 read 10.12 fF, failing the 1% row. The integration lost
+accuracy at the switch-edge breakpoints. The bench now integrates inside the
+simulation, with a current-controlled source into a 1 pF capacitor, and
+reads the model's 10.035 fF.
+
+10 Strobe fell only 30 ps ahead of p2 at ff_hot
+===============================================
+
+The strobe buffer was slower than the p2 buffer, so at ff_hot strobe fell
+only 30 ps ahead of p2. Its stages were enlarged (first stage 1/2 um, last
+3/6 um), which gives 61 ps (phases bench).
+
+11 Figures parsed from error messages
+=====================================
+
+The sign-off tool reads every ``name = value`` line that a post script
+prints, on either stream. A numerical warning or a Python traceback quotes
+a source line such as ``gain = ...``, which would have been read as a
+figure. The post command now turns numerical warnings into errors, catches
+every exception, and prints one sentence with no equals sign before it exits
+with a non-zero status.
+
+12 Sinks moved into strong inversion for noise
+==============================================
+
+To cure note 4 the NMOS sinks are now nfet_01v8_lvt units of w = 1 um,
+l = 6 um (gm/Id of 7 to 9), 13 on vbn and 13 on vcmfb a side, and the bias
+network's reference devices use the same unit so that the mirrors match.
+Their drain noise fell to 68 uV a side from each half, and the estimate to
+260 uV at tt and 279 uV at ff_hot (noise bench, 85 C). Strong inversion
+needs more drain voltage, so the triode device that sets the fold nodes was
+lengthened to l = 9 um, which puts them at 0.35 to 0.44 V, about 0.2 V
+above the sinks' saturation voltage and 0.2 V below the lowest output.
+Twelve versions were tried in all. Plain nfet_01v8 sinks in strong
+inversion raised vbncm until the common-mode feedback failed at ss_cold
+(note 13), longer low-threshold sinks (l = 8 um) left it 20.9 mV off at
+ss_cold, shorter ones (w = 0.6 um, l = 3.6 um) broke settling at ss_cold,
+and a wider input pair or a larger tail gained less than 10 uV.
+
+13 Common-mode feedback stuck when vbncm is high
+===============================================
+
+One version with nfet_01v8 sinks in strong inversion raised vbncm to 0.85 V
+at ss_cold. The minimum-size NMOS gate-side switches of the common-mode
+feedback then measure about 22 MOhm, the refresh capacitors never charged,
+and the output common mode stayed near the rail (413 mV of error, cmfb
+bench). Low-threshold sinks keep vbncm at 0.71 V at ss_cold, where those
+switches are about 0.3 MOhm.
+
+14 Settling at ss_cold tracks vbncm
+===================================
+
+With the low-threshold sinks the settling error at ss_cold rose from
+0.0007% to 0.015%, still inside 0.05%. A version with vbncm 18 mV higher
+gave 0.150%, with a slow common-mode transient of about 70 ns after the
+negative step. The likely cause is the refresh current through the
+high-resistance gate-side switches of the common-mode feedback in the
+amplify phase, judged from the trend and not proven. vbncm must stay at or
+below about 0.71 V at ss_cold unless those switches are enlarged.
