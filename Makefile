@@ -5,6 +5,7 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -25,7 +26,7 @@ pytest:
 signoff:
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		$(SIGNOFF) run -j $(JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		result=$${PIPESTATUS[0]}; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 		[ $$result -eq 0 ] || status=1; \

@@ -40,31 +40,18 @@ def test_damaged_records_fail(case, words):
         read_record(CASES / case, FUNCTION_COLUMNS)
 
 
-def test_time_going_back_fails(tmp_path):
-    path = tmp_path / "back.txt"
-    path.write_text(" time clk\n 0.0 0.0\n 2e-9 1.8\n 1e-9 1.8\n")
-    with pytest.raises(RecordError, match="back in time at line 4"):
-        read_record(path)
+@pytest.mark.parametrize("case, words", [
+    ("back_in_time.txt", "back in time at line 4"),
+    ("short_row.txt", "line 3, which has a field count of 1 for 2 columns"),
+    ("column_twice.txt", "twice"),
+])
+def test_malformed_records_fail(case, words):
+    with pytest.raises(RecordError, match=words):
+        read_record(CASES / case)
 
 
-def test_short_row_inside_the_record_fails(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text(" time clk\n 0.0 0.0\n 1e-9\n 2e-9 1.8\n")
-    with pytest.raises(RecordError, match="line 3, which has a field count of 1 for 2 columns"):
-        read_record(path)
-
-
-def test_column_named_twice_fails(tmp_path):
-    path = tmp_path / "twice.txt"
-    path.write_text(" time clk clk\n 0.0 0.0 0.0\n 1e-9 1.8 1.8\n")
-    with pytest.raises(RecordError, match="twice"):
-        read_record(path)
-
-
-def test_nan_in_an_unused_column_is_ignored(tmp_path):
-    path = tmp_path / "spare.txt"
-    path.write_text(" time clk spare\n 0.0 0.0 nan\n 1e-9 1.8 0.0\n")
-    assert read_record(path, ("time", "clk"))["clk"][1] == 1.8
+def test_nan_in_an_unused_column_is_ignored():
+    assert read_record(CASES / "spare_nan.txt", ("time", "clk"))["clk"][1] == 1.8
 
 
 # ----------------------------------------------------------------------
@@ -92,12 +79,6 @@ def test_hold_columns_give_the_output():
         [0.99 * cycle.output for cycle in plain], abs=1e-8)
 
 
-def test_one_hold_column_fails(tmp_path):
-    text = (CASES / "function_hold.txt").read_text().split("\n")
-    header = text[0].split()
-    keep = [index for index, name in enumerate(header) if name != "holdn"]
-    rows = ["  ".join(line.split()[index] for index in keep) for line in text if line]
-    path = tmp_path / "one_hold.txt"
-    path.write_text("\n".join(rows) + "\n")
+def test_one_hold_column_fails():
     with pytest.raises(RecordError, match="only one of holdp and holdn"):
-        find_cycles(read_record(path))
+        find_cycles(read_record(CASES / "function_one_hold.txt"))

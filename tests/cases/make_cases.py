@@ -7,6 +7,7 @@ the format of ngspice's wrdata, which has no comment line.
 
     function.txt             codes 0, 5, 10 and 15 with known gains, shuffled columns
     function_hold.txt        the same cycles with the next stage's hold columns
+    function_one_hold.txt    function_hold.txt without the holdn column
     function_truncated.txt   function.txt cut inside its last row
     function_garbled.txt     function.txt with a value that is not a number
     function_no_outn.txt     function.txt without the outn column
@@ -20,6 +21,10 @@ the format of ngspice's wrdata, which has no comment line.
     thd.txt                  coherent sine with known harmonics
     thd_incoherent.txt       7.5 sine cycles in 64 samples
     startup.txt              supply ramp and a known common-mode decay
+    back_in_time.txt         time that steps back at line 4
+    short_row.txt            a row with one field at line 3
+    column_twice.txt         a column name given twice
+    spare_nan.txt            NaN in a column that no bench reads
 
 Run it from any folder. An argument names another folder to write to.
 """
@@ -301,7 +306,10 @@ def cases():
     no_code15 = function_steps(without={10, 11, 12})[:-1]
 
     yield "function.txt", function
-    yield "function_hold.txt", render(*build(steps, hold_scale=0.99, cut=incomplete_cut(steps)))
+    hold_names, hold_table = build(steps, hold_scale=0.99, cut=incomplete_cut(steps))
+    yield "function_hold.txt", render(hold_names, hold_table)
+    yield "function_one_hold.txt", render(hold_names, hold_table,
+                                          [name for name in hold_names if name != "holdn"])
     yield "function_truncated.txt", function[:-20]
     yield "function_garbled.txt", "\n".join(garbled)
     yield "function_no_outn.txt", render(names, table, [name for name in SHUFFLED if name != "outn"])
@@ -317,6 +325,10 @@ def cases():
     yield "thd.txt", render(*thd_record(7))
     yield "thd_incoherent.txt", render(*thd_record(7.5))
     yield "startup.txt", render(*startup_record())
+    yield "back_in_time.txt", " time clk\n 0.0 0.0\n 2e-9 1.8\n 1e-9 1.8\n"
+    yield "short_row.txt", " time clk\n 0.0 0.0\n 1e-9\n 2e-9 1.8\n"
+    yield "column_twice.txt", " time clk clk\n 0.0 0.0 0.0\n 1e-9 1.8 1.8\n"
+    yield "spare_nan.txt", " time clk spare\n 0.0 0.0 nan\n 1e-9 1.8 0.0\n"
 
 
 def main(folder):
