@@ -39,10 +39,12 @@ XS4p  refreshoutn  p2b outn     vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1
 * Gate-side switches
 * ----------------------------------------------------------------------
 
-* minimum size to limit charge injection into vcmfb
-XS5   refreshgatep p1  vbncm    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS6   refreshgaten p1  vbncm    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS7   refreshgatep p2  vcmfb    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS8   refreshgaten p2  vcmfb    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Minimum size limits the charge kicked into vcmfb. Low-threshold devices
+* keep them near 0.3 MOhm with vbncm at 0.71 V at ss_cold, where plain
+* nfet_01v8 left a slow common-mode tail after each step.
+XS5   refreshgatep p1  vbncm    vss  sky130_fd_pr__nfet_01v8_lvt     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS6   refreshgaten p1  vbncm    vss  sky130_fd_pr__nfet_01v8_lvt     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS7   refreshgatep p2  vcmfb    vss  sky130_fd_pr__nfet_01v8_lvt     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS8   refreshgaten p2  vcmfb    vss  sky130_fd_pr__nfet_01v8_lvt     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cmfb

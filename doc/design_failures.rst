@@ -150,7 +150,8 @@ switches are about 0.3 MOhm.
 With the low-threshold sinks the settling error at ss_cold rose from
 0.0007% to 0.015%, still inside 0.05%. A version with vbncm 18 mV higher
 gave 0.150%, with a slow common-mode transient of about 70 ns after the
-negative step. The likely cause is the refresh current through the
-high-resistance gate-side switches of the common-mode feedback in the
-amplify phase, judged from the trend and not proven. vbncm must stay at or
-below about 0.71 V at ss_cold unless those switches are enlarged.
+negative step. The cause was the refresh current through the
+high-resistance gate-side switches of the common-mode feedback, minimum
+nfet_01v8 devices with vbncm near their threshold. They are now minimum
+nfet_01v8_lvt devices, and the settling error at ss_cold fell to 0.0001%
+(settling bench).
