@@ -11,6 +11,10 @@
 * 0.55 to 1.25 V even at ss and -20 C, where both devices are near
 * threshold around 0.9 V.
 
+* The input gates (fixed and group sample) are three units wide per
+* 10 fF. At one unit, the level-dependent lag of the bottom plates
+* behind the input set HD3 at ss and -20 C.
+
 * ----------------------------------------------------------------------
 * Fixed sampling units, side P
 * ----------------------------------------------------------------------
@@ -19,9 +23,9 @@ XCSP     sump        bottomp     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=87 m
 XCSHP1   middlesp    bottomp     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCSHP2   middlesp    sump        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
-* input switch, 87.5 units
-XMINPN   bottomp     p1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=88 mult=88
-XMINPP   bottomp     p1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=88 mult=88
+* input switch, three unit gates per 10 fF
+XMINPN   bottomp     p1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=88 mult=88
+XMINPP   bottomp     p1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=88 mult=88
 
 * ----------------------------------------------------------------------
 * Fixed sampling units, side N
@@ -31,8 +35,8 @@ XCSN     sumn        bottomn     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=87 m
 XCSHN1   middlesn    bottomn     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCSHN2   middlesn    sumn        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
-XMINNN   bottomn     p1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=88 mult=88
-XMINNP   bottomn     p1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=88 mult=88
+XMINNN   bottomn     p1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=88 mult=88
+XMINNP   bottomn     p1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=88 mult=88
 
 * ----------------------------------------------------------------------
 * Fixed share switch, P to N
@@ -61,11 +65,11 @@ XCFHN2   middlefn    sumn        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCG0P    sump        group0p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=1 mult=1
 XCG0N    sumn        group0n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=1 mult=1
 
-* sample
-XMS0PN   group0p     s0          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
-XMS0PP   group0p     s0b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
-XMS0NN   group0n     s0          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
-XMS0NP   group0n     s0b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
+* sample, three unit gates per 10 fF
+XMS0PN   group0p     s0          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=1 mult=1
+XMS0PP   group0p     s0b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
+XMS0NN   group0n     s0          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=1 mult=1
+XMS0NP   group0n     s0b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
 
 * share, kept at one unit gate
 XMH0N    group0p     h0          group0n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
@@ -84,10 +88,10 @@ XMF0NP   group0n     f0b         outn        vdd  sky130_fd_pr__pfet_01v8       
 XCG1P    sump        group1p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
 XCG1N    sumn        group1n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
 
-XMS1PN   group1p     s1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
-XMS1PP   group1p     s1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
-XMS1NN   group1n     s1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
-XMS1NP   group1n     s1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
+XMS1PN   group1p     s1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=2 mult=2
+XMS1PP   group1p     s1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
+XMS1NN   group1n     s1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=2 mult=2
+XMS1NP   group1n     s1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
 
 XMH1N    group1p     h1          group1n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
 XMH1P    group1p     h1b         group1n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
@@ -104,10 +108,10 @@ XMF1NP   group1n     f1b         outn        vdd  sky130_fd_pr__pfet_01v8       
 XCG2P    sump        group2p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
 XCG2N    sumn        group2n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
 
-XMS2PN   group2p     s2          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
-XMS2PP   group2p     s2b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
-XMS2NN   group2n     s2          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
-XMS2NP   group2n     s2b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
+XMS2PN   group2p     s2          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=4 mult=4
+XMS2PP   group2p     s2b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
+XMS2NN   group2n     s2          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=4 mult=4
+XMS2NP   group2n     s2b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
 
 XMH2N    group2p     h2          group2n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
 XMH2P    group2p     h2b         group2n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
@@ -124,10 +128,10 @@ XMF2NP   group2n     f2b         outn        vdd  sky130_fd_pr__pfet_01v8       
 XCG3P    sump        group3p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
 XCG3N    sumn        group3n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
 
-XMS3PN   group3p     s3          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=8 mult=8
-XMS3PP   group3p     s3b         inp         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
-XMS3NN   group3n     s3          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=8 mult=8
-XMS3NP   group3n     s3b         inn         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
+XMS3PN   group3p     s3          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=8 mult=8
+XMS3PP   group3p     s3b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
+XMS3NN   group3n     s3          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=8 mult=8
+XMS3NP   group3n     s3b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
 
 XMH3N    group3p     h3          group3n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
 XMH3P    group3p     h3b         group3n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4

@@ -95,15 +95,15 @@ XMP31    short_request       lead6               short_request_mid   vdd  sky130
 XMN30    short_request       request1_bar        vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMN31    short_request       lead6               vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* p1 drives 176 um of lvt gate, p1b 264 um of PMOS gate
-XMN32    sample_bar          sample_request      vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMP32    sample_bar          sample_request      vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMN33    p1                  sample_bar          vss                 vss  sky130_fd_pr__nfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
-XMP33    p1                  sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=12    l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58
-XMN34    sample_true         sample_bar          vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMP34    sample_true         sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMN35    p1b                 sample_true         vss                 vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58
-XMP35    p1b                 sample_true         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58
+* p1 drives 528 um of lvt gate, p1b 792 um of PMOS gate
+XMN32    sample_bar          sample_request      vss                 vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMP32    sample_bar          sample_request      vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMN33    p1                  sample_bar          vss                 vss  sky130_fd_pr__nfet_01v8  w=18    l=0.15  ad=5.22    as=5.22    pd=36.58  ps=36.58
+XMP33    p1                  sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=36    l=0.15  ad=10.44   as=10.44   pd=72.58  ps=72.58
+XMN34    sample_true         sample_bar          vss                 vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
+XMP34    sample_true         sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMN35    p1b                 sample_true         vss                 vss  sky130_fd_pr__nfet_01v8  w=24    l=0.15  ad=6.96    as=6.96    pd=48.58  ps=48.58
+XMP35    p1b                 sample_true         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=48    l=0.15  ad=13.92   as=13.92   pd=96.58  ps=96.58
 
 * p1d drives 94 um of lvt gate, p1db 141 um of PMOS gate
 XMN36    short_bar           short_request       vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
