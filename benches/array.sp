@@ -1,3 +1,4 @@
+finegain array: capacitance of the fixed units and merged groups
 * ======================================================================
 * array.sp  Capacitance of the fixed units and merged groups
 * ======================================================================

@@ -1,3 +1,4 @@
+finegain bias: bias current, vcmtop and start-up
 * ======================================================================
 * bias.sp  Bias current, vcmtop and start-up
 * ======================================================================

@@ -1,3 +1,4 @@
+finegain cmfb: common-mode settling from discharged capacitors
 * ======================================================================
 * cmfb.sp  Common-mode settling from discharged capacitors
 * ======================================================================

@@ -1,3 +1,4 @@
+finegain ota: OTA gain, bandwidth and tail headroom
 * ======================================================================
 * ota.sp  OTA gain, bandwidth and tail headroom
 * ======================================================================

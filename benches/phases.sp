@@ -1,3 +1,4 @@
+finegain phases: phase generator and code drivers on the array
 * ======================================================================
 * phases.sp  Phase generator and code drivers on the array
 * ======================================================================

@@ -1,3 +1,4 @@
+finegain switches: on-resistance times load of the bottom-plate gates
 * ======================================================================
 * switches.sp  On-resistance times load of the bottom-plate gates
 * ======================================================================

@@ -155,3 +155,29 @@ high-resistance gate-side switches of the common-mode feedback, minimum
 nfet_01v8 devices with vbncm near their threshold. They are now minimum
 nfet_01v8_lvt devices, and the settling error at ss_cold fell to 0.0001%
 (settling bench).
+
+15 THD at ss_cold, first from the next stage's model
+====================================================
+
+The first full run gave -60.0 dBc at ss_cold against -66 dBc, mostly third
+order. The held samples differed from the outputs 2 ns before the end of
+the amplify phase by up to 0.85 mV at full scale. In the next stage's model
+the lvt NMOS of the top-plate gate turned off early in the fall of its
+delayed drive (its source sits at the output), before the bottom-plate
+switch had opened, so the top plate opened first on a signal-dependent
+edge. The gate's drive now passes two slow inverters (l = 1 um and
+0.5 um), which opens it 0.4 to 1 ns after the bottom-plate switch.
+
+16 THD at ss_cold from the input gates
+======================================
+
+With the next stage mended, THD at ss_cold was -65.2 dBc. Four times wider
+input gates moved the stage's own third harmonic from -66.5 to -75.9 dBc,
+so the signal-dependent on-resistance of the input transmission gates near
+0.9 V, where both devices are weak at 1.62 V and -20 C, made the bottom
+plates lag the input by a level-dependent amount at the sampling instant.
+The fixed input gates and the group sample gates are now three unit gates
+per 10 fF (lvt NMOS 3/0.15 um and PMOS 4.5/0.15 um), with the p1 and p1b
+drivers and the code drivers' sample outputs three times wider. THD at
+ss_cold is -74.3 dBc at 0.9 V and -77.1 dBc at 1.0 V of input common mode,
+and the phase timing still meets its rows (thd and phases benches).

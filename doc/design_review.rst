@@ -89,9 +89,11 @@ row of the sign-off configuration signoff/finegain.toml.
        on-resistance times capacitance is tens of ns and signal-dependent.
      - Tracking error near 1% at the thd input frequency, against 0.05%
        allowed.
-     - See section 2.
-     - Row switch_rc at ss_cold, and row thd_high_common_mode (input common
-       mode 1.0 V).
+     - The input gates (fixed and group sample gates) are three unit gates
+       per 10 fF, with the p1 drivers and the code drivers' sample outputs
+       scaled to match. Section 2 gives the runs.
+     - Row thd at every corner, row thd_high_common_mode (input common mode
+       1.0 V) at ss_cold, and row switch_rc at ss_cold.
    * - 10
      - The next stage must sample at the end of p2, which it cannot see, and
        the output short closed about 2 ns after p2 opened.
@@ -102,7 +104,38 @@ row of the sign-off configuration signoff/finegain.toml.
        The function bench reads the held voltage of a switched 1 pF load.
      - Rows phase_strobe_gap, function_typical and function.
 
-2 Open findings
-===============
+2 Runs on the findings
+======================
 
-To be completed with the first whole-stage runs.
+The runs below are ``signoff sim signoff/finegain.toml BENCH --corner C``
+on the schematic, and the whole ``signoff run`` gives the same figures.
+
+Finding 3 and case 9 describe one mechanism, and the runs confirmed it with
+a different worst point. The switches bench finds the largest on-resistance
+times capacitance of any bottom-plate gate at ss_cold near 0.91 V, where
+both devices are weak, and not near 1.1 V, where the PMOS still conducts.
+With one unit gate per 10 fF that product is 2.2 ns, inside the plan's
+2.5 ns, yet THD at ss_cold was -65.2 dBc at an input common mode of 0.9 V
+(against -66 dBc) and -73.7 dBc at 1.0 V. The distortion was third order.
+Four times wider input gates moved the stage's own third harmonic (outputs
+read 2 ns before the end of the amplify phase) from -66.5 to -75.9 dBc, so
+the tracking error of the bottom plates at the sampling instant sets it.
+The 2.5 ns target alone therefore does not guarantee the THD row. With
+three unit gates per 10 fF, THD at ss_cold is -74.3 dBc at 0.9 V and
+-77.1 dBc at 1.0 V. At ss_hot it is -67.3 dBc, and wider array switches
+do not move it there (-66.9 dBc with ten times wider input gates), so that
+corner is limited elsewhere, most likely by the amplifier when hot.
+
+Case 10 is closed by the strobe port and the p1d phase. strobe falls 61 ps
+ahead of p2 at ff_hot, and the output short closes 5.3 ns after strobe at
+ff_hot and 9.2 ns at ss_cold (phases bench). The function bench loads each
+output with the next stage's 1 pF through a bottom-plate sampler driven by
+strobe, and reads the voltage held across the capacitor in the following
+sampling phase.
+
+Finding 6 needed one more change. Plain 10 GOhm paths let junction leakage
+pull the summing nodes 7.4 mV off vcmtop at tt, so the stability and noise
+decks now servo each floating node to its sampling-phase voltage through
+the 10 GOhm. The phase margin from the overshoot of a 20 mV step at code 15
+is a lower bound of 76 degrees, because the step shows no overshoot, which
+agrees with the 87.7 degrees of the small-signal run at tt.

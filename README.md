@@ -49,9 +49,39 @@ are shorted to each other 4 ns or more after that (phases bench).
 
 ## 3 Results
 
-The figures below are from the schematic (no layout is drawn yet), each
-from `signoff sim signoff/finegain.toml BENCH --corner tt`, with the
-mismatch samples that its row asks for. RESULTS_TABLE
+The figures below come from the schematic, because no layout is drawn yet.
+They are from one `signoff run signoff/finegain.toml` of this revision on a
+clean clone, at the four corners of the specification (tt at 1.8 V and
+27 C, ss_cold at 1.62 V and -20 C, ss_hot at 1.62 V and 85 C, ff_hot at
+1.98 V and 85 C). Step linearity adds eight fixed-seed mismatch samples at
+each corner, and noise is taken at 85 C. The worst corner is named beside
+its figure.
+
+| Row | Limit | tt | Worst, corner | Bench |
+|:----|:------|---:|:--------------|:------|
+| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0056 dB | 0.0215 dB, ss_hot | function |
+| Output common-mode error | 30 mV | 4.0 mV | 6.3 mV, ff_hot | function |
+| Step linearity, 16 codes, before trim | 0.04 dB (stretch 0.02) | 0.0090 dB | 0.0090 dB, tt sample 7 | linearity |
+| Settling error at 400 ns, code 15 | 0.05% | 0.0006% | 0.0012%, ss_hot | settling |
+| THD, 1 Vpp differential, code 15 | -66 dBc | -82.9 dBc | -67.3 dBc, ss_hot | thd |
+| Input-referred noise, code 0, 85 C (estimate from .noise plus kT/C) | 300 uV rms | 258 uV | 278 uV, ff_hot | noise |
+| Phase margin, differential loop | 60 deg | 87.8 deg | 87.2 deg, ff_hot | stability |
+| Phase margin, common-mode loop | 55 deg | 87.6 deg | 87.6 deg, tt | stability |
+| Common-mode error, tenth phase after the supply ramp | 30 mV | 3.5 mV | 5.1 mV, ff_hot | startup |
+| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 122 uW | tt only | power |
+
+The gain of codes 0, 5, 10 and 15 at tt is 0.0056, 0.998, 1.999 and
+3.012 dB (ideal 0, 0.994, 1.994 and 3.008 dB). Of the 258 uV of noise at tt,
+153 uV is the sampled kT/C of the summing nodes and 208 uV the amplifier,
+switches and bias in the amplify phase. The model's agreement with the
+transistors, the gain register and its flow are not built yet and stand on
+the pending list.
+
+A run of the whole stage at tt takes about 4 s of CPU time per simulated
+microsecond in ngspice on one thread (reltol 1e-4, 10 ns maximum step):
+284 s for the 70 us of the thd bench, and 57 s for the 11 us of the function
+bench with its two operating points. The whole `signoff run` took 111 CPU
+minutes, 17 minutes on 8 cores.
 
 ## 4 Set-up
 
