@@ -126,9 +126,12 @@ three unit gates per 10 fF, THD at ss_cold is -74.3 dBc at 0.9 V and
 do not move it there (-66.9 dBc with ten times wider input gates), so that
 corner is limited elsewhere, most likely by the amplifier when hot.
 
-Case 10 is closed by the strobe port and the p1d phase. strobe falls 61 ps
-ahead of p2 at ff_hot, and the output short closes 5.3 ns after strobe at
-ff_hot and 9.2 ns at ss_cold (phases bench). The function bench loads each
+Case 10 is closed by the strobe port and the p1d phase. strobe is a
+buffered copy of p2 sized to fall no later than p2 (61 ps ahead at ff_hot
+in a phases run before the input gates were widened; that margin is not
+printed as a figure), and the output short
+closes 5.3 ns after strobe at ff_hot and 9.6 ns at ss_hot (row
+phase_strobe_gap). The function bench loads each
 output with the next stage's 1 pF through a bottom-plate sampler driven by
 strobe, and reads the voltage held across the capacitor in the following
 sampling phase.
