@@ -34,8 +34,8 @@ XM8  outn  vbnc  foldn vss   sky130_fd_pr__nfet_01v8     w=4   l=1   m=13 mult=1
 
 * The sinks run in strong inversion (gm/Id near 7 at 85 C), because their
 * noise current adds to the input pair's at the folding node. They are
-* lvt so that vbn and vbncm stay near 0.7 V at ss_cold. The minimum-size
-* CMFB switches that pass vbncm reach 1 MOhm near 0.75 V there.
+* lvt so that vbn and vbncm stay near 0.7 V at ss_cold, where the CMFB's
+* minimum-size gate-side switches still pass vbncm quickly.
 
 * fixed part 13 uA a side
 XM9  foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=13 mult=13 ad=0.29 as=0.29 pd=2.58  ps=2.58

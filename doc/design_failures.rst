@@ -181,3 +181,13 @@ per 10 fF (lvt NMOS 3/0.15 um and PMOS 4.5/0.15 um), with the p1 and p1b
 drivers and the code drivers' sample outputs three times wider. THD at
 ss_cold is -74.3 dBc at 0.9 V and -77.1 dBc at 1.0 V of input common mode,
 and the phase timing still meets its rows (thd and phases benches).
+
+17 vcmtop overshoot on a supply step (open)
+===========================================
+
+When the supply steps on at once rather than ramping, vbp starts at 0 V and
+vcmtop overshoots to 1.24 V, then takes about 5 us to settle at ss_cold
+(cmfb bench with a supply step). The startup row ramps the supply over
+10 us, as the specification's start-up case does, and is met at every
+corner. The cmfb bench ramps its supply over 1 us. A faster supply step has
+not been made a row, and the overshoot is not mended yet.
