@@ -187,7 +187,7 @@ and the phase timing still meets its rows (thd and phases benches).
 
 When the supply steps on at once rather than ramping, vbp starts at 0 V and
 vcmtop overshoots to 1.24 V, then takes about 5 us to settle at ss_cold
-(cmfb bench with a supply step). The startup row ramps the supply over
+(seen in a version of the cmfb bench with a supply step). The startup row ramps the supply over
 10 us, as the specification's start-up case does, and is met at every
 corner. The cmfb bench ramps its supply over 1 us. A faster supply step has
 not been made a row, and the overshoot is not mended yet.
