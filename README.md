@@ -80,8 +80,8 @@ the pending list.
 A run of the whole stage at tt takes about 4 s of CPU time per simulated
 microsecond in ngspice on one thread (reltol 1e-4, 10 ns maximum step):
 284 s for the 70 us of the thd bench, and 57 s for the 11 us of the function
-bench with its two operating points. The whole `signoff run` took 111 CPU
-minutes, 17 minutes on 8 cores.
+bench with its two operating points. The whole `signoff run` took 111 and
+140 CPU minutes in two runs, 17 and 21 minutes on 8 cores.
 
 ## 4 Set-up
 
