@@ -2,6 +2,7 @@ finegain noise: input-referred noise at code 0, an estimate from .noise plus kT/
 * ======================================================================
 * noise.sp  Input-referred noise estimate at code 0
 * ======================================================================
+.include ../cells/finegain.spice
 .include amplify_phase.spice
 .include next_stage.spice
 .csparam vddc = {vdd}
@@ -47,10 +48,10 @@ btemp kelvin 0 v = temper + 273.15
 
 * A second amplifier on the same bias, its outputs held at 0.9 V, gives
 * the input capacitance that loads each summing node.
-xprobe vdd vss probep proben hold09 hold09 xamp.vbp xamp.vbpc xamp.vbnc xamp.vbn
-+ xamp.vcmfb ota
+xprobe vdd vss probep proben hold09 hold09 xamp.xcore.vbp xamp.xcore.vbpc xamp.xcore.vbnc xamp.xcore.vbn
++ xamp.xcore.vcmfb ota
 vhold hold09 0 0.9
-bprobe probelevel 0 v = v(xamp.vcmtop)
+bprobe probelevel 0 v = v(xamp.xcore.vcmtop)
 vprobp probep probelevel dc 0 ac 0
 vprobn proben probelevel dc 0 ac 0
 
@@ -88,7 +89,7 @@ alter vprobn acmag = 0
 op
 let op_error = 1000*max(abs(v(outp) - 0.9), abs(v(outn) - 0.9))
 set op_value = "$&op_error"
-echo "amplify phase: outp $&v(outp) outn $&v(outn) sump $&v(xamp.sump) vcmtop $&v(xamp.vcmtop)"
+echo "amplify phase: outp $&v(outp) outn $&v(outn) sump $&v(xamp.xcore.sump) vcmtop $&v(xamp.xcore.vcmtop)"
 noise v(outp, outn) vref dec 10 1k 10g
 let amplifier = onoise_total
 

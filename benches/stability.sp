@@ -2,6 +2,7 @@ finegain stability: differential and common-mode loop gain in the amplify phase
 * ======================================================================
 * stability.sp  Phase margins by double injection at the outputs
 * ======================================================================
+.include ../cells/finegain.spice
 .include amplify_phase.spice
 .include next_stage.spice
 .csparam vddc = {vdd}
@@ -65,8 +66,8 @@ foreach code 0 15
   * operating point of the amplify phase
   op
   let op_error  = 1000*max(abs(v(outp) - 0.9), abs(v(outn) - 0.9))
-  let sum_error = 1000*max(abs(v(xamp.sump) - v(xamp.vcmtop)), abs(v(xamp.sumn) - v(xamp.vcmtop)))
-  echo "code $code: outp $&v(outp) outn $&v(outn) sump $&v(xamp.sump) vcmtop $&v(xamp.vcmtop) vcmfb $&v(xamp.vcmfb)"
+  let sum_error = 1000*max(abs(v(xamp.xcore.sump) - v(xamp.xcore.vcmtop)), abs(v(xamp.xcore.sumn) - v(xamp.xcore.vcmtop)))
+  echo "code $code: outp $&v(outp) outn $&v(outn) sump $&v(xamp.xcore.sump) vcmtop $&v(xamp.xcore.vcmtop) vcmfb $&v(xamp.xcore.vcmfb)"
   if op_error > op_worst
     let op_worst = op_error
   end

@@ -46,12 +46,12 @@ xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 * they hold once settled (outputs at 0.9 V, vcmfb at vbncm), because the
 * loop otherwise takes ten cycles or more to pull the outputs off a rail.
 .param vcmfb0 = 0.6
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.vcmfb)={vcmfb0}
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.vcmfb)={vcmfb0}
 
 .control
 set num_threads=1
 op
-let settled_vcmfb = v(xdut.vbncm)
+let settled_vcmfb = v(xdut.xcore.vbncm)
 alterparam vcmfb0 = $&settled_vcmfb
 reset
 save v(outp) v(outn)

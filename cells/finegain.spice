@@ -2,21 +2,29 @@
 * finegain.spice  Fine-gain switched-capacitor stage, top level
 * ======================================================================
 
+* The stage is split in two so that the small-signal testbenches can hold
+* the phases static and break the loop between the amplifier's outputs
+* (otap, otan) and the output nets. finegain joins them.
 .subckt finegain vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0
 + ibias vocm strobe
+xphase vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe         phase_generator
+xcore  vdd vss inp inn outp outn outp outn gain3 gain2 gain1 gain0 ibias vocm
++ p1 p1b p1e p1eb p1d p1db p2 p2b finegain_core
+.ends finegain
+
+.subckt finegain_core vdd vss inp inn otap otan outp outn gain3 gain2 gain1 gain0
++ ibias vocm p1 p1b p1e p1eb p1d p1db p2 p2b
 
 * ----------------------------------------------------------------------
 * Bias, amplifier and common-mode feedback
 * ----------------------------------------------------------------------
 xbias  vdd vss ibias vbp vbpc vbnc vbn vbncm vcmtop                bias
-xota   vdd vss sump sumn outp outn vbp vbpc vbnc vbn vcmfb         ota
+xota   vdd vss sump sumn otap otan vbp vbpc vbnc vbn vcmfb         ota
 xcmfb  vdd vss outp outn vocm vbncm vcmfb p1 p1b p2 p2b            cmfb
 
 * ----------------------------------------------------------------------
-* Phases and code drivers
+* Code drivers
 * ----------------------------------------------------------------------
-xphase vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe         phase_generator
-
 xbit0  vdd vss gain0 p1 p2 s0 s0b h0 h0b f0 f0b  code_driver n=1
 xbit1  vdd vss gain1 p1 p2 s1 s1b h1 h1b f1 f1b  code_driver n=2
 xbit2  vdd vss gain2 p1 p2 s2 s2b h2 h2b f2 f2b  code_driver n=4
@@ -53,4 +61,4 @@ cw_p1db   p1db   vss  10f
 cw_vcmtop vcmtop vss  20f
 cw_vcmfb  vcmfb  vss   5f
 
-.ends finegain
+.ends finegain_core
