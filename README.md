@@ -61,7 +61,7 @@ its figure.
 |:----|:------|---:|:--------------|:------|
 | Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0056 dB | 0.0215 dB, ss_hot | function |
 | Output common-mode error | 30 mV | 4.0 mV | 6.3 mV, ff_hot | function |
-| Step linearity, 16 codes, before trim | 0.04 dB (stretch 0.02) | 0.0090 dB | 0.0090 dB, tt sample 7 | linearity |
+| Step linearity, 16 codes, before trim | 0.04 dB (stretch 0.02) | 0.0090 dB | 0.0090 dB, ff_hot sample 4 | linearity |
 | Settling error at 400 ns, code 15 | 0.05% | 0.0006% | 0.0012%, ss_hot | settling |
 | THD, 1 Vpp differential, code 15 | -66 dBc | -82.9 dBc | -67.3 dBc, ss_hot | thd |
 | Input-referred noise, code 0, 85 C (estimate from .noise plus kT/C) | 300 uV rms | 258 uV | 278 uV, ff_hot | noise |
@@ -80,8 +80,8 @@ the pending list.
 A run of the whole stage at tt takes about 4 s of CPU time per simulated
 microsecond in ngspice on one thread (reltol 1e-4, 10 ns maximum step):
 284 s for the 70 us of the thd bench, and 57 s for the 11 us of the function
-bench with its two operating points. The whole `signoff run` took 111 and
-140 CPU minutes in two runs, 17 and 21 minutes on 8 cores.
+bench with its two operating points. The whole `signoff run` took 111 to
+146 CPU minutes in four runs, 17 to 22 minutes on 8 cores.
 
 ## 4 Set-up
 
