@@ -43,10 +43,15 @@ xspn holdn s3 outn vdd sky130_fd_pr__pfet_01v8     w=16 l=0.15
 * ----------------------------------------------------------------------
 * Bottom-plate switches and 1 pF sampling capacitors
 * ----------------------------------------------------------------------
-xbp bottomp strobe vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbn bottomn strobe vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Once the bottom plate floats, the transmission gate's charge moves the
+* hold and bottom nodes together, and the bottom node's own capacitance
+* turns that level-dependent kick into held charge. At w = 8 um that gave
+* 0.4% of gain and -67.5 dBc of HD3 at ss_hot, so the switch is kept at
+* the least width that still settles 1 pF (about 2 kOhm at ss_cold).
+xbp bottomp strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn bottomn strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcp holdp bottomp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcn holdn bottomn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 

@@ -4,7 +4,6 @@ finegain noise: input-referred noise at code 0, an estimate from .noise plus kT/
 * ======================================================================
 .include ../cells/finegain.spice
 .include amplify_phase.spice
-.include next_stage.spice
 .csparam vddc = {vdd}
 
 * ----------------------------------------------------------------------
@@ -29,7 +28,6 @@ vp1d  p1d   0     0
 vp1db p1db  0     {vdd}
 vp2   p2    0     {vdd}
 vp2b  p2b   0     0
-vstr  strobe 0    {vdd}
 
 vbits gs    0     0
 rg0   gs    gain0 1k noisy=0
@@ -39,21 +37,21 @@ rg3   gs    gain3 1k noisy=0
 
 xamp  vdd vss inp inn outp outn outp outn ibias vocm gain3 gain2 gain1 gain0
 + p1 p1b p1e p1eb p1d p1db p2 p2b amplify_phase
-xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
+
+* The next stage's 1 pF a side, without its sampling switches, whose
+* noise is the next stage's own kT/C
+xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ----------------------------------------------------------------------
 * Temperature and unit capacitance at this corner
 * ----------------------------------------------------------------------
 btemp kelvin 0 v = temper + 273.15
 
-* A second amplifier on the same bias, its outputs held at 0.9 V, gives
-* the input capacitance that loads each summing node.
-xprobe vdd vss probep proben hold09 hold09 xamp.xcore.vbp xamp.xcore.vbpc xamp.xcore.vbnc xamp.xcore.vbn
-+ xamp.xcore.vcmfb ota
-vhold hold09 0 0.9
-bprobe probelevel 0 v = v(xamp.xcore.vcmtop)
-vprobp probep probelevel dc 0 ac 0
-vprobn proben probelevel dc 0 ac 0
+* Differential test current into the summing nodes, for their whole
+* capacitance as p1e opens
+iprobep 0 xamp.xcore.sump dc 0 ac 0
+iproben 0 xamp.xcore.sumn dc 0 ac 0
 
 * .noise needs an input source; inoise is not used
 vref  reference 0 dc 0 ac 1
@@ -67,22 +65,39 @@ set num_threads=1
 * Vectors belong to the plot of their analysis, so each result is kept
 * in a variable before the next analysis.
 
-* Unit capacitance and amplifier input capacitance, differential drive
+* Unit capacitance
 op
 let kt = 1.380649e-23*v(kelvin)
 set kt_value = "$&kt"
 alter vunit acmag = 1
-alter vprobp acmag = 0.5
-alter vprobn acmag = 0.5
-alter vprobn acphase = 180
 ac lin 1 1meg 1meg
 let unit = mag(i(vunit))/(2*pi*1e6)
-let input = mag(i(vprobp))/(2*pi*1e6)/2
 set unit_value = "$&unit"
-set input_value = "$&input"
 alter vunit acmag = 0
-alter vprobp acmag = 0
-alter vprobn acmag = 0
+
+* Summing nodes as p1e opens: bottom plates on the input, outputs
+* shorted, every merged group in feedback at code 0
+alter vp1   dc = $&vddc
+alter vp1b  dc = 0
+alter vp1d  dc = $&vddc
+alter vp1db dc = 0
+alter vp2   dc = 0
+alter vp2b  dc = $&vddc
+alter iprobep acmag = 0.5
+alter iproben acmag = 0.5
+alter iproben acphase = 180
+op
+ac lin 1 1meg 1meg
+let summing = 1/(2*pi*1e6*mag(v(xamp.xcore.sump) - v(xamp.xcore.sumn)))
+set summing_value = "$&summing"
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vp1   dc = 0
+alter vp1b  dc = $&vddc
+alter vp1d  dc = 0
+alter vp1db dc = $&vddc
+alter vp2   dc = $&vddc
+alter vp2b  dc = 0
 
 * Amplify phase: the amplifier, its bias and the closed switches as the
 * next stage samples them, read at the output with a gain of 1 at code 0.
@@ -93,17 +108,15 @@ echo "amplify phase: outp $&v(outp) outn $&v(outn) sump $&v(xamp.xcore.sump) vcm
 noise v(outp, outn) vref dec 10 1k 10g
 let amplifier = onoise_total
 
-* kT/C held on both summing nodes, 2kT(Cs + Cf + Cp)/Cs^2 at code 0, with
-* Cp the amplifier input, the 30 fF wire estimate and the 1 fF or so of
-* the top-plate switch and its dummy.
+* kT/C held on both summing nodes, 2kT Csum/Cs^2 at code 0, with Csum
+* the whole capacitance of a summing node as p1e opens
 let kt = $kt_value
 let sampling = 87.5*$unit_value
-let parasitic = $input_value + 31e-15
-let total = 2*sampling + parasitic
+let total = $summing_value
 let ktc = sqrt(2*kt*total)/sampling
 let input_uvrms = 1e6*sqrt(amplifier^2 + ktc^2)
 let total_ff = 1e15*total
-let parasitic_ff = 1e15*parasitic
+let parasitic_ff = 1e15*(total - 2*sampling)
 let ktc_uvrms = 1e6*ktc
 let amplifier_uvrms = 1e6*amplifier
 
