@@ -191,3 +191,56 @@ vcmtop overshoots to 1.24 V, then takes about 5 us to settle at ss_cold
 10 us, as the specification's start-up case does, and is met at every
 corner. The cmfb bench ramps its supply over 1 us. A faster supply step has
 not been made a row, and the overshoot is not mended yet.
+
+18 THD at ss_hot from the next stage's bottom node
+==================================================
+
+THD at ss_hot was -67.3 dBc, 1.3 dB inside the limit. The OTA bench over
+the output swing at ss, 85 C and 1.62 V showed no cause in the amplifier.
+Its gain fell from 73.9 dB at zero to 70.6 dB at +/-0.5 V differential,
+because the PMOS cascodes (at the top of the swing) and the NMOS cascodes
+(at the bottom) lose output resistance, and that curve accounts for a
+third harmonic near -94 dBc. A thd run at ss_hot that also saved the
+amplifier's outputs 2 ns before the end of the amplify phase read
+-89.4 dBc there, against -67.3 dBc in the next stage's held samples. The
+held samples differed from the outputs by +0.4% of gain and a cubic term of
+0.8 mV at full scale. In the next stage's model, the transmission gate's
+channel charge moves the hold and bottom nodes together once the
+bottom-plate switch has opened, and the bottom node's own capacitance
+(mostly the 8 um bottom-plate switch) turns that level-dependent kick into
+held charge. A 2 um switch gave -76.7 dBc, and the 1 um switch now used
+gives -80.7 dBc at ss_hot (thd bench). The same mechanism had added about
+0.005 dB to every gain at tt.
+
+Although the amplifier was not the cause, its PMOS cascodes were
+lengthened to l = 1 um (w = 4 um), which raised its gain at ss_hot from
+70.6 to 71.9 dB (ota bench).
+
+19 Summing-node capacitance under-counted in the noise estimate
+===============================================================
+
+The noise deck took the kT/C of the summing nodes from the capacitor units
+plus the input capacitance of a second OTA and a 30 fF wire estimate, which
+gave 59 fF of parasitic at ff_hot. The input pair's gate capacitance alone
+is 0.1 pF a side (cgg of the operating point), and the probe had read
+28 fF. The deck now drives the summing nodes with a differential test
+current in the sampling configuration as p1e opens and reads their whole
+capacitance, 147 fF of parasitic at ff_hot, which raised the kT/C part from
+169.5 to 174.4 uV. The same reading will hold the drawn array's parasitics.
+The deck also loaded the outputs with the next stage's switches, whose
+noise (66 uV at ff_hot) is the next stage's own kT/C, so it now loads each
+output with the next stage's 1 pF alone.
+
+20 Noise margin at ff_hot
+=========================
+
+With the corrections of note 19 the estimate at ff_hot would have been
+274 uV against 300 uV, too little margin for the drawn array. The sampled
+amplifier noise goes as kT over the output load, whatever the
+transconductance, so a larger tail or a wider input pair gains little
+(note 12). A 0.2 pF kit MIM a side now loads the OTA's outputs, and the
+tail was raised to 28 uA (14 uA a branch) to keep the time constant at
+ss_hot at 36.4 ns against 40 ns. The NMOS cascodes were kept at 4/1 um,
+because 6/1.5 um added 6 uV through their gate capacitance on the folding
+node. The estimate is 264 uV at ff_hot and 241 uV at tt (noise bench, 85 C),
+and power at tt rose from 122 to 129 uW (power bench).
