@@ -70,445 +70,108 @@ tran 0.02n 3100n 0 2n
 * ----------------------------------------------------------------------
 * Crossings in the third cycle
 * ----------------------------------------------------------------------
-
+* The clock falls at 2600 ns and rises at 3000 ns. Every gate crosses half
+* supply once after each clock edge, and the edges are read from 10 to 90%
+* either way.
 let half = vddc / 2
 let low = vddc / 10
 let high = vddc * 9 / 10
+let missing = 0
+let edge = 0
 
-* Every reading starts at 1 s, so one that a failed measure leaves
-* behind stops the figures from being printed.
-let t_p1_fall_2590 = 1
-let t_p1b_rise_2590 = 1
-let t_p1d_fall_2590 = 1
-let t_p1db_rise_2590 = 1
-let t_s0_fall_2590 = 1
-let t_s1_fall_2590 = 1
-let t_s2_fall_2590 = 1
-let t_s3_fall_2590 = 1
-let t_s0b_rise_2590 = 1
-let t_s1b_rise_2590 = 1
-let t_s2b_rise_2590 = 1
-let t_s3b_rise_2590 = 1
-let t_p2_rise_2590 = 1
-let t_p2b_fall_2590 = 1
-let t_h0_rise_2590 = 1
-let t_h1_rise_2590 = 1
-let t_h2_rise_2590 = 1
-let t_h3_rise_2590 = 1
-let t_h0b_fall_2590 = 1
-let t_h1b_fall_2590 = 1
-let t_h2b_fall_2590 = 1
-let t_h3b_fall_2590 = 1
-let t_p1e_fall_2590 = 1
-let t_p2_fall_2990 = 1
-let t_p2b_rise_2990 = 1
-let t_h0_fall_2990 = 1
-let t_h1_fall_2990 = 1
-let t_h2_fall_2990 = 1
-let t_h3_fall_2990 = 1
-let t_h0b_rise_2990 = 1
-let t_h1b_rise_2990 = 1
-let t_h2b_rise_2990 = 1
-let t_h3b_rise_2990 = 1
-let t_p1_rise_2990 = 1
-let t_p1b_fall_2990 = 1
-let t_p1e_rise_2990 = 1
-let t_s0_rise_2990 = 1
-let t_s1_rise_2990 = 1
-let t_s2_rise_2990 = 1
-let t_s3_rise_2990 = 1
-let t_s0b_fall_2990 = 1
-let t_s1b_fall_2990 = 1
-let t_s2b_fall_2990 = 1
-let t_s3b_fall_2990 = 1
-let t_strobe_fall_2990 = 1
-let t_p1d_rise_2990 = 1
-let t_p1db_fall_2990 = 1
-let e_p1_rise = 1
-let e_p1_fall = 1
-let e_p1b_rise = 1
-let e_p1b_fall = 1
-let e_p1e_rise = 1
-let e_p1e_fall = 1
-let e_p1eb_rise = 1
-let e_p1eb_fall = 1
-let e_p1d_rise = 1
-let e_p1d_fall = 1
-let e_p1db_rise = 1
-let e_p1db_fall = 1
-let e_p2_rise = 1
-let e_p2_fall = 1
-let e_p2b_rise = 1
-let e_p2b_fall = 1
-let e_strobe_rise = 1
-let e_strobe_fall = 1
-let e_s0_rise = 1
-let e_s0_fall = 1
-let e_s0b_rise = 1
-let e_s0b_fall = 1
-let e_h0_rise = 1
-let e_h0_fall = 1
-let e_h0b_rise = 1
-let e_h0b_fall = 1
-let e_s1_rise = 1
-let e_s1_fall = 1
-let e_s1b_rise = 1
-let e_s1b_fall = 1
-let e_h1_rise = 1
-let e_h1_fall = 1
-let e_h1b_rise = 1
-let e_h1b_fall = 1
-let e_s2_rise = 1
-let e_s2_fall = 1
-let e_s2b_rise = 1
-let e_s2b_fall = 1
-let e_h2_rise = 1
-let e_h2_fall = 1
-let e_h2b_rise = 1
-let e_h2b_fall = 1
-let e_s3_rise = 1
-let e_s3_fall = 1
-let e_s3b_rise = 1
-let e_s3b_fall = 1
-let e_h3_rise = 1
-let e_h3_fall = 1
-let e_h3b_rise = 1
-let e_h3b_fall = 1
+foreach gate p1 p1b p1e p1eb p1d p1db p2 p2b strobe s0 s0b h0 h0b s1 s1b h1 h1b s2 s2b h2 h2b s3 s3b h3 h3b
 
-* clock falls at 2600 ns and rises at 3000 ns
-meas tran t_p1_fall_2590       when v(p1)=$&half fall=1 from=2590n to=2890n
-meas tran t_p1b_rise_2590      when v(p1b)=$&half rise=1 from=2590n to=2890n
-meas tran t_p1d_fall_2590      when v(p1d)=$&half fall=1 from=2590n to=2890n
-meas tran t_p1db_rise_2590     when v(p1db)=$&half rise=1 from=2590n to=2890n
-meas tran t_s0_fall_2590       when v(s0)=$&half fall=1 from=2590n to=2890n
-meas tran t_s1_fall_2590       when v(s1)=$&half fall=1 from=2590n to=2890n
-meas tran t_s2_fall_2590       when v(s2)=$&half fall=1 from=2590n to=2890n
-meas tran t_s3_fall_2590       when v(s3)=$&half fall=1 from=2590n to=2890n
-meas tran t_s0b_rise_2590      when v(s0b)=$&half rise=1 from=2590n to=2890n
-meas tran t_s1b_rise_2590      when v(s1b)=$&half rise=1 from=2590n to=2890n
-meas tran t_s2b_rise_2590      when v(s2b)=$&half rise=1 from=2590n to=2890n
-meas tran t_s3b_rise_2590      when v(s3b)=$&half rise=1 from=2590n to=2890n
-meas tran t_p2_rise_2590       when v(p2)=$&half rise=1 from=2590n to=2890n
-meas tran t_p2b_fall_2590      when v(p2b)=$&half fall=1 from=2590n to=2890n
-meas tran t_h0_rise_2590       when v(h0)=$&half rise=1 from=2590n to=2890n
-meas tran t_h1_rise_2590       when v(h1)=$&half rise=1 from=2590n to=2890n
-meas tran t_h2_rise_2590       when v(h2)=$&half rise=1 from=2590n to=2890n
-meas tran t_h3_rise_2590       when v(h3)=$&half rise=1 from=2590n to=2890n
-meas tran t_h0b_fall_2590      when v(h0b)=$&half fall=1 from=2590n to=2890n
-meas tran t_h1b_fall_2590      when v(h1b)=$&half fall=1 from=2590n to=2890n
-meas tran t_h2b_fall_2590      when v(h2b)=$&half fall=1 from=2590n to=2890n
-meas tran t_h3b_fall_2590      when v(h3b)=$&half fall=1 from=2590n to=2890n
-meas tran t_p1e_fall_2590      when v(p1e)=$&half fall=1 from=2590n to=2890n
-meas tran t_p2_fall_2990       when v(p2)=$&half fall=1 from=2990n to=3290n
-meas tran t_p2b_rise_2990      when v(p2b)=$&half rise=1 from=2990n to=3290n
-meas tran t_h0_fall_2990       when v(h0)=$&half fall=1 from=2990n to=3290n
-meas tran t_h1_fall_2990       when v(h1)=$&half fall=1 from=2990n to=3290n
-meas tran t_h2_fall_2990       when v(h2)=$&half fall=1 from=2990n to=3290n
-meas tran t_h3_fall_2990       when v(h3)=$&half fall=1 from=2990n to=3290n
-meas tran t_h0b_rise_2990      when v(h0b)=$&half rise=1 from=2990n to=3290n
-meas tran t_h1b_rise_2990      when v(h1b)=$&half rise=1 from=2990n to=3290n
-meas tran t_h2b_rise_2990      when v(h2b)=$&half rise=1 from=2990n to=3290n
-meas tran t_h3b_rise_2990      when v(h3b)=$&half rise=1 from=2990n to=3290n
-meas tran t_p1_rise_2990       when v(p1)=$&half rise=1 from=2990n to=3290n
-meas tran t_p1b_fall_2990      when v(p1b)=$&half fall=1 from=2990n to=3290n
-meas tran t_p1e_rise_2990      when v(p1e)=$&half rise=1 from=2990n to=3290n
-meas tran t_s0_rise_2990       when v(s0)=$&half rise=1 from=2990n to=3290n
-meas tran t_s1_rise_2990       when v(s1)=$&half rise=1 from=2990n to=3290n
-meas tran t_s2_rise_2990       when v(s2)=$&half rise=1 from=2990n to=3290n
-meas tran t_s3_rise_2990       when v(s3)=$&half rise=1 from=2990n to=3290n
-meas tran t_s0b_fall_2990      when v(s0b)=$&half fall=1 from=2990n to=3290n
-meas tran t_s1b_fall_2990      when v(s1b)=$&half fall=1 from=2990n to=3290n
-meas tran t_s2b_fall_2990      when v(s2b)=$&half fall=1 from=2990n to=3290n
-meas tran t_s3b_fall_2990      when v(s3b)=$&half fall=1 from=2990n to=3290n
-meas tran t_strobe_fall_2990   when v(strobe)=$&half fall=1 from=2990n to=3290n
-meas tran t_p1d_rise_2990      when v(p1d)=$&half rise=1 from=2990n to=3290n
-meas tran t_p1db_fall_2990     when v(p1db)=$&half fall=1 from=2990n to=3290n
+  * A failed measure keeps the value set here, so it is counted.
+  let after_fall_$gate = 1
+  let after_rise_$gate = 1
+  let edge_after_fall_$gate = 1
+  let edge_after_rise_$gate = 1
+  meas tran after_fall_$gate when v($gate)=$&half cross=1 from=2590n to=2890n
+  meas tran after_rise_$gate when v($gate)=$&half cross=1 from=2990n to=3290n
+  meas tran edge_after_fall_$gate trig v($gate) val=$&low cross=1 td=2590n targ v($gate) val=$&high cross=1 td=2590n
+  meas tran edge_after_rise_$gate trig v($gate) val=$&low cross=1 td=2990n targ v($gate) val=$&high cross=1 td=2990n
 
-* 10 to 90% edges
-meas tran e_p1_rise      trig v(p1) val=$&low rise=1 td=2990n targ v(p1) val=$&high rise=1 td=2990n
-meas tran e_p1_fall      trig v(p1) val=$&high fall=1 td=2590n targ v(p1) val=$&low fall=1 td=2590n
-meas tran e_p1b_rise     trig v(p1b) val=$&low rise=1 td=2590n targ v(p1b) val=$&high rise=1 td=2590n
-meas tran e_p1b_fall     trig v(p1b) val=$&high fall=1 td=2990n targ v(p1b) val=$&low fall=1 td=2990n
-meas tran e_p1e_rise     trig v(p1e) val=$&low rise=1 td=2990n targ v(p1e) val=$&high rise=1 td=2990n
-meas tran e_p1e_fall     trig v(p1e) val=$&high fall=1 td=2590n targ v(p1e) val=$&low fall=1 td=2590n
-meas tran e_p1eb_rise    trig v(p1eb) val=$&low rise=1 td=2590n targ v(p1eb) val=$&high rise=1 td=2590n
-meas tran e_p1eb_fall    trig v(p1eb) val=$&high fall=1 td=2990n targ v(p1eb) val=$&low fall=1 td=2990n
-meas tran e_p1d_rise     trig v(p1d) val=$&low rise=1 td=2990n targ v(p1d) val=$&high rise=1 td=2990n
-meas tran e_p1d_fall     trig v(p1d) val=$&high fall=1 td=2590n targ v(p1d) val=$&low fall=1 td=2590n
-meas tran e_p1db_rise    trig v(p1db) val=$&low rise=1 td=2590n targ v(p1db) val=$&high rise=1 td=2590n
-meas tran e_p1db_fall    trig v(p1db) val=$&high fall=1 td=2990n targ v(p1db) val=$&low fall=1 td=2990n
-meas tran e_p2_rise      trig v(p2) val=$&low rise=1 td=2590n targ v(p2) val=$&high rise=1 td=2590n
-meas tran e_p2_fall      trig v(p2) val=$&high fall=1 td=2990n targ v(p2) val=$&low fall=1 td=2990n
-meas tran e_p2b_rise     trig v(p2b) val=$&low rise=1 td=2990n targ v(p2b) val=$&high rise=1 td=2990n
-meas tran e_p2b_fall     trig v(p2b) val=$&high fall=1 td=2590n targ v(p2b) val=$&low fall=1 td=2590n
-meas tran e_strobe_rise  trig v(strobe) val=$&low rise=1 td=2590n targ v(strobe) val=$&high rise=1 td=2590n
-meas tran e_strobe_fall  trig v(strobe) val=$&high fall=1 td=2990n targ v(strobe) val=$&low fall=1 td=2990n
-meas tran e_s0_rise      trig v(s0) val=$&low rise=1 td=2990n targ v(s0) val=$&high rise=1 td=2990n
-meas tran e_s0_fall      trig v(s0) val=$&high fall=1 td=2590n targ v(s0) val=$&low fall=1 td=2590n
-meas tran e_s0b_rise     trig v(s0b) val=$&low rise=1 td=2590n targ v(s0b) val=$&high rise=1 td=2590n
-meas tran e_s0b_fall     trig v(s0b) val=$&high fall=1 td=2990n targ v(s0b) val=$&low fall=1 td=2990n
-meas tran e_h0_rise      trig v(h0) val=$&low rise=1 td=2590n targ v(h0) val=$&high rise=1 td=2590n
-meas tran e_h0_fall      trig v(h0) val=$&high fall=1 td=2990n targ v(h0) val=$&low fall=1 td=2990n
-meas tran e_h0b_rise     trig v(h0b) val=$&low rise=1 td=2990n targ v(h0b) val=$&high rise=1 td=2990n
-meas tran e_h0b_fall     trig v(h0b) val=$&high fall=1 td=2590n targ v(h0b) val=$&low fall=1 td=2590n
-meas tran e_s1_rise      trig v(s1) val=$&low rise=1 td=2990n targ v(s1) val=$&high rise=1 td=2990n
-meas tran e_s1_fall      trig v(s1) val=$&high fall=1 td=2590n targ v(s1) val=$&low fall=1 td=2590n
-meas tran e_s1b_rise     trig v(s1b) val=$&low rise=1 td=2590n targ v(s1b) val=$&high rise=1 td=2590n
-meas tran e_s1b_fall     trig v(s1b) val=$&high fall=1 td=2990n targ v(s1b) val=$&low fall=1 td=2990n
-meas tran e_h1_rise      trig v(h1) val=$&low rise=1 td=2590n targ v(h1) val=$&high rise=1 td=2590n
-meas tran e_h1_fall      trig v(h1) val=$&high fall=1 td=2990n targ v(h1) val=$&low fall=1 td=2990n
-meas tran e_h1b_rise     trig v(h1b) val=$&low rise=1 td=2990n targ v(h1b) val=$&high rise=1 td=2990n
-meas tran e_h1b_fall     trig v(h1b) val=$&high fall=1 td=2590n targ v(h1b) val=$&low fall=1 td=2590n
-meas tran e_s2_rise      trig v(s2) val=$&low rise=1 td=2990n targ v(s2) val=$&high rise=1 td=2990n
-meas tran e_s2_fall      trig v(s2) val=$&high fall=1 td=2590n targ v(s2) val=$&low fall=1 td=2590n
-meas tran e_s2b_rise     trig v(s2b) val=$&low rise=1 td=2590n targ v(s2b) val=$&high rise=1 td=2590n
-meas tran e_s2b_fall     trig v(s2b) val=$&high fall=1 td=2990n targ v(s2b) val=$&low fall=1 td=2990n
-meas tran e_h2_rise      trig v(h2) val=$&low rise=1 td=2590n targ v(h2) val=$&high rise=1 td=2590n
-meas tran e_h2_fall      trig v(h2) val=$&high fall=1 td=2990n targ v(h2) val=$&low fall=1 td=2990n
-meas tran e_h2b_rise     trig v(h2b) val=$&low rise=1 td=2990n targ v(h2b) val=$&high rise=1 td=2990n
-meas tran e_h2b_fall     trig v(h2b) val=$&high fall=1 td=2590n targ v(h2b) val=$&low fall=1 td=2590n
-meas tran e_s3_rise      trig v(s3) val=$&low rise=1 td=2990n targ v(s3) val=$&high rise=1 td=2990n
-meas tran e_s3_fall      trig v(s3) val=$&high fall=1 td=2590n targ v(s3) val=$&low fall=1 td=2590n
-meas tran e_s3b_rise     trig v(s3b) val=$&low rise=1 td=2590n targ v(s3b) val=$&high rise=1 td=2590n
-meas tran e_s3b_fall     trig v(s3b) val=$&high fall=1 td=2990n targ v(s3b) val=$&low fall=1 td=2990n
-meas tran e_h3_rise      trig v(h3) val=$&low rise=1 td=2590n targ v(h3) val=$&high rise=1 td=2590n
-meas tran e_h3_fall      trig v(h3) val=$&high fall=1 td=2990n targ v(h3) val=$&low fall=1 td=2990n
-meas tran e_h3b_rise     trig v(h3b) val=$&low rise=1 td=2990n targ v(h3b) val=$&high rise=1 td=2990n
-meas tran e_h3b_fall     trig v(h3b) val=$&high fall=1 td=2590n targ v(h3b) val=$&low fall=1 td=2590n
+  if after_fall_$gate > 0.5
+    let missing = missing + 1
+  end
+  if after_rise_$gate > 0.5
+    let missing = missing + 1
+  end
+  if abs(edge_after_fall_$gate) > 0.5
+    let missing = missing + 1
+  end
+  if abs(edge_after_rise_$gate) > 0.5
+    let missing = missing + 1
+  end
+
+  if abs(edge_after_fall_$gate) > edge
+    let edge = abs(edge_after_fall_$gate)
+  end
+  if abs(edge_after_rise_$gate) > edge
+    let edge = abs(edge_after_rise_$gate)
+  end
+end
+
+* ----------------------------------------------------------------------
+* Switch timing
+* ----------------------------------------------------------------------
+* A switch is open once both of its gates are past half supply. The early
+* top-plate phase p1e has its own lead figure, its dummies on p1eb switch
+* nothing, and p1d closes the output short, which strobe_gap covers.
+let fall_off = 0
+foreach gate p1 p1b p1d p1db s0 s0b s1 s1b s2 s2b s3 s3b
+  if after_fall_$gate > fall_off
+    let fall_off = after_fall_$gate
+  end
+end
+
+let fall_on = 1
+let rise_off = 0
+foreach gate p2 p2b h0 h0b h1 h1b h2 h2b h3 h3b
+  if after_fall_$gate < fall_on
+    let fall_on = after_fall_$gate
+  end
+  if after_rise_$gate > rise_off
+    let rise_off = after_rise_$gate
+  end
+end
+
+let rise_on = 1
+foreach gate p1 p1b p1e s0 s0b s1 s1b s2 s2b s3 s3b
+  if after_rise_$gate < rise_on
+    let rise_on = after_rise_$gate
+  end
+end
 
 * ----------------------------------------------------------------------
 * Figures in ns
 * ----------------------------------------------------------------------
-
-* a switch is open once both of its gates are past half supply
-let fall_off = vector(12)
-let fall_off[0] = t_p1_fall_2590
-let fall_off[1] = t_p1b_rise_2590
-let fall_off[2] = t_p1d_fall_2590
-let fall_off[3] = t_p1db_rise_2590
-let fall_off[4] = t_s0_fall_2590
-let fall_off[5] = t_s1_fall_2590
-let fall_off[6] = t_s2_fall_2590
-let fall_off[7] = t_s3_fall_2590
-let fall_off[8] = t_s0b_rise_2590
-let fall_off[9] = t_s1b_rise_2590
-let fall_off[10] = t_s2b_rise_2590
-let fall_off[11] = t_s3b_rise_2590
-
-let fall_on = vector(10)
-let fall_on[0] = t_p2_rise_2590
-let fall_on[1] = t_p2b_fall_2590
-let fall_on[2] = t_h0_rise_2590
-let fall_on[3] = t_h1_rise_2590
-let fall_on[4] = t_h2_rise_2590
-let fall_on[5] = t_h3_rise_2590
-let fall_on[6] = t_h0b_fall_2590
-let fall_on[7] = t_h1b_fall_2590
-let fall_on[8] = t_h2b_fall_2590
-let fall_on[9] = t_h3b_fall_2590
-
-let rise_off = vector(10)
-let rise_off[0] = t_p2_fall_2990
-let rise_off[1] = t_p2b_rise_2990
-let rise_off[2] = t_h0_fall_2990
-let rise_off[3] = t_h1_fall_2990
-let rise_off[4] = t_h2_fall_2990
-let rise_off[5] = t_h3_fall_2990
-let rise_off[6] = t_h0b_rise_2990
-let rise_off[7] = t_h1b_rise_2990
-let rise_off[8] = t_h2b_rise_2990
-let rise_off[9] = t_h3b_rise_2990
-
-let rise_on = vector(11)
-let rise_on[0] = t_p1_rise_2990
-let rise_on[1] = t_p1b_fall_2990
-let rise_on[2] = t_p1e_rise_2990
-let rise_on[3] = t_s0_rise_2990
-let rise_on[4] = t_s1_rise_2990
-let rise_on[5] = t_s2_rise_2990
-let rise_on[6] = t_s3_rise_2990
-let rise_on[7] = t_s0b_fall_2990
-let rise_on[8] = t_s1b_fall_2990
-let rise_on[9] = t_s2b_fall_2990
-let rise_on[10] = t_s3b_fall_2990
-
-let edges = vector(50)
-let edges[0] = e_p1_rise
-let edges[1] = e_p1_fall
-let edges[2] = e_p1b_rise
-let edges[3] = e_p1b_fall
-let edges[4] = e_p1e_rise
-let edges[5] = e_p1e_fall
-let edges[6] = e_p1eb_rise
-let edges[7] = e_p1eb_fall
-let edges[8] = e_p1d_rise
-let edges[9] = e_p1d_fall
-let edges[10] = e_p1db_rise
-let edges[11] = e_p1db_fall
-let edges[12] = e_p2_rise
-let edges[13] = e_p2_fall
-let edges[14] = e_p2b_rise
-let edges[15] = e_p2b_fall
-let edges[16] = e_strobe_rise
-let edges[17] = e_strobe_fall
-let edges[18] = e_s0_rise
-let edges[19] = e_s0_fall
-let edges[20] = e_s0b_rise
-let edges[21] = e_s0b_fall
-let edges[22] = e_h0_rise
-let edges[23] = e_h0_fall
-let edges[24] = e_h0b_rise
-let edges[25] = e_h0b_fall
-let edges[26] = e_s1_rise
-let edges[27] = e_s1_fall
-let edges[28] = e_s1b_rise
-let edges[29] = e_s1b_fall
-let edges[30] = e_h1_rise
-let edges[31] = e_h1_fall
-let edges[32] = e_h1b_rise
-let edges[33] = e_h1b_fall
-let edges[34] = e_s2_rise
-let edges[35] = e_s2_fall
-let edges[36] = e_s2b_rise
-let edges[37] = e_s2b_fall
-let edges[38] = e_h2_rise
-let edges[39] = e_h2_fall
-let edges[40] = e_h2b_rise
-let edges[41] = e_h2b_fall
-let edges[42] = e_s3_rise
-let edges[43] = e_s3_fall
-let edges[44] = e_s3b_rise
-let edges[45] = e_s3b_fall
-let edges[46] = e_h3_rise
-let edges[47] = e_h3_fall
-let edges[48] = e_h3b_rise
-let edges[49] = e_h3b_fall
-
-let readings = vector(97)
-let readings[0] = t_p1_fall_2590
-let readings[1] = t_p1b_rise_2590
-let readings[2] = t_p1d_fall_2590
-let readings[3] = t_p1db_rise_2590
-let readings[4] = t_s0_fall_2590
-let readings[5] = t_s1_fall_2590
-let readings[6] = t_s2_fall_2590
-let readings[7] = t_s3_fall_2590
-let readings[8] = t_s0b_rise_2590
-let readings[9] = t_s1b_rise_2590
-let readings[10] = t_s2b_rise_2590
-let readings[11] = t_s3b_rise_2590
-let readings[12] = t_p2_rise_2590
-let readings[13] = t_p2b_fall_2590
-let readings[14] = t_h0_rise_2590
-let readings[15] = t_h1_rise_2590
-let readings[16] = t_h2_rise_2590
-let readings[17] = t_h3_rise_2590
-let readings[18] = t_h0b_fall_2590
-let readings[19] = t_h1b_fall_2590
-let readings[20] = t_h2b_fall_2590
-let readings[21] = t_h3b_fall_2590
-let readings[22] = t_p1e_fall_2590
-let readings[23] = t_p2_fall_2990
-let readings[24] = t_p2b_rise_2990
-let readings[25] = t_h0_fall_2990
-let readings[26] = t_h1_fall_2990
-let readings[27] = t_h2_fall_2990
-let readings[28] = t_h3_fall_2990
-let readings[29] = t_h0b_rise_2990
-let readings[30] = t_h1b_rise_2990
-let readings[31] = t_h2b_rise_2990
-let readings[32] = t_h3b_rise_2990
-let readings[33] = t_p1_rise_2990
-let readings[34] = t_p1b_fall_2990
-let readings[35] = t_p1e_rise_2990
-let readings[36] = t_s0_rise_2990
-let readings[37] = t_s1_rise_2990
-let readings[38] = t_s2_rise_2990
-let readings[39] = t_s3_rise_2990
-let readings[40] = t_s0b_fall_2990
-let readings[41] = t_s1b_fall_2990
-let readings[42] = t_s2b_fall_2990
-let readings[43] = t_s3b_fall_2990
-let readings[44] = t_strobe_fall_2990
-let readings[45] = t_p1d_rise_2990
-let readings[46] = t_p1db_fall_2990
-let readings[47] = e_p1_rise
-let readings[48] = e_p1_fall
-let readings[49] = e_p1b_rise
-let readings[50] = e_p1b_fall
-let readings[51] = e_p1e_rise
-let readings[52] = e_p1e_fall
-let readings[53] = e_p1eb_rise
-let readings[54] = e_p1eb_fall
-let readings[55] = e_p1d_rise
-let readings[56] = e_p1d_fall
-let readings[57] = e_p1db_rise
-let readings[58] = e_p1db_fall
-let readings[59] = e_p2_rise
-let readings[60] = e_p2_fall
-let readings[61] = e_p2b_rise
-let readings[62] = e_p2b_fall
-let readings[63] = e_strobe_rise
-let readings[64] = e_strobe_fall
-let readings[65] = e_s0_rise
-let readings[66] = e_s0_fall
-let readings[67] = e_s0b_rise
-let readings[68] = e_s0b_fall
-let readings[69] = e_h0_rise
-let readings[70] = e_h0_fall
-let readings[71] = e_h0b_rise
-let readings[72] = e_h0b_fall
-let readings[73] = e_s1_rise
-let readings[74] = e_s1_fall
-let readings[75] = e_s1b_rise
-let readings[76] = e_s1b_fall
-let readings[77] = e_h1_rise
-let readings[78] = e_h1_fall
-let readings[79] = e_h1b_rise
-let readings[80] = e_h1b_fall
-let readings[81] = e_s2_rise
-let readings[82] = e_s2_fall
-let readings[83] = e_s2b_rise
-let readings[84] = e_s2b_fall
-let readings[85] = e_h2_rise
-let readings[86] = e_h2_fall
-let readings[87] = e_h2b_rise
-let readings[88] = e_h2b_fall
-let readings[89] = e_s3_rise
-let readings[90] = e_s3_fall
-let readings[91] = e_s3b_rise
-let readings[92] = e_s3b_fall
-let readings[93] = e_h3_rise
-let readings[94] = e_h3_fall
-let readings[95] = e_h3b_rise
-let readings[96] = e_h3b_fall
-
-let gap_fall = (vecmin(fall_on) - vecmax(fall_off)) * 1e9
-let gap_rise = (vecmin(rise_on) - vecmax(rise_off)) * 1e9
+let gap_fall = (fall_on - fall_off) * 1e9
+let gap_rise = (rise_on - rise_off) * 1e9
 let nonoverlap = gap_fall
 let max_gap = gap_rise
 if gap_rise < gap_fall
   let nonoverlap = gap_rise
   let max_gap = gap_fall
 end
-let p1e_lead = (t_p1_fall_2590 - t_p1e_fall_2590) * 1e9
+let p1e_lead = (after_fall_p1 - after_fall_p1e) * 1e9
 
 * the output short closes on whichever of its gates moves first
-let short_close = t_p1d_rise_2990
-if t_p1db_fall_2990 < short_close
-  let short_close = t_p1db_fall_2990
+let short_close = after_rise_p1d
+if after_rise_p1db < short_close
+  let short_close = after_rise_p1db
 end
-let strobe_gap = (short_close - t_strobe_fall_2990) * 1e9
-let edge = vecmax(edges) * 1e9
+let strobe_gap = (short_close - after_rise_strobe) * 1e9
+let edge = edge * 1e9
 
-if vecmax(readings) < 0.5
+if missing = 0
   echo "nonoverlap_ns = $&nonoverlap"
   echo "p1e_lead_ns = $&p1e_lead"
   echo "strobe_gap_ns = $&strobe_gap"
   echo "max_gap_ns = $&max_gap"
   echo "edge_ns = $&edge"
 else
-  echo "phases: a crossing was not found, no figures printed"
+  echo "phases: $&missing crossings were not found, no figures printed"
 end
 .endc
 
