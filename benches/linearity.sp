@@ -4,21 +4,12 @@ finegain linearity: gain of all 16 codes from the next stage's held samples
 * ======================================================================
 .include ../cells/finegain.spice
 .include next_stage.spice
-
-* ----------------------------------------------------------------------
-* Supplies, bias current and references
-* ----------------------------------------------------------------------
-vdd   vdd   0     {vdd}
-vss   vss   0     0
-ibias vdd   ibias 5u
-vvocm vocms 0     0.9
-rvocm vocms vocm  500
+.include whole_stage.spice
 
 * ----------------------------------------------------------------------
 * Clock: sampling phase first, falling edge at 600 ns
 * ----------------------------------------------------------------------
 vclk  clks  0     pulse({vdd} 0 600n 1n 1n 399n 1u)
-rclk  clks  clk   50
 
 * ----------------------------------------------------------------------
 * Gain bits: a binary count, one code every two cycles from cycle 3
@@ -46,24 +37,11 @@ rip   vips  inp   2k
 rin   vins  inn   2k
 
 * ----------------------------------------------------------------------
-* Stage and next stage
+* Next stage
 * ----------------------------------------------------------------------
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
-+ finegain
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
-* The sense capacitors of the common-mode feedback start with the charge
-* they hold once settled (outputs at 0.9 V, vcmfb at vbncm), because the
-* loop otherwise takes ten cycles or more to pull the outputs off a rail.
-.param vcmfb0 = 0.6
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.vcmfb)={vcmfb0}
-
 .control
-set num_threads=1
-op
-let settled_vcmfb = v(xdut.xcore.vbncm)
-alterparam vcmfb0 = $&settled_vcmfb
-reset
 save v(clks) v(vips) v(vins) v(g3s) v(g2s) v(g1s) v(g0s) v(outp) v(outn)
 + v(holdp) v(holdn) v(bottomp) v(bottomn)
 tran 1n 35.06u 0 10n

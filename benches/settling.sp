@@ -4,18 +4,10 @@ finegain settling: full-scale step at code 15 against a 5 us amplify phase
 * ======================================================================
 .include ../cells/finegain.spice
 .include next_stage.spice
+.include whole_stage.spice
 
 * Half of the 1 V differential full scale, per side, at code 15
 .param x15 = {0.25*(87.5-15)/(87.5+15)}
-
-* ----------------------------------------------------------------------
-* Supplies, bias current and references
-* ----------------------------------------------------------------------
-vdd   vdd   0     {vdd}
-vss   vss   0     0
-ibias vdd   ibias 5u
-vvocm vocms 0     0.9
-rvocm vocms vocm  500
 
 * ----------------------------------------------------------------------
 * Clock: three normal cycles, then normal and 5 us amplify phases
@@ -30,7 +22,6 @@ vclk  clks  0     pwl(0 {vdd}
 + 4.6u {vdd}  4.601u 0  9.6u 0  9.601u {vdd}
 + 10.2u {vdd} 10.201u 0 10.6u 0 10.601u {vdd}
 + 11.2u {vdd} 11.201u 0 16.2u 0 16.201u {vdd})
-rclk  clks  clk   50
 
 * ----------------------------------------------------------------------
 * Input: zero, then +x for cycles 3 and 4, -x for cycles 5 and 6
@@ -51,24 +42,11 @@ rg2   gs    gain2 1k
 rg3   gs    gain3 1k
 
 * ----------------------------------------------------------------------
-* Stage and next stage
+* Next stage
 * ----------------------------------------------------------------------
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
-+ finegain
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
-* The sense capacitors of the common-mode feedback start with the charge
-* they hold once settled (outputs at 0.9 V, vcmfb at vbncm), because the
-* loop otherwise takes ten cycles or more to pull the outputs off a rail.
-.param vcmfb0 = 0.6
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.vcmfb)={vcmfb0}
-
 .control
-set num_threads=1
-op
-let settled_vcmfb = v(xdut.xcore.vbncm)
-alterparam vcmfb0 = $&settled_vcmfb
-reset
 save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn)
 tran 1n 16.26u 0 10n
 let clk  = v(clks)

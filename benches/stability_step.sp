@@ -4,18 +4,10 @@ finegain stability_step: phase margin from the overshoot of a small step
 * ======================================================================
 .include ../cells/finegain.spice
 .include next_stage.spice
+.include whole_stage.spice
 
 * 20 mV differential at the output keeps the loop out of slewing
 .param xs15 = {0.01*(87.5-15)/(87.5+15)}
-
-* ----------------------------------------------------------------------
-* Supplies, bias current and references
-* ----------------------------------------------------------------------
-vdd   vdd   0     {vdd}
-vss   vss   0     0
-ibias vdd   ibias 5u
-vvocm vocms 0     0.9
-rvocm vocms vocm  500
 
 * ----------------------------------------------------------------------
 * Clock: three normal cycles, then a 2 us amplify phase
@@ -25,7 +17,6 @@ vclk  clks  0     pwl(0 {vdd}
 + 1.6u {vdd} 1.601u 0 2.0u 0 2.001u {vdd}
 + 2.6u {vdd} 2.601u 0 3.0u 0 3.001u {vdd}
 + 3.6u {vdd} 3.601u 0 5.6u 0 5.601u {vdd})
-rclk  clks  clk   50
 
 vx    xs    0     pwl(0 0 3.05u 0 3.051u {xs15})
 bip   vips  0     v = 0.9 + v(xs)
@@ -38,22 +29,9 @@ rg1   gs    gain1 1k
 rg2   gs    gain2 1k
 rg3   gs    gain3 1k
 
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
-+ finegain
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
-* The sense capacitors of the common-mode feedback start with the charge
-* they hold once settled (outputs at 0.9 V, vcmfb at vbncm), because the
-* loop otherwise takes ten cycles or more to pull the outputs off a rail.
-.param vcmfb0 = 0.6
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.vcmfb)={vcmfb0}
-
 .control
-set num_threads=1
-op
-let settled_vcmfb = v(xdut.xcore.vbncm)
-alterparam vcmfb0 = $&settled_vcmfb
-reset
 save v(outp) v(outn)
 tran 0.1n 5.55u 0 0.5n
 let vd = v(outp) - v(outn)

@@ -4,6 +4,7 @@ finegain thd: coherent sine at code 15, 1 Vpp differential output
 * ======================================================================
 .include ../cells/finegain.spice
 .include next_stage.spice
+.include whole_stage.spice
 
 * 7 cycles in 64 samples at 1 MS/s, 1 Vpp differential at code 15
 .param fin   = {7e6/64}
@@ -11,19 +12,9 @@ finegain thd: coherent sine at code 15, 1 Vpp differential output
 .param vcmin = 0.9
 
 * ----------------------------------------------------------------------
-* Supplies, bias current and references
-* ----------------------------------------------------------------------
-vdd   vdd   0     {vdd}
-vss   vss   0     0
-ibias vdd   ibias 5u
-vvocm vocms 0     0.9
-rvocm vocms vocm  500
-
-* ----------------------------------------------------------------------
 * Clock: sampling phase first, falling edge at 600 ns
 * ----------------------------------------------------------------------
 vclk  clks  0     pulse({vdd} 0 600n 1n 1n 399n 1u)
-rclk  clks  clk   50
 
 * ----------------------------------------------------------------------
 * Input sine around vcmin
@@ -44,24 +35,11 @@ rg2   gs    gain2 1k
 rg3   gs    gain3 1k
 
 * ----------------------------------------------------------------------
-* Stage and next stage
+* Next stage
 * ----------------------------------------------------------------------
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
-+ finegain
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
-* The sense capacitors of the common-mode feedback start with the charge
-* they hold once settled (outputs at 0.9 V, vcmfb at vbncm), because the
-* loop otherwise takes ten cycles or more to pull the outputs off a rail.
-.param vcmfb0 = 0.6
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.vcmfb)={vcmfb0}
-
 .control
-set num_threads=1
-op
-let settled_vcmfb = v(xdut.xcore.vbncm)
-alterparam vcmfb0 = $&settled_vcmfb
-reset
 save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn) v(holdp) v(holdn)
 + v(bottomp) v(bottomn)
 tran 1n 70.05u 0 10n

@@ -1,0 +1,41 @@
+* ======================================================================
+* whole_stage.spice  Stage under test with supplies, testbench
+* ======================================================================
+
+* ----------------------------------------------------------------------
+* Supplies, bias current and references
+* ----------------------------------------------------------------------
+* The bench current is taken from vdd, so it is counted in i(vdd).
+vdd   vdd   0     {vdd}
+vss   vss   0     0
+ibias vdd   ibias 5u
+vvocm vocms 0     0.9
+rvocm vocms vocm  500
+
+* Clock source impedance, driven on clks by the deck's own clock
+rclk  clks  clk   50
+
+* ----------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
++ finegain
+
+* ----------------------------------------------------------------------
+* Settled start of the common-mode feedback
+* ----------------------------------------------------------------------
+* The sense capacitors of the common-mode feedback start with the charge
+* they hold once settled (outputs at 0.9 V, vcmfb at vbncm), because the
+* loop otherwise takes ten cycles or more to pull the outputs off a rail.
+* This control block runs ahead of the deck's own, so the deck must
+* include this file before its .control line.
+.param vcmfb0 = 0.6
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.vcmfb)={vcmfb0}
+
+.control
+set num_threads=1
+op
+let settled_vcmfb = v(xdut.xcore.vbncm)
+alterparam vcmfb0 = $&settled_vcmfb
+reset
+.endc
