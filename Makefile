@@ -9,13 +9,13 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage test pytest signoff lock pending clean
+.PHONY: all stage test pytest signoff mismatch crossings lock pending clean
 
 all: stage
 
 # Whole stage at the typical corner, gain per code
 stage:
-	$(SIGNOFF) sim signoff/finegain.toml function --corner tt
+	$(SIGNOFF) sim signoff/finegain.toml function --corner tt --samples 0
 
 # Measurement tests, then every sign-off configuration
 test: pytest signoff
@@ -34,6 +34,28 @@ signoff:
 	echo "Open items (signoff/pending):"; \
 	grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
 	exit $$status
+
+# ----------------------------------------------------------------------
+# Longer runs outside continuous integration
+# ----------------------------------------------------------------------
+# Their configurations stand in sweeps/, so that the sign-off of
+# signoff/*.toml does not pick them up. They take three jobs by default to
+# leave cores free on a shared machine.
+SWEEP_JOBS ?= 3
+
+mismatch:
+	@mkdir -p build
+	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/mismatch.toml | tee build/mismatch.log
+
+# The array bench has no row at these corners, because its row reads the
+# typical cap corner's unit, so its figures are printed by a plain sim.
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_passives_low,ff_hot_passives_high
+
+crossings:
+	@mkdir -p build
+	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossings.toml | tee build/crossings.log
+	set -o pipefail; $(SIGNOFF) sim -j $(SWEEP_JOBS) --out build/signoff/crossings-array \
+		sweeps/crossings.toml array --corner $(CROSSINGS) | tee -a build/crossings.log
 
 lock:
 	$(SIGNOFF) lock

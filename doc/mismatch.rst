@@ -1,0 +1,106 @@
+==================================
+Fine-gain stage: mismatch runs
+==================================
+
+1 Mismatch
+==========
+
+The gain of the stage is a ratio of MIM units, and its step linearity is
+held with eight fixed-seed mismatch samples at every corner by the
+specification's own row. Matching also sets the absolute gain, through the
+offsets of the summing nodes and the spread of the units, and the output
+common mode, through the offsets of the common-mode feedback. The function
+bench is therefore run with eight samples at tt and at ss_hot, the corner
+with the largest gain error without mismatch, by two project rows in the
+sign-off configuration (function_mismatch and
+output_common_mode_mismatch), so continuous integration holds them.
+
+Settling and THD depend on matching less, and a THD run takes about five
+minutes of CPU time at ss_hot, which is too long for continuous
+integration with eight samples. They are run by ``make mismatch`` from a
+configuration of its own in sweeps/, at ss_hot alone, because that corner
+has the least margin for both rows without mismatch.
+
+Every figure below comes from the schematic with the kit's mismatch models
+switched on. Sample n uses the seed n, so each sample can be run again.
+
+2 Runs
+======
+
+The runs are listed in the next table. Both ran on 2026-12-20 on this
+revision, beside other jobs on the same machine.
+
+=========================  ========  =============================================================================
+Run                        CPU time  Command
+=========================  ========  =============================================================================
+Function with mismatch     1068 s    ``signoff sim -j 3 signoff/finegain.toml function --corner tt,ss_hot --samples 8``
+Settling and THD           3068 s    ``make mismatch``, which runs ``signoff run -j 3 sweeps/mismatch.toml``
+=========================  ========  =============================================================================
+
+The first run also made one run without mismatch at each corner, which is
+given as the nominal line of its table.
+
+3 Gain error and output common mode
+===================================
+
+The figures of the function bench are listed in the next table. The gain
+error is the worst of codes 0, 5, 10 and 15 against G(k), with a limit of
+0.1 dB, and the common-mode error is the distance of the output common mode
+from 0.9 V, with a limit of 30 mV.
+
+=========  ===============  ===============  ===============  ===============
+Sample     Gain error, tt   Common mode, tt  Gain error,      Common mode,
+                                             ss_hot           ss_hot
+=========  ===============  ===============  ===============  ===============
+Nominal    0.00562 dB       3.99 mV          0.02148 dB       2.61 mV
+1          0.00537 dB       17.06 mV         0.02105 dB       15.61 mV
+2          0.00554 dB       5.03 mV          0.02111 dB       6.20 mV
+3          0.00608 dB       4.18 mV          0.02310 dB       2.91 mV
+4          0.00232 dB       11.41 mV         0.01853 dB       10.06 mV
+5          0.00677 dB       3.22 mV          0.02238 dB       4.38 mV
+6          0.00731 dB       26.37 mV         0.02282 dB       24.67 mV
+7          0.00524 dB       11.00 mV         0.02075 dB       9.51 mV
+8          0.00871 dB       11.12 mV         0.02542 dB       9.74 mV
+Worst      0.00871 dB       26.37 mV         0.02542 dB       24.67 mV
+=========  ===============  ===============  ===============  ===============
+
+Both rows are met in every sample. Mismatch moves the gain error by less
+than 0.005 dB, well inside the limit. The common-mode error is another
+matter. It rises from 4 mV to as much as 26.4 mV (tt, sample 6), which
+leaves 3.6 mV of margin against 30 mV. The same seed gives the worst
+figure at both corners, so the figure follows the draw rather than the
+corner.
+
+4 Settling and THD at ss_hot
+============================
+
+The figures of the settling and thd benches at ss_hot are listed in the
+next table. Settling is the worse of the two step directions at the end of
+the 400 ns amplify phase, with a limit of 0.05%, and THD is taken at 1 Vpp
+differential output and code 15, with a limit of -66 dBc.
+
+=========  ================  ============
+Sample     Settling error    THD
+=========  ================  ============
+1          0.00119%          -67.48 dBc
+2          0.00203%          -68.39 dBc
+3          0.00157%          -67.23 dBc
+4          0.00126%          -66.73 dBc
+5          0.00231%          -67.76 dBc
+6          0.00089%          -66.65 dBc
+7          0.00098%          -67.01 dBc
+8          0.00188%          -66.89 dBc
+Worst      0.00231%          -66.65 dBc
+=========  ================  ============
+
+Both rows are met in every sample, and the run's verdict was SIGNOFF PASS.
+The settling error stays more than twenty times below its limit. THD is
+tight. The last sign-off run without mismatch gave -67.3 dBc at ss_hot,
+and with mismatch it lies between -68.39 and -66.65 dBc, so the worst
+sample (seed 6) is only 0.65 dB inside the limit. The run took 22 min 21 s on three cores.
+
+5 Not run
+=========
+
+Mismatch was not run on the noise, stability, startup and power benches,
+nor on settling and THD at tt, ss_cold and ff_hot.
