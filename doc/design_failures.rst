@@ -191,3 +191,14 @@ vcmtop overshoots to 1.24 V, then takes about 5 us to settle at ss_cold
 10 us, as the specification's start-up case does, and is met at every
 corner. The cmfb bench ramps its supply over 1 us. A faster supply step has
 not been made a row, and the overshoot is not mended yet.
+
+18 Non-overlap under 2 ns at ff, -20 C and 1.98 V (open)
+========================================================
+
+The crossing of the fast process, -20 C and 1.98 V gave a smallest
+non-overlap gap of 1.958 ns against the 2 ns row (phases bench, ``make
+crossings``). The gap is set by the return delays of the phase generator,
+which are fastest at that crossing, and no corner of the specification
+runs the fast process cold. Longer return delays would widen both gaps,
+and the largest gap has room up to 8 ns (4.1 ns at the slowest crossing).
+The generator is not mended yet, and the row is on the pending list.
