@@ -96,6 +96,8 @@ pending list, signoff/pending.
 |:--------|:-------------|
 | `make stage` | the whole stage at the typical corner, printing the gain of codes 0, 5, 10 and 15 |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
+| `make mismatch` | settling and THD at ss_hot with eight fixed-seed mismatch samples (sweeps/mismatch.toml), outside continuous integration |
+| `make crossings` | the block benches and the function bench at the crossings of the supply and temperature ranges (sweeps/crossings.toml), outside continuous integration |
 
 `make test` is what continuous integration runs, through .ci/run, and it
 prints the pending list at its end.
@@ -109,4 +111,5 @@ prints the pending list at its end.
 | finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
 | tests/ | pytest tests of the measurement code, and their records in tests/cases/ |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | error budget, design review, and notes on design failures |
+| sweeps/ | configurations of the longer runs, which continuous integration does not make |
+| doc/ | error budget, design review, notes on design failures, and the mismatch and crossing runs |
