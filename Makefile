@@ -14,8 +14,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: stage
 
 # Whole stage at the typical corner, gain per code
+# The supply is set, because the function row at 1.62 V would otherwise add
+# a second run at tt.
 stage:
-	$(SIGNOFF) sim signoff/finegain.toml function --corner tt --samples 0
+	$(SIGNOFF) sim signoff/finegain.toml function --corner tt --samples 0 --at vdd=1.8
 
 # Measurement tests, then every sign-off configuration
 test: pytest signoff
