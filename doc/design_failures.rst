@@ -135,7 +135,7 @@ ss_cold, shorter ones (w = 0.6 um, l = 3.6 um) broke settling at ss_cold,
 and a wider input pair or a larger tail gained less than 10 uV.
 
 13 Common-mode feedback stuck when vbncm is high
-===============================================
+================================================
 
 One version with nfet_01v8 sinks in strong inversion raised vbncm to 0.85 V
 at ss_cold. The minimum-size NMOS gate-side switches of the common-mode
