@@ -29,7 +29,8 @@ XMP6     request2            return1             request2_mid        vdd  sky130
 XMN5     request2            clock               vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMN6     request2            return1             vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 
-* return delays, L = 1 for about 0.45 ns a stage at ff_hot
+* Return delays, eight stages of L = 1 um, about 0.45 ns a stage at ff_hot
+* and 0.3 ns at ff, -20 C and 1.98 V, where six stages left 1.96 ns of gap.
 XMN7     return1_1           p1                  vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 XMP7     return1_1           p1                  vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 XMN8     return1_2           return1_1           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
@@ -40,8 +41,12 @@ XMN10    return1_4           return1_3           vss                 vss  sky130
 XMP10    return1_4           return1_3           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 XMN11    return1_5           return1_4           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 XMP11    return1_5           return1_4           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-XMN12    return1             return1_5           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XMP12    return1             return1_5           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMN46    return1_6           return1_5           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMP46    return1_6           return1_5           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMN47    return1_7           return1_6           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMP47    return1_7           return1_6           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMN12    return1             return1_7           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMP12    return1             return1_7           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
 XMN13    return2_1           p2                  vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 XMP13    return2_1           p2                  vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
@@ -53,8 +58,12 @@ XMN16    return2_4           return2_3           vss                 vss  sky130
 XMP16    return2_4           return2_3           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 XMN17    return2_5           return2_4           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 XMP17    return2_5           return2_4           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
-XMN18    return2             return2_5           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
-XMP18    return2             return2_5           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMN48    return2_6           return2_5           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMP48    return2_6           return2_5           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMN49    return2_7           return2_6           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMP49    return2_7           return2_6           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XMN18    return2             return2_7           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XMP18    return2             return2_7           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 
 * ----------------------------------------------------------------------
 * Early phase p1e

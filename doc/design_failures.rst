@@ -244,3 +244,14 @@ ss_hot at 36.4 ns against 40 ns. The NMOS cascodes were kept at 4/1 um,
 because 6/1.5 um added 6 uV through their gate capacitance on the folding
 node. The estimate is 264 uV at ff_hot and 241 uV at tt (noise bench, 85 C),
 and power at tt rose from 122 to 129 uW (power bench).
+
+21 Non-overlap under 2 ns at ff, -20 C and 1.98 V
+=================================================
+
+The crossing of the fast process, -20 C and 1.98 V gave a smallest
+non-overlap gap of 1.958 ns against the 2 ns row (phases bench, ``make
+crossings``). The gaps are set by the phase generator's return delays,
+which are fastest there, and no corner of the specification runs the fast
+process cold. Each return chain now has eight inverters of l = 1 um instead
+of six. The gap is 2.68 ns at that crossing and 3.22 ns at ff_hot, and the
+largest gap is 5.62 ns at ss_cold against its 8 ns row (phases bench).
