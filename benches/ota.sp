@@ -109,9 +109,9 @@ Edrain  drain    0        xotak.tail 0 1
 Vrep0   drain    drain0   0
 Vrep1   drain    drain1   0
 Vrep2   drain    drain2   0
-XREP0   drain0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XREP1   drain1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XREP2   drain2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREP0   drain0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=28 mult=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREP1   drain1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=28 mult=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XREP2   drain2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=28 mult=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ XC2  vbncm  vss                sky130_fd_pr__cap_mim_m3_1     w=2.09 l=2.09 m=20
 
 XN3  vbp    vbnc   nsrc   vss  sky130_fd_pr__nfet_01v8     w=4    l=1              ad=1.16   as=1.16   pd=8.58 ps=8.58
 XN4  nsrc   vbn    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=6              ad=0.29   as=0.29   pd=2.58 ps=2.58
-XP1  pref   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=1              ad=0.58   as=0.58   pd=4.58 ps=4.58
+XP1  pref   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=2              ad=1.16   as=1.16   pd=8.58 ps=8.58
 XP2  vbp    vbpc   pref   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5            ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------
@@ -39,7 +39,7 @@ XP4  vbpc   vbpc   ptri   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5         
 
 * triode device puts the sink drains at 0.35 to 0.44 V, about 0.2 V
 * above the VDSAT of the sinks and 0.2 V below the lowest output
-XP5  pcas   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=1              ad=0.58   as=0.58   pd=4.58 ps=4.58
+XP5  pcas   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=2              ad=1.16   as=1.16   pd=8.58 ps=8.58
 XP6  vbnc   vbpc   pcas   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5            ad=0.58   as=0.58   pd=4.58 ps=4.58
 XN6  vbnc   vbnc   ntri   vss  sky130_fd_pr__nfet_01v8     w=4    l=1              ad=1.16   as=1.16   pd=8.58 ps=8.58
 XN7  ntri   vbnc   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=9              ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,7 +57,7 @@ XN8  vbp    ibias  vcmtop vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4           
 * Summing-node reference
 * ----------------------------------------------------------------------
 
-XP7  ptop   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=1   m=2 mult=2 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XP7  ptop   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=2   m=2 mult=2 ad=1.16   as=1.16   pd=8.58 ps=8.58
 XP8  vcmtop vbpc   ptop   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5 m=2 mult=2 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * 2 uA into 125 kOhm of res_high_po gives 0.25 V

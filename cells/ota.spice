@@ -8,8 +8,10 @@
 * Input stage
 * ----------------------------------------------------------------------
 
-* tail 28 uA, 1 uA a unit like the bias branches
-XM0  tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=1   m=28 mult=28 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Tail 28 uA, 1 uA a unit like the bias branches. The PMOS units are
+* 4/2 um rather than 2/1 um, because their mismatch against the sinks is
+* taken up by vcmfb and lands on the output common mode one for one.
+XM0  tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2   m=28 mult=28 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * weak inversion for gm/Id near 14 at ss_hot, 0.1 pF a side at the summing node
 XM1  foldp sump  tail  tail  sky130_fd_pr__pfet_01v8     w=5   l=0.5 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -20,8 +22,8 @@ XM2  foldn sumn  tail  tail  sky130_fd_pr__pfet_01v8     w=5   l=0.5 m=10 mult=1
 * ----------------------------------------------------------------------
 
 * 14 uA a side, half the tail, so that slewing does not cut off a cascode
-XM3  loadp vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=1   m=14 mult=14 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XM4  loadn vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2   l=1   m=14 mult=14 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XM3  loadp vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2   m=14 mult=14 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XM4  loadn vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4   l=2   m=14 mult=14 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * L = 1 um keeps the output resistance up at the top of the swing at
 * ss_hot and 1.62 V, where 0.5 um cost 3 dB of gain

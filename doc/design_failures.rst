@@ -255,3 +255,19 @@ which are fastest there, and no corner of the specification runs the fast
 process cold. Each return chain now has eight inverters of l = 1 um instead
 of six. The gap is 2.68 ns at that crossing and 3.22 ns at ff_hot, and the
 largest gap is 5.62 ns at ss_cold against its 8 ns row (phases bench).
+
+22 Output common mode with mismatch near its limit
+==================================================
+
+With eight fixed-seed mismatch samples, the output common-mode error
+reached 24.6 mV at tt against 30 mV (function bench). The switched-capacitor
+common-mode feedback holds the sense capacitors at vocm - vbncm, so the
+output common mode moves one for one with whatever offset vcmfb needs to
+balance the OTA's currents. The largest imbalance came from the PMOS
+current sources (tail, loads and the bias network's references, units of
+2/1 um at 1 uA), whose threshold mismatch moves every PMOS current against
+the NMOS sinks. The cmfb bench reproduced the spread (8.9 to 27.9 mV in
+eight samples). Every PMOS current source is now a 4/2 um unit, the same
+W/L with twice the area, which gave 4.4 to 14.4 mV in the cmfb bench and
+0.3 to 10.6 mV in the function bench at tt. Its gain at ss_hot is 72.5 dB
+and its noise at ff_hot 263.7 uV (ota and noise benches).
