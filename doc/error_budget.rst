@@ -70,3 +70,97 @@ The function rows are 25 times looser than the sum of the contributions
 above (about 0.02 dB), so the absolute gain is set by the capacitor ratio
 and the OTA gain, and the budget leaves room for the extracted layout's
 parasitics.
+
+4 Gain read through the next stage
+==================================
+
+The function bench reads each gain from the next stage's held samples, the
+voltage across its 1 pF sampling capacitors 20 ns after the amplify phase.
+The held sample is not exactly the stage's output. At tt it is 0.10% larger,
+which adds about 0.009 dB to every code, and this is the gain offset seen at
+code 0, where the capacitor ratio is exactly 1.
+
+4.1 Mechanism
+-------------
+
+The next stage opens its bottom-plate switch (nfet_01v8, 8/0.15 um) as strobe
+falls and its top-plate transmission gate (lvt NMOS 8/0.15 um, PMOS
+16/0.15 um) about 1.2 ns later. Between the two edges the capacitor floats,
+and its two plates see only the junction and overlap capacitance of the
+switches. The channel charge that the transmission gate releases as it
+opens depends on the output level, and it lifts the floating pair by about
++90 mV on the high side and -110 mV on the low side. The drain capacitance
+of the bottom-plate switch, about 7 fF, turns part of that lift into a
+change of the voltage across the capacitor, in the direction of the signal.
+A smaller step of the opposite sign occurs at the bottom-plate edge itself,
+which the stage's own p2 edge follows by about 0.1 ns. That step also
+vanishes when the transmission gate is made ideal, and its cause was not
+isolated further.
+
+The differential sample at code 0 moves as listed in the next table (the
+odd part of a positive and a negative step, 0.4 V differential output).
+
+=======================================  ==============  ==================
+Instant                                  Sample (mV)     Against output
+=======================================  ==============  ==================
+Before strobe (output 399.824 mV)        399.824         0
+Bottom-plate switch open                 398.823         -0.25%
+Transmission gate open, as read          400.259         +0.109%
+=======================================  ==============  ==================
+
+4.2 Runs
+--------
+
+The runs below are the function bench at tt on the schematic, and copies of
+it in which the next stage's switches were replaced by ideal ngspice
+switches (500 Ohm for the gate, 50 Ohm for the bottom-plate switch, no
+charge and no junction). The stage itself is the same in every run. The gain
+errors against G(k) are listed in the next table, in dB. The stage's output
+is read 2 ns before the end of the amplify phase.
+
+=========================================  =========  =========  =========  =========
+Run                                        Code 0     Code 5     Code 10    Code 15
+=========================================  =========  =========  =========  =========
+Function bench, held sample                +0.00562   +0.00412   +0.00468   +0.00418
+Function bench, stage output               -0.00386   -0.00396   -0.00414   -0.00433
+Ideal transmission gate, held sample       -0.00368   -0.00381   -0.00396   -0.00415
+Ideal bottom-plate switch, held sample     -0.00472   -0.00481   -0.00496   -0.00516
+Both ideal, held sample                    -0.00388   -0.00402   -0.00415   -0.00434
+=========================================  =========  =========  =========  =========
+
+With an ideal transmission gate the held sample lies within 0.0002 dB of the
+output at every code, and code 0 reads -0.0037 dB. The stage's output alone
+agrees with finite OTA gain within 0.0002 dB (section 4.3), so no other
+mechanism of that size is left in the stage. The read adds 0.0095, 0.0081,
+0.0088 and 0.0085 dB at codes 0, 5, 10 and 15. The spread of 0.0014 dB is of
+the order of the simulation's own accuracy at reltol 1e-4.
+
+4.3 Form for the model
+----------------------
+
+The gain that the function bench reads at code k is, to within 0.0014 dB at
+the four codes above,
+
+.. math::
+
+   G_{read}(k) = \frac{87.5 + k}{87.5 - k}
+                 \left(1 - \frac{175 + p}{(87.5 - k)\,A}\right)(1 + \varepsilon)
+
+where the middle factor is finite OTA gain with the feedback factor
+(87.5 - k)/(175 + p), and the last is the next stage's read. The values at
+tt are given in the next table.
+
+=========  ==========  ================================================
+Symbol     Value       Source
+=========  ==========  ================================================
+A          4930        ota bench, 73.8 dB at +/-0.25 V a side, tt
+p          10 units    summing-node capacitance, 100 fF, estimate
+epsilon    1.0e-3      function bench, held sample against output, tt
+=========  ==========  ================================================
+
+The read term belongs to the testbench's model of the next stage, not to the
+stage, and a real next stage that transfers the charge of its bottom plate
+would see a different term. It was measured at tt and 0.4 V differential
+output only. It is not yet known at the other corners or amplitudes, so a
+model that must agree with the transistors there needs the same two readings
+(held sample and output) from the function bench at each corner.
