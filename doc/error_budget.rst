@@ -85,13 +85,14 @@ code 0, where the capacitor ratio is exactly 1.
 
 The next stage opens its bottom-plate switch (nfet_01v8, 8/0.15 um) as strobe
 falls and its top-plate transmission gate (lvt NMOS 8/0.15 um, PMOS
-16/0.15 um) about 1.2 ns later. Between the two edges the capacitor floats,
-and its two plates see only the junction and overlap capacitance of the
-switches. The channel charge that the transmission gate releases as it
-opens depends on the output level, and it lifts the floating pair by about
-+90 mV on the high side and -110 mV on the low side. The drain capacitance
-of the bottom-plate switch, about 7 fF, turns part of that lift into a
-change of the voltage across the capacitor, in the direction of the signal.
+16/0.15 um) about 1.2 ns later. Once both are open, the two plates see only
+the junction and overlap capacitance of the switches. The channel charge
+that the transmission gate releases as it opens depends on the output
+level, and it lifts the floating pair by about +90 mV on the high side and
+-110 mV on the low side. The drain capacitance of the bottom-plate switch
+turns part of that lift into a change of the voltage across the capacitor,
+in the direction of the signal. The ratio of the two steps puts that
+capacitance near 7 fF.
 A smaller step of the opposite sign occurs at the bottom-plate edge itself,
 which the stage's own p2 edge follows by about 0.1 ns. That step also
 vanishes when the transmission gate is made ideal, and its cause was not
