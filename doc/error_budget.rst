@@ -133,13 +133,13 @@ With an ideal transmission gate the held sample lies within 0.0002 dB of the
 output at every code, and code 0 reads -0.0037 dB. The stage's output alone
 agrees with finite OTA gain within 0.0002 dB (section 4.3), so no other
 mechanism of that size is left in the stage. The read adds 0.0095, 0.0081,
-0.0088 and 0.0085 dB at codes 0, 5, 10 and 15. The spread of 0.0014 dB is of
-the order of the simulation's own accuracy at reltol 1e-4.
+0.0088 and 0.0085 dB at codes 0, 5, 10 and 15. The cause of their spread of
+0.0014 dB was not looked for.
 
 4.3 Form for the model
 ----------------------
 
-The gain that the function bench reads at code k is, to within 0.0014 dB at
+The gain that the function bench reads at code k is, to within 0.0007 dB at
 the four codes above,
 
 .. math::
