@@ -44,17 +44,18 @@ amplifier's inputs, between the summing nodes and the input pair. It gave
 ===============
 
 The stability_step bench applies a 20 mV differential step at code 15 and
-reads the output over a 2 us amplify phase. Copies of it were run at four
-and sixteen times the step. The response is listed in the next table. The
-time constant is the slope of the log of the remaining error between 10% and
-0.1%, where the fit leaves an rms residual of 0.3% or less.
+reads the output over a 2 us amplify phase. Copies of it were run at half,
+four and sixteen times the step. The response is listed in the next table.
+The time constant is the slope of the log of the remaining error between 10%
+and 0.1%, where the fit leaves an rms residual of 0.2% or less.
 
 =========  =============  ==============  ===============  ========
 Step (mV)  Overshoot (%)  10% to 1% (ns)  1% to 0.1% (ns)  Tau (ns)
 =========  =============  ==============  ===============  ========
-20         -0.0004        53.5            53.2             23.2
+10         +0.0004        53.4            53.3             23.2
+20         -0.0004        53.5            53.4             23.2
 80         -0.0001        53.5            53.4             23.2
-320        0.0000         53.7            53.4             23.3
+320        -0.0001        53.7            53.4             23.3
 =========  =============  ==============  ===============  ========
 
 No step overshoots, and each decade of error takes the same 2.30 tau, so the
