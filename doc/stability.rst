@@ -58,13 +58,13 @@ Step (mV)  Overshoot (%)  10% to 1% (ns)  1% to 0.1% (ns)  Tau (ns)
 320        -0.0001        53.7            53.4             23.3
 =========  =============  ==============  ===============  ========
 
-No step overshoots, and each decade of error takes the same 2.30 tau, so the
-response is a single exponential. Its pole lies 1.038 times above the
-6.61 MHz crossover of the loop probe at code 15. In a loop with an
-integrator and one further pole, that ratio needs a damping factor of 2.7,
-which is a margin of 88.0 degrees. A loop with 76.3 degrees (damping 1) has a
-double pole and would take 2.75 and 2.59 time constants of that pole per
-decade, not a constant step.
+No step overshoots by more than 0.0004%, and each decade of error takes the
+same 2.30 tau, so the response is a single exponential. Its pole lies 1.038
+times above the 6.61 MHz crossover of the loop probe at code 15. In a loop
+with an integrator and one further pole, that ratio needs a damping factor
+of 2.7, which is a margin of 88.0 degrees. A loop with 76.3 degrees (damping
+1) has a double pole, and its error would fall by the first two decades in
+2.75 and 2.59 time constants of that pole rather than in equal times.
 
 4 Closed-loop response
 ======================
