@@ -161,7 +161,22 @@ epsilon    1.0e-3      function bench, held sample against output, tt
 
 The read term belongs to the testbench's model of the next stage, not to the
 stage, and a real next stage that transfers the charge of its bottom plate
-would see a different term. It was measured at tt and 0.4 V differential
-output only. It is not yet known at the other corners or amplitudes, so a
-model that must agree with the transistors there needs the same two readings
-(held sample and output) from the function bench at each corner.
+would see a different term. The function bench was also run at the other
+three corners, and the read term was taken there in the same way, as the
+mean over codes 0, 5, 10 and 15 of the held sample's gain against the
+output's. The results are listed in the next table.
+
+=========  ===================  ================  ==============  ===============
+Corner     Held sample, code 0  Output, code 0    Read (dB)       epsilon
+=========  ===================  ================  ==============  ===============
+tt         +0.0056 dB           -0.0039 dB        0.0087          1.00e-3
+ss_cold    +0.0112 dB           -0.0038 dB        0.0145          1.68e-3
+ss_hot     +0.0215 dB           -0.0042 dB        0.0253          2.92e-3
+ff_hot     +0.0197 dB           -0.0042 dB        0.0239          2.76e-3
+=========  ===================  ================  ==============  ===============
+
+The read term differs by at most 0.0014 dB between codes at any corner. It
+sets the worst function figure (ss_hot), and at the hot corners it is more
+than a quarter of the model's agreement limit of 0.01 dB per code, so the
+model must carry it per corner. It was measured at 0.4 V differential output
+only, and not at other amplitudes.
