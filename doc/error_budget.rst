@@ -177,6 +177,6 @@ ff_hot     +0.0197 dB           -0.0042 dB        0.0239          2.76e-3
 
 The read term differs by at most 0.0014 dB between codes at any corner. It
 sets the worst function figure (ss_hot), and at the hot corners it is more
-than a quarter of the model's agreement limit of 0.01 dB per code, so the
-model must carry it per corner. It was measured at 0.4 V differential output
+than twice the specification's limit of 0.01 dB on the model's agreement
+per code, so the model must carry it per corner. It was measured at 0.4 V differential output
 only, and not at other amplitudes.
