@@ -15,7 +15,7 @@ for 60 degrees of phase margin in the differential loop and 55 degrees in
 the common-mode loop.
 
 Every figure below comes from the schematic at tt (1.8 V, 27 C). The copies
-of benches named in sections 3 to 5 were run outside the sign-off set, at
+of benches named in sections 2 to 4 were run outside the sign-off set, at
 tt only, and are not part of it.
 
 2 Margin from the loop probe
@@ -101,7 +101,8 @@ measurement. It will read the same at any corner where the margin is above
 76.3 degrees.
 
 The phase margin of the differential loop at tt is 87.8 degrees, as the loop
-probe gives. The step, the probe at the amplifier's inputs and the
-closed-loop response agree with it within about a degree. The step row
-(at least 60 degrees) is still met, because the true margin exceeds the
-bound.
+probe gives. The other runs agree with it. The probe at the amplifier's
+inputs gives the same figures, the step's time constant gives 88.0 degrees,
+and the closed-loop phase lies within 2 degrees of that of an 88-degree
+loop. The step row (at least 60 degrees) still judges correctly, because a
+margin below 76.3 degrees would overshoot and be converted.
