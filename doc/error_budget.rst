@@ -69,7 +69,8 @@ cancel by reading each code at a positive and a negative input.
 The function rows are 25 times looser than the sum of the contributions
 above (about 0.02 dB), so the absolute gain is set by the capacitor ratio
 and the OTA gain, and the budget leaves room for the extracted layout's
-parasitics.
+parasitics. The function bench adds a term of its own, from the next stage's
+sampling, which section 4 gives.
 
 4 Gain read through the next stage
 ==================================
