@@ -77,30 +77,32 @@ sampling, which section 4 gives.
 
 The function bench reads each gain from the next stage's held samples, the
 voltage across its 1 pF sampling capacitors 20 ns after the amplify phase.
-The held sample is not exactly the stage's output. At tt it is 0.10% larger,
-which adds about 0.009 dB to every code, and this is the gain offset seen at
-code 0, where the capacitor ratio is exactly 1.
+The held sample is not exactly the stage's output. With the next stage's
+first bottom-plate switch (8/0.15 um) it was 0.10% larger at tt, which
+added about 0.009 dB to every code and was the whole gain offset seen at
+code 0, where the capacitor ratio is exactly 1. With the 1/0.15 um switch
+now used the term is 0.0042 to 0.0053 dB at every corner.
 
 4.1 Mechanism
 -------------
 
-The next stage opens its bottom-plate switch (nfet_01v8, 8/0.15 um) as strobe
-falls and its top-plate transmission gate (lvt NMOS 8/0.15 um, PMOS
-16/0.15 um) about 1.2 ns later. Once both are open, the two plates see only
-the junction and overlap capacitance of the switches. The channel charge
-that the transmission gate releases as it opens depends on the output
-level, and it lifts the floating pair by about +90 mV on the high side and
--110 mV on the low side. The drain capacitance of the bottom-plate switch
-turns part of that lift into a change of the voltage across the capacitor,
-in the direction of the signal. The ratio of the two steps puts that
-capacitance near 7 fF.
-A smaller step of the opposite sign occurs at the bottom-plate edge itself,
-which the stage's own p2 edge follows by about 0.1 ns. That step also
-vanishes when the transmission gate is made ideal, and its cause was not
-isolated further.
+The next stage opens its bottom-plate switch as strobe falls and its
+top-plate transmission gate (lvt NMOS 8/0.15 um, PMOS 16/0.15 um) about
+1.2 ns later. Once both are open, the two plates see only the junction and
+overlap capacitance of the switches. The channel charge that the
+transmission gate releases as it opens depends on the output level, and it
+lifts the floating pair by about +90 mV on the high side and -110 mV on the
+low side. The drain capacitance of the bottom-plate switch turns part of
+that lift into a change of the voltage across the capacitor, in the
+direction of the signal. With the 8 um switch the ratio of the two steps
+put that capacitance near 7 fF. A smaller step of the opposite sign occurs
+at the bottom-plate edge itself, which the stage's own p2 edge follows by
+about 0.1 ns. That step also vanishes when the transmission gate is made
+ideal, and its cause was not isolated further.
 
-The differential sample at code 0 moves as listed in the next table (the
-odd part of a positive and a negative step, 0.4 V differential output).
+The differential sample at code 0 moved as listed in the next table (8 um
+switch, the odd part of a positive and a negative step, 0.4 V differential
+output).
 
 =======================================  ==============  ==================
 Instant                                  Sample (mV)     Against output
@@ -113,12 +115,13 @@ Transmission gate open, as read          400.259         +0.109%
 4.2 Runs
 --------
 
-The runs below are the function bench at tt on the schematic, and copies of
-it in which the next stage's switches were replaced by ideal ngspice
-switches (500 Ohm for the gate, 50 Ohm for the bottom-plate switch, no
-charge and no junction). The stage itself is the same in every run. The gain
-errors against G(k) are listed in the next table, in dB. The stage's output
-is read 2 ns before the end of the amplify phase.
+The runs below are the function bench at tt on the schematic with the 8 um
+bottom-plate switch, and copies of it in which the next stage's switches
+were replaced by ideal ngspice switches (500 Ohm for the gate, 50 Ohm for
+the bottom-plate switch, no charge and no junction). The stage itself is
+the same in every run. The gain errors against G(k) are listed in the next
+table, in dB. The stage's output is read 2 ns before the end of the amplify
+phase.
 
 =========================================  =========  =========  =========  =========
 Run                                        Code 0     Code 5     Code 10    Code 15
@@ -133,15 +136,28 @@ Both ideal, held sample                    -0.00388   -0.00402   -0.00415   -0.0
 With an ideal transmission gate the held sample lies within 0.0002 dB of the
 output at every code, and code 0 reads -0.0037 dB. The stage's output alone
 agrees with finite OTA gain within 0.0002 dB (section 4.3), so no other
-mechanism of that size is left in the stage. The read adds 0.0095, 0.0081,
-0.0088 and 0.0085 dB at codes 0, 5, 10 and 15. The cause of their spread of
-0.0014 dB was not looked for.
+mechanism of that size is left in the stage.
+
+The same mechanism set the third harmonic of the held samples at ss_hot,
+which a 1 um switch moved from -67.3 to -80.7 dBc (thd bench). The function
+bench with the present stage (OTA with a 28 uA tail and 0.2 pF output
+load, 1 um bottom-plate switch) gives the errors listed in the next table,
+in dB, from the held sample and from the stage's output in the same run.
+
+=========  ========================  ========================  ===============
+Corner     Held, codes 0 and 15      Output, codes 0 and 15    Read, range
+=========  ========================  ========================  ===============
+tt         +0.00092, +0.00067        -0.00327, -0.00378        0.0042 to 0.0045
+ss_cold    +0.00140, +0.00118        -0.00294, -0.00322        0.0043 to 0.0044
+ss_hot     +0.00151, +0.00096        -0.00349, -0.00403        0.0050
+ff_hot     +0.00132, +0.00079        -0.00395, -0.00440        0.0051 to 0.0053
+=========  ========================  ========================  ===============
 
 4.3 Form for the model
 ----------------------
 
 The gain that the function bench reads at code k is, to within 0.0007 dB at
-the four codes above,
+the four codes above (8 um switch, tt),
 
 .. math::
 
@@ -150,7 +166,7 @@ the four codes above,
 
 where the middle factor is finite OTA gain with the feedback factor
 (87.5 - k)/(175 + p), and the last is the next stage's read. The values at
-tt are given in the next table.
+tt with the 8 um switch are given in the next table.
 
 =========  ==========  ================================================
 Symbol     Value       Source
@@ -160,24 +176,11 @@ p          10 units    summing-node capacitance, 100 fF, estimate
 epsilon    1.0e-3      function bench, held sample against output, tt
 =========  ==========  ================================================
 
-The read term belongs to the testbench's model of the next stage, not to the
-stage, and a real next stage that transfers the charge of its bottom plate
-would see a different term. The function bench was also run at the other
-three corners, and the read term was taken there in the same way, as the
-mean over codes 0, 5, 10 and 15 of the held sample's gain against the
-output's. The results are listed in the next table.
-
-=========  ===================  ================  ==============  ===============
-Corner     Held sample, code 0  Output, code 0    Read (dB)       epsilon
-=========  ===================  ================  ==============  ===============
-tt         +0.0056 dB           -0.0039 dB        0.0087          1.00e-3
-ss_cold    +0.0112 dB           -0.0038 dB        0.0145          1.68e-3
-ss_hot     +0.0215 dB           -0.0042 dB        0.0253          2.92e-3
-ff_hot     +0.0197 dB           -0.0042 dB        0.0239          2.76e-3
-=========  ===================  ================  ==============  ===============
-
-The read term differs by at most 0.0014 dB between codes at any corner. It
-sets the worst function figure (ss_hot), and at the hot corners it is more
-than twice the specification's limit of 0.01 dB on the model's agreement
-per code, so the model must carry it per corner. It was measured at 0.4 V differential output
-only, and not at other amplitudes.
+With the 1 um switch, epsilon is 0.49e-3 at tt, 0.50e-3 at ss_cold,
+0.58e-3 at ss_hot and 0.60e-3 at ff_hot (the mean read term of the last
+table), and it differs by at most 0.00015 dB between codes. The read term
+belongs to the testbench's model of the next stage, not to the stage, and a
+real next stage that transfers the charge of its bottom plate would see a
+different term. It is about half of the specification's limit of 0.01 dB on
+the model's agreement per code, so the model must carry it per corner. It
+was measured at 0.4 V differential output only.
