@@ -142,3 +142,60 @@ decks now servo each floating node to its sampling-phase voltage through
 the 10 GOhm. The phase margin from the overshoot of a 20 mV step at code 15
 is a lower bound of 76 degrees, because the step shows no overshoot, which
 agrees with the 87.7 degrees of the small-signal run at tt.
+
+3 Review of the first cut
+=========================
+
+The first whole-stage cut met every row at the four corners, and a review
+of it asked for the four repairs in the next table before the array was
+drawn. The runs named are ``signoff sim signoff/finegain.toml BENCH
+--corner C`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - THD at ss_hot was -67.3 dBc against -66 dBc, noise at ff_hot
+       278 uV against 300 uV, and the OTA's gain at ss_hot 70.6 dB against
+       its 70 dB row, with the drawn array still to add parasitics.
+     - Margin only.
+     - The OTA's curve over the swing accounts for about -94 dBc, so the
+       distortion was traced to the next stage's bottom-plate switch, now
+       1 um wide (-80.7 dBc at ss_hot). The noise deck now reads the whole
+       summing-node capacitance and leaves out the next stage's switches.
+       The OTA got a 0.2 pF output load, a 28 uA tail and longer PMOS
+       cascodes (263.7 uV at ff_hot, 72.5 dB at ss_hot). Design failure
+       notes 18 to 20.
+     - Rows thd, noise and ota_dc_gain at every corner, and the stretch
+       rows thd_stretch (-70 dBc) and noise_stretch (270 uV).
+   * - 12
+     - Code 0 read +0.0056 dB at tt, where the capacitor ratio is 1 and
+       finite OTA gain gives -0.0037 dB.
+     - The model could not agree within 0.01 dB per code.
+     - The next stage's held sample reads the output 0.10% high (error
+       budget, section 4). With the 1 um bottom-plate switch the read term
+       is 0.0042 to 0.0053 dB, and code 0 reads +0.0009 dB at tt.
+     - Function bench, held sample against the stage's output, at the four
+       corners.
+   * - 13
+     - The step bench gave 76 degrees of phase margin at tt and the loop
+       probe 87.8 degrees.
+     - Doubt on the stability rows.
+     - The step bench prints 76.3 degrees, its bound, whenever a step does
+       not overshoot. The loop probe is right, and three other runs agree
+       with it (stability note).
+     - Rows phase_margin_differential, phase_margin_common_mode and
+       phase_margin_step.
+   * - 14
+     - Six transient decks repeated their sources and settled start, and
+       the phases bench read 98 measures one by one.
+     - Maintenance only.
+     - One include (benches/whole_stage.spice) and a loop over the gates in
+       the phases bench, with the same figures at tt before and after.
+     - Every whole-stage row, and ``make crossings`` for the phases bench.
