@@ -1,0 +1,575 @@
+# ======================================================================
+# capacitor_array.py  Common-centroid MIM array and its switches
+# ======================================================================
+"""Writes build/layout/capacitor_array.gds with klayout.db.
+
+Run with the Python that carries the klayout module ($PYTHON_EXE).
+Lengths are in um and are snapped to the 5 nm grid.
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/capacitor_array.gds"
+
+# ----------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "capm": (89, 44),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
+          "met4": (71, 5), "met5": (72, 5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("capacitor_array")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+label_index = {name: layout.layer(*number) for name, number in LABELS.items()}
+
+
+def grid(value):
+    return int(round(value / 0.005)) * 5
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)),
+                                           grid(max(x0, x1)), grid(max(y0, y1))))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    top.shapes(label_index[layer]).insert(db.Text(text, db.Trans(grid(x), grid(y))))
+
+
+# ----------------------------------------------------------------------
+# Array grid
+# ----------------------------------------------------------------------
+
+UNIT = 2.09           # MIM side, w = l
+COLUMN_PITCH = 5.2    # room for four bottom-plate tracks beside each column
+ROW_PITCH = 3.7       # capm to a foreign plate at least 1.34
+COLUMNS = 20
+ROWS = 18
+TRACK_FIRST = 2.39    # from the capm's left edge
+TRACK_PITCH = 0.42
+STRAP = (-0.8, -0.3)  # top-plate strap, left of the capm
+
+P_COLUMNS = [c for c in range(COLUMNS) if c % 4 in (0, 3)]
+N_COLUMNS = [c for c in range(COLUMNS) if c % 4 in (1, 2)]
+
+
+def column_x(column):
+    return (column + 1) * COLUMN_PITCH
+
+
+def row_y(row):
+    return (row + 1) * ROW_PITCH
+
+
+def mirror(slot):
+    return (ROWS - 1 - slot[0], COLUMNS - 1 - slot[1])
+
+
+# ----------------------------------------------------------------------
+# Unit assignment
+# ----------------------------------------------------------------------
+
+def assign_side(side, columns):
+    """Map every inner slot of one side to (top plate, bottom plate)."""
+    top_net = "sum" + side
+    slots = {}
+
+    # half units, a series pair each, in the top inner rows
+    slots[(ROWS - 2, columns[0])] = ("middles" + side, "bottom" + side)
+    slots[(ROWS - 1, columns[0])] = ("middles" + side, top_net)
+    slots[(ROWS - 2, columns[-1])] = ("middlef" + side, "out" + side)
+    slots[(ROWS - 1, columns[-1])] = ("middlef" + side, top_net)
+    slots[mirror((ROWS - 2, columns[0]))] = (top_net, "bottom" + side)
+    slots[mirror((ROWS - 1, columns[0]))] = (top_net, "bottom" + side)
+    slots[mirror((ROWS - 2, columns[-1]))] = (top_net, "out" + side)
+    slots[mirror((ROWS - 1, columns[-1]))] = (top_net, "out" + side)
+
+    # spare slots next to the ring become dummies
+    spare = (ROWS - 1, columns[1])
+    slots[spare] = ("vss", "vss")
+    slots[mirror(spare)] = ("vss", "vss")
+
+    # merged groups in the central column pairs
+    centre, inner = columns[4], columns[3]
+    for row in (5, 7, 9, 11):
+        slots[(row, centre)] = (top_net, "group3" + side)
+        slots[mirror((row, centre))] = (top_net, "group3" + side)
+    for row in (7, 10):
+        slots[(row, inner)] = (top_net, "group2" + side)
+        slots[mirror((row, inner))] = (top_net, "group2" + side)
+    slots[(8, inner)] = (top_net, "group1" + side)
+    slots[mirror((8, inner))] = (top_net, "group1" + side)
+
+    # group 0 is a single unit; its mirror slot takes a sampling unit
+    slots[(8, centre)] = (top_net, "group0" + side)
+    slots[mirror((8, centre))] = (top_net, "bottom" + side)
+
+    # fixed units fill the remaining mirror pairs, interleaved
+    free = sorted(slot for slot in ((r, c) for r in range(ROWS) for c in columns)
+                  if slot not in slots and slot < mirror(slot))
+    sampling_pairs = (87 - 3) // 2
+    for number, slot in enumerate(free):
+        take = (number + 1) * sampling_pairs // len(free) > number * sampling_pairs // len(free)
+        net = "bottom" + side if take else "out" + side
+        slots[slot] = (top_net, net)
+        slots[mirror(slot)] = (top_net, net)
+
+    counts = {}
+    for top_plate, bottom_plate in slots.values():
+        counts[(top_plate, bottom_plate)] = counts.get((top_plate, bottom_plate), 0) + 1
+    expected = {(top_net, "bottom" + side): 87, (top_net, "out" + side): 72,
+                (top_net, "group0" + side): 1, (top_net, "group1" + side): 2,
+                (top_net, "group2" + side): 4, (top_net, "group3" + side): 8}
+    for key, value in expected.items():
+        assert counts.get(key) == value, (key, counts.get(key), value)
+    return slots
+
+
+SLOTS = {}
+SLOTS.update(assign_side("p", P_COLUMNS))
+SLOTS.update(assign_side("n", N_COLUMNS))
+assert len(SLOTS) == ROWS * COLUMNS
+
+# ----------------------------------------------------------------------
+# Unit capacitor
+# ----------------------------------------------------------------------
+
+def draw_unit(x, y):
+    box("capm", x, y, x + UNIT, y + UNIT)
+    box("met3", x - 0.14, y - 0.14, x + UNIT + 0.14, y + UNIT + 0.14)
+    box("met4", x + 0.06, y + 0.06, x + UNIT - 0.06, y + UNIT - 0.06)
+    for i in range(4):
+        for j in range(4):
+            square("via3", x + 0.445 + 0.4 * i, y + 0.445 + 0.4 * j, 0.2)
+
+
+def tie_dummy(x, y):
+    """Top plate to bottom plate, outside the capm."""
+    middle = y + UNIT / 2
+    box("met4", x + 1.9, middle - 0.25, x + 2.6, middle + 0.25)
+    box("met3", x + 2.0, middle - 0.2, x + 2.6, middle + 0.2)
+    square("via3", x + 2.4, middle, 0.2)
+
+
+def via_stack(x, y, lowest, highest):
+    """Cuts and pads from metal `lowest` up to metal `highest` at (x, y)."""
+    pads = {2: 0.34, 3: 0.6, 4: 1.18, 5: 1.6}
+    cuts = {1: ("via1", 0.15), 2: ("via2", 0.2), 3: ("via3", 0.2), 4: ("via4", 0.8)}
+    for level in range(lowest, highest):
+        square(cuts[level][0], x, y, cuts[level][1])
+        if level + 1 < highest:
+            square("met%d" % (level + 1), x, y, pads[level + 1])
+
+
+# ----------------------------------------------------------------------
+# Top region heights
+# ----------------------------------------------------------------------
+
+RING_TOP = row_y(ROWS) + UNIT + 0.14
+RESET_DIFF = RING_TOP + 2.8
+STACK_Y = RESET_DIFF + 4.0
+TOP_LINES = {"vcmtop": STACK_Y + 1.5, "p1e": STACK_Y + 2.2, "p1eb": STACK_Y + 2.9}
+BUS_Y = {"sumn": STACK_Y + 4.9, "sump": STACK_Y + 8.3}
+LEFT_EDGE = column_x(-1) - 0.14
+RIGHT_EDGE = column_x(COLUMNS) + 2.6
+
+# ----------------------------------------------------------------------
+# Bottom-plate channel
+# ----------------------------------------------------------------------
+
+CHANNEL_NETS = ["bottomp", "bottomn", "outp", "outn"]
+CHANNEL_NETS += ["group%d%s" % (k, side) for k in range(4) for side in "pn"]
+CHANNEL_NETS += ["inp", "inn", "p1", "p1b", "p2", "p2b", "p1d", "p1db"]
+CHANNEL_NETS += ["%s%d%s" % (kind, k, suffix) for k in range(4)
+                 for kind in "shf" for suffix in ("", "b")]
+LINE_PITCH = 0.7
+FIRST_LINE = row_y(-1) - 1.6
+LINE_Y = {net: FIRST_LINE - LINE_PITCH * i for i, net in enumerate(CHANNEL_NETS)}
+LINE_LEFT = column_x(-1) + 3.0
+LINE_RIGHT = column_x(COLUMNS) + 1.8
+VSS_SPINE = column_x(-1) + 2.4
+VDD_SPINE = column_x(COLUMNS) + 2.4
+
+for net, y in LINE_Y.items():
+    box("met3", LINE_LEFT, y - 0.2, LINE_RIGHT, y + 0.2)
+    label("met3", net, LINE_LEFT + 0.3, y)
+
+# ----------------------------------------------------------------------
+# Met2 occupancy
+# ----------------------------------------------------------------------
+
+METAL2 = []
+
+
+def free(rect):
+    for other in METAL2:
+        dx = max(other[0] - rect[2], rect[0] - other[2])
+        dy = max(other[1] - rect[3], rect[1] - other[3])
+        if dx < 0.14 and dy < 0.14:
+            return False
+    return True
+
+
+def metal2(x0, y0, x1, y1):
+    METAL2.append((x0, y0, x1, y1))
+    box("met2", x0, y0, x1, y1)
+
+
+def stub(low, high, x_range, vias):
+    """A vertical met2 stub at the first free place in x_range.
+
+    vias holds (y, level) pairs: level 1 for a via1 down to met1, level 2
+    for a via2 up to met3.
+    """
+    x = max(x_range[0], LINE_LEFT + 0.2)
+    while x <= min(x_range[1], LINE_RIGHT - 0.2) + 1e-9:
+        rect = (x - 0.14, low, x + 0.14, high)
+        if free(rect):
+            metal2(*rect)
+            for y, level in vias:
+                square("via%d" % level, x, y, 0.15 if level == 1 else 0.2)
+            return x
+        x += 0.02
+    raise RuntimeError("no room for a stub in %s, %.2f to %.2f" % (x_range, low, high))
+
+# ----------------------------------------------------------------------
+# Dummy ring
+# ----------------------------------------------------------------------
+
+for row in range(-1, ROWS + 1):
+    for column in range(-1, COLUMNS + 1):
+        if 0 <= row < ROWS and 0 <= column < COLUMNS:
+            continue
+        draw_unit(column_x(column), row_y(row))
+        tie_dummy(column_x(column), row_y(row))
+
+# one met3 piece on vss, so every ring plate shares it
+for row in (-1, ROWS):
+    box("met3", LEFT_EDGE, row_y(row) - 0.14, RIGHT_EDGE, row_y(row) + UNIT + 0.14)
+for column in (-1, COLUMNS):
+    box("met3", column_x(column) - 0.14, row_y(-1) - 0.14,
+        column_x(column) + 2.6, RING_TOP)
+label("met3", "vss", column_x(-1) + 1.0, row_y(-1) + 1.0)
+
+# ----------------------------------------------------------------------
+# Inner units
+# ----------------------------------------------------------------------
+
+TRACKS = {}
+for column in range(COLUMNS):
+    nets = sorted({bottom for (row, c), (_, bottom) in SLOTS.items()
+                   if c == column and bottom in LINE_Y})
+    assert len(nets) <= 4, (column, nets)
+    for i, net in enumerate(nets):
+        TRACKS[(column, net)] = column_x(column) + TRACK_FIRST + TRACK_PITCH * i
+
+TRACK_TOP = {}
+for (row, column), (top_plate, bottom_plate) in sorted(SLOTS.items()):
+    x, y = column_x(column), row_y(row)
+    middle = y + UNIT / 2
+    draw_unit(x, y)
+
+    # top plate
+    if top_plate.startswith("sum"):
+        box("met4", x + STRAP[0], y + 0.545, x + 0.06, y + 1.545)
+
+    # bottom plate
+    if bottom_plate in LINE_Y:
+        track = TRACKS[(column, bottom_plate)]
+        box("met3", x + UNIT, middle - 0.165, track + 0.165, middle + 0.165)
+        square("via2", track, middle, 0.2)
+        TRACK_TOP[(column, bottom_plate)] = max(TRACK_TOP.get((column, bottom_plate), 0),
+                                                middle + 0.185)
+    elif bottom_plate.startswith("sum"):
+        box("met3", x - 0.9, middle - 0.2, x - 0.14, middle + 0.2)
+        square("via3", x - 0.55, middle, 0.2)
+    else:
+        tie_dummy(x, y)
+        if row == ROWS - 1:
+            box("met3", x - 0.14, y + UNIT, x + UNIT + 0.14, row_y(ROWS))
+        else:
+            box("met3", x - 0.14, row_y(-1) + UNIT, x + UNIT + 0.14, y)
+
+# series half units: top plates joined, middle node up on met5
+HALF_COLUMNS = {}
+for (row, column), (top_plate, _) in SLOTS.items():
+    if top_plate.startswith("middle") and row == ROWS - 1:
+        x = column_x(column)
+        gap = row_y(ROWS - 1) - (ROW_PITCH - UNIT) / 2
+        box("met4", x + 0.455, row_y(ROWS - 2) + UNIT - 0.06, x + 1.635, row_y(ROWS - 1) + 0.06)
+        # via4 kept off the capm, where it would split Magic's MIM contact
+        square("via4", x + 1.045, gap, 0.8)
+        box("met5", x + 0.245, gap - 0.8, x + 1.845, STACK_Y + 0.8)
+        HALF_COLUMNS[top_plate] = column
+
+# bottom-plate tracks down to the channel
+for (column, net), x in TRACKS.items():
+    metal2(x - 0.14, LINE_Y[net] - 0.185, x + 0.14, TRACK_TOP[(column, net)])
+    square("via2", x, LINE_Y[net], 0.2)
+
+# top-plate straps up to the summing-node buses
+for column in range(COLUMNS):
+    net = "sump" if column in P_COLUMNS else "sumn"
+    x = column_x(column)
+    box("met4", x + STRAP[0], row_y(0) + 0.545, x + STRAP[1], BUS_Y[net])
+    box("met4", x - 1.14, BUS_Y[net] - 0.59, x + 0.04, BUS_Y[net] + 0.59)
+    square("via4", x - 0.55, BUS_Y[net], 0.8)
+for net, y in BUS_Y.items():
+    box("met5", column_x(0) - 1.5, y - 0.8, column_x(COLUMNS - 1) + 2.5, y + 0.8)
+    label("met5", net, column_x(0) - 0.7, y)
+
+# ----------------------------------------------------------------------
+# Transistors
+# ----------------------------------------------------------------------
+
+FINGER = 0.48
+DEVICE_GAP = 4.0
+
+
+def device_length(fingers):
+    return 0.29 + FINGER * fingers
+
+
+def draw_mos(x0, y0, fingers, width, kind, lvt=False, gate_side="left", joined=False):
+    """Multi-finger MOS, diffusion corner at (x0, y0).
+
+    Even source/drain columns run up to bus "a", odd ones down to bus "b".
+    Returns the bus heights, their x span and the gate pad's via range.
+    """
+    length = device_length(fingers)
+    bar = y0 + width + 0.2
+    a_y = y0 + width + 0.98
+    b_y = y0 - 0.65
+
+    box("diff", x0, y0, x0 + length, y0 + width)
+    box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125,
+        x0 + length + 0.125, y0 + width + 0.125)
+    if lvt:
+        box("lvtn", x0 - 0.18, y0 - 0.18, x0 + length + 0.18, y0 + width + 0.18)
+
+    # contacts along the width
+    count = max(1, int((width - 0.29) / 0.34 + 1e-9) + 1)
+    span = 0.17 + 0.34 * (count - 1)
+    rows = [y0 + (width - span) / 2 + 0.085 + 0.34 * j for j in range(count)]
+
+    for k in range(fingers + 1):
+        x = x0 + 0.145 + FINGER * k
+        for y in rows:
+            square("licon", x, y, 0.17)
+        if k % 2 == 0:
+            box("li", x - 0.085, rows[0] - 0.165, x + 0.085, a_y + 0.165)
+            square("mcon", x, a_y, 0.17)
+        else:
+            box("li", x - 0.085, b_y - 0.165, x + 0.085, rows[-1] + 0.165)
+            square("mcon", x, b_y, 0.17)
+
+    # gates and their bar
+    for k in range(fingers):
+        x = x0 + 0.145 + FINGER * k
+        box("poly", x + 0.165, y0 - 0.13, x + 0.315, bar + 0.33)
+    pad = x0 - 0.585 if gate_side == "left" else x0 + length + 0.585
+    box("poly", min(pad - 0.165, x0 + 0.31), bar, max(pad + 0.165, x0 + length - 0.31), bar + 0.33)
+    square("licon", pad, bar + 0.165, 0.17)
+    square("npc", pad, bar + 0.165, 0.37)
+    box("li", pad - 0.085, bar - 0.02, pad + 0.085, bar + 0.35)
+    square("mcon", pad, bar + 0.165, 0.17)
+    box("met1", pad - 0.165, bar - 0.035, pad + 0.165, bar + 0.365)
+    reach = DEVICE_GAP - 0.3 - 0.165
+    if gate_side == "left":
+        gate_range = (x0 - reach, pad)
+    else:
+        gate_range = (pad, x0 + length + reach)
+
+    # source and drain buses
+    box("met1", x0 - 1.0, a_y - 0.2, x0 + length + 1.0, a_y + 0.2)
+    box("met1", x0 - 1.0, b_y - 0.2, x0 + length + 1.0, b_y + 0.2)
+    if joined:
+        box("met1", x0 + length + 0.5, b_y - 0.2, x0 + length + 0.9, a_y + 0.2)
+
+    return {"a": a_y, "b": b_y, "span": (x0 - 0.84, x0 + length + 0.84),
+            "gate": bar + 0.165, "pad": pad, "gate_range": gate_range}
+
+
+def tap_strip(kind, x0, x1, y):
+    """Substrate or well tap under a met1 rail, tap centred on y."""
+    box("tap", x0, y - 0.17, x1, y + 0.17)
+    box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.295, x1 + 0.125, y + 0.295)
+    box("li", x0, y - 0.17, x1, y + 0.17)
+    x = x0 + 0.3
+    while x + 0.3 <= x1:
+        square("licon", x, y, 0.17)
+        x += 0.34
+    x = x0 + 0.3
+    while x + 0.3 <= x1:
+        square("mcon", x, y, 0.17)
+        x += 0.4
+
+
+# ----------------------------------------------------------------------
+# Reset row above the array
+# ----------------------------------------------------------------------
+
+RESETS = [
+    # drain, source, gate, width
+    ("middlesp", "vcmtop", "p1e", 0.42),
+    ("middlesn", "vcmtop", "p1e", 0.42),
+    ("middlefp", "vcmtop", "p1e", 0.42),
+    ("middlefn", "vcmtop", "p1e", 0.42),
+    ("sump", "vcmtop", "p1e", 2.0),
+    ("sumn", "vcmtop", "p1e", 2.0),
+    ("sump", "sump", "p1eb", 1.0),
+    ("sumn", "sumn", "p1eb", 1.0),
+]
+RESET_COLUMNS = [HALF_COLUMNS["middlesp"], HALF_COLUMNS["middlesn"],
+                 HALF_COLUMNS["middlefp"], HALF_COLUMNS["middlefn"],
+                 P_COLUMNS[4], N_COLUMNS[4], P_COLUMNS[5], N_COLUMNS[5]]
+
+rail = RESET_DIFF - 1.35
+tap_strip("p", LINE_LEFT, RIGHT_EDGE - 0.5, rail)
+box("met1", LEFT_EDGE + 3.2, rail - 0.25, RIGHT_EDGE - 0.5, rail + 0.25)
+metal2(column_x(-1) + 3.36, RING_TOP - 0.585, column_x(-1) + 3.64, rail + 0.16)
+square("via2", column_x(-1) + 3.5, RING_TOP - 0.4, 0.2)
+square("via1", column_x(-1) + 3.5, rail, 0.15)
+
+for (net, other, gate, width), column in zip(RESETS, RESET_COLUMNS):
+    x0 = column_x(column) + (0.9 if net.startswith("middle") else 1.1)
+    pins = draw_mos(x0, RESET_DIFF, 1, width, "n", joined=(net == other))
+    a_x, b_x = x0 + 0.145, x0 + 0.625
+    pad_x = pins["pad"]
+
+    # drain: middle node from met5 above, or summing-node bus
+    if net.startswith("middle"):
+        metal2(a_x - 0.14, pins["a"] - 0.16, a_x + 0.14, STACK_Y + 0.185)
+        square("via1", a_x, pins["a"], 0.15)
+        via_stack(a_x, STACK_Y, 2, 5)
+    else:
+        metal2(a_x - 0.14, pins["a"] - 0.16, a_x + 0.14, BUS_Y[net] + 0.185)
+        square("via1", a_x, pins["a"], 0.15)
+        via_stack(a_x, BUS_Y[net], 2, 5)
+
+    if net != other:
+        metal2(b_x - 0.14, pins["b"] - 0.16, b_x + 0.14, TOP_LINES[other] + 0.185)
+        square("via1", b_x, pins["b"], 0.15)
+        square("via2", b_x, TOP_LINES[other], 0.2)
+
+    metal2(pad_x - 0.14, pins["gate"] - 0.16, pad_x + 0.14, TOP_LINES[gate] + 0.185)
+    square("via1", pad_x, pins["gate"], 0.15)
+    square("via2", pad_x, TOP_LINES[gate], 0.2)
+
+for net, y in TOP_LINES.items():
+    box("met3", LEFT_EDGE + 3.0, y - 0.2, RIGHT_EDGE, y + 0.2)
+    label("met3", net, LEFT_EDGE + 3.3, y)
+
+# ----------------------------------------------------------------------
+# Transmission gates below the channel
+# ----------------------------------------------------------------------
+
+GATES = [
+    # bus a, bus b, NMOS gate, PMOS gate, fingers, NMOS w, PMOS w
+    ("bottomp", "inp", "p1", "p1b", 88, 3.0, 4.5),
+    ("bottomn", "inn", "p1", "p1b", 88, 3.0, 4.5),
+    ("outp", "outn", "p1d", "p1db", 94, 1.0, 1.5),
+    ("bottomp", "bottomn", "p2", "p2b", 44, 1.0, 1.5),
+]
+for k in (3, 2, 1, 0):
+    units = 2 ** k
+    GATES += [
+        ("group%dp" % k, "inp", "s%d" % k, "s%db" % k, units, 3.0, 4.5),
+        ("group%dn" % k, "inn", "s%d" % k, "s%db" % k, units, 3.0, 4.5),
+        ("group%dp" % k, "outp", "f%d" % k, "f%db" % k, units, 1.0, 1.5),
+        ("group%dn" % k, "outn", "f%d" % k, "f%db" % k, units, 1.0, 1.5),
+        ("group%dp" % k, "group%dn" % k, "h%d" % k, "h%db" % k, max(1, units // 2), 1.0, 1.5),
+    ]
+
+# Rows are filled left to right, small gates first. The top rows are
+# nearest the channel, and the wide gates below have room for their stubs.
+GATES.sort(key=lambda gate: gate[4])
+ROW_LEFT = LINE_LEFT + 5.0
+ROW_RIGHT = LINE_RIGHT - 5.0
+rows = [[]]
+cursor = ROW_LEFT
+for gate in GATES:
+    length = device_length(gate[4])
+    if cursor + length > ROW_RIGHT:
+        rows.append([])
+        cursor = ROW_LEFT
+    rows[-1].append((cursor, gate))
+    cursor += length + DEVICE_GAP
+
+# odd rows flush right, so that gate stubs of stacked rows fall apart
+for number, placed in enumerate(rows):
+    if number % 2:
+        end = placed[-1][0] + device_length(placed[-1][1][4])
+        rows[number] = [(x + ROW_RIGHT - end, gate) for x, gate in placed]
+
+row_top = LINE_Y[CHANNEL_NETS[-1]] - 1.2
+for placed in rows:
+    n_width = max(gate[5] for _, gate in placed)
+    p_width = max(gate[6] for _, gate in placed)
+    p_diff = row_top - 2.12 - p_width
+    well_bottom = p_diff - 1.0
+    n_diff = well_bottom - 1.3 - n_width
+
+    # wells, taps and rails
+    box("nwell", LINE_LEFT, well_bottom, LINE_RIGHT, row_top)
+    tap_strip("n", LINE_LEFT + 0.5, LINE_RIGHT - 0.5, p_diff + p_width + 1.77)
+    box("met1", LINE_LEFT + 0.5, p_diff + p_width + 1.52, VDD_SPINE + 0.3, p_diff + p_width + 2.02)
+    square("via1", VDD_SPINE, p_diff + p_width + 1.77, 0.15)
+    tap_strip("p", LINE_LEFT + 0.5, LINE_RIGHT - 0.5, n_diff - 1.35)
+    box("met1", VSS_SPINE - 0.3, n_diff - 1.6, LINE_RIGHT - 0.5, n_diff - 1.1)
+    square("via1", VSS_SPINE, n_diff - 1.35, 0.15)
+
+    for x0, (net_a, net_b, gate_n, gate_p, fingers, n_w, p_w) in placed:
+        n_pins = draw_mos(x0, n_diff, fingers, n_w, "n", lvt=True, gate_side="left")
+        p_pins = draw_mos(x0, p_diff, fingers, p_w, "p", gate_side="right")
+
+        # gates first, their room is the narrowest
+        for pins, net in ((n_pins, gate_n), (p_pins, gate_p)):
+            x = stub(pins["gate"] - 0.16, LINE_Y[net] + 0.185, pins["gate_range"],
+                     [(pins["gate"], 1), (LINE_Y[net], 2)])
+            box("met1", min(x, pins["pad"]) - 0.165, pins["gate"] - 0.2,
+                max(x, pins["pad"]) + 0.165, pins["gate"] + 0.2)
+        stub(n_pins["a"] - 0.16, LINE_Y[net_a] + 0.185, n_pins["span"],
+             [(n_pins["a"], 1), (p_pins["a"], 1), (LINE_Y[net_a], 2)])
+        stub(n_pins["b"] - 0.16, LINE_Y[net_b] + 0.185, n_pins["span"],
+             [(n_pins["b"], 1), (p_pins["b"], 1), (LINE_Y[net_b], 2)])
+
+    row_bottom = n_diff - 1.645
+    row_top = row_bottom - 1.5
+
+# supply spines
+metal2(VSS_SPINE - 0.14, row_bottom + 0.1, VSS_SPINE + 0.14, row_y(-1) + 3.085)
+square("via2", VSS_SPINE, row_y(-1) + 2.9, 0.2)
+metal2(VDD_SPINE - 0.14, row_bottom + 0.1, VDD_SPINE + 0.14, LINE_Y[CHANNEL_NETS[-1]] - 1.2)
+label("met2", "vdd", VDD_SPINE, row_bottom + 1.0)
+
+# ----------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+bounds = top.dbbox()
+print("capacitor_array: %.1f x %.1f um, %d units with %d dummies, %d switch rows"
+      % (bounds.width(), bounds.height(), (ROWS + 2) * (COLUMNS + 2),
+         (ROWS + 2) * (COLUMNS + 2) - ROWS * COLUMNS
+         + sum(1 for value in SLOTS.values() if value == ("vss", "vss")), len(rows)))
