@@ -4,17 +4,28 @@
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage test pytest signoff lock pending clean
+.PHONY: all stage layout picture test pytest signoff lock pending clean
 
 all: stage
 
+# Drawn capacitor array, from its script
+layout: build/layout/capacitor_array.gds
+
+build/layout/capacitor_array.gds: layout/capacitor_array.py
+	$(KLAYOUT_PYTHON) layout/capacitor_array.py $@
+
+# Picture of the drawn array for the documents
+picture: build/layout/capacitor_array.gds
+	$(KLAYOUT_PYTHON) doc/capacitor_array_picture.py $< doc/capacitor_array_layout.png
+
 # Whole stage at the typical corner, gain per code
-stage:
+stage: layout
 	$(SIGNOFF) sim signoff/finegain.toml function --corner tt
 
 # Measurement tests, then every sign-off configuration
@@ -23,7 +34,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run -j $(JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \

@@ -223,16 +223,20 @@ if total < 1e6
   let group4    = qg2p / dvg * 1e15
   let group8    = qg3p / dvg * 1e15
 
-  let unit = 10.0e-15
+  * Groups are read against each side's own unit, the mean of its 160
+  * fixed units, because the gain sets only ratios. The kit's cap corners
+  * and the plate-edge fringe of the extracted array move every unit alike.
+  let unitp = (qsp / dvs + qfp / dvf) / 160
+  let unitn = (qsn / dvs + qfn / dvf) / 160
   let errors = vector(8)
-  let errors[0] = abs(qg0p / dvg / (1 * unit) - 1)
-  let errors[1] = abs(qg0n / dvg / (1 * unit) - 1)
-  let errors[2] = abs(qg1p / dvg / (2 * unit) - 1)
-  let errors[3] = abs(qg1n / dvg / (2 * unit) - 1)
-  let errors[4] = abs(qg2p / dvg / (4 * unit) - 1)
-  let errors[5] = abs(qg2n / dvg / (4 * unit) - 1)
-  let errors[6] = abs(qg3p / dvg / (8 * unit) - 1)
-  let errors[7] = abs(qg3n / dvg / (8 * unit) - 1)
+  let errors[0] = abs(qg0p / dvg / (1 * unitp) - 1)
+  let errors[1] = abs(qg0n / dvg / (1 * unitn) - 1)
+  let errors[2] = abs(qg1p / dvg / (2 * unitp) - 1)
+  let errors[3] = abs(qg1n / dvg / (2 * unitn) - 1)
+  let errors[4] = abs(qg2p / dvg / (4 * unitp) - 1)
+  let errors[5] = abs(qg2n / dvg / (4 * unitn) - 1)
+  let errors[6] = abs(qg3p / dvg / (8 * unitp) - 1)
+  let errors[7] = abs(qg3n / dvg / (8 * unitn) - 1)
   let group_error = vecmax(errors) * 100
 
   echo "sampling_ff = $&sampling"
@@ -241,6 +245,8 @@ if total < 1e6
   echo "group2_ff = $&group2"
   echo "group4_ff = $&group4"
   echo "group8_ff = $&group8"
+  let unit = unitp * 1e15
+  echo "unit_ff = $&unit"
   echo "group_error_pct = $&group_error"
 else
   echo "array: a charge measure failed, no figures printed"

@@ -326,6 +326,14 @@ for (column, net), x in TRACKS.items():
     metal2(x - 0.14, LINE_Y[net] - 0.185, x + 0.14, TRACK_TOP[(column, net)])
     square("via2", x, LINE_Y[net], 0.2)
 
+# Each column's tracks run under a vss met4 shield, because the next
+# column's top-plate strap passes 0.6 um from the last track.
+for column in range(COLUMNS):
+    x = column_x(column)
+    box("met4", x + 2.35, row_y(-1) + 0.8, x + 3.85, row_y(ROWS) + 1.6)
+    for y in (row_y(-1) + 1.2, row_y(ROWS) + 1.2):
+        square("via3", x + 3.2, y, 0.2)
+
 # top-plate straps up to the summing-node buses
 for column in range(COLUMNS):
     net = "sump" if column in P_COLUMNS else "sumn"
