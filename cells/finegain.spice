@@ -42,23 +42,38 @@ xarray vdd vss inp inn sump sumn outp outn vcmtop
 * ----------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------
-* Summing nodes run over the whole array on met4 (about 300 um) and carry
-* the top plates' own fringe, so they get the largest estimate.
-cw_sump   sump   vss  30f
-cw_sumn   sumn   vss  30f
-cw_outp   outp   vss  40f
-cw_outn   outn   vss  40f
-cw_inp    inp    vss  30f
-cw_inn    inn    vss  30f
-cw_p1     p1     vss  30f
-cw_p1b    p1b    vss  30f
-cw_p2     p2     vss  30f
-cw_p2b    p2b    vss  30f
-cw_p1e    p1e    vss  15f
-cw_p1eb   p1eb   vss  15f
-cw_p1d    p1d    vss  10f
-cw_p1db   p1db   vss  10f
-cw_vcmtop vcmtop vss  20f
+* The drawn array's extraction holds its own wiring (summing-node straps
+* and buses, bottom-plate tracks, its share of the input, output, phase
+* and code lines). The loads left are routes between blocks.
+
+* array edge to the amplifier's input pair
+cw_sump   sump   vss   5f
+cw_sumn   sumn   vss   5f
+
+* amplifier, common-mode feedback and next stage to the array edge
+cw_outp   outp   vss  15f
+cw_outn   outn   vss  15f
+
+* input pins to the array edge
+cw_inp    inp    vss  10f
+cw_inn    inn    vss  10f
+
+* phase generator to the common-mode feedback, code drivers and array
+cw_p1     p1     vss  15f
+cw_p1b    p1b    vss  15f
+cw_p2     p2     vss  15f
+cw_p2b    p2b    vss  15f
+
+* phase generator to the array edge, phases that only the array uses
+cw_p1e    p1e    vss   5f
+cw_p1eb   p1eb   vss   5f
+cw_p1d    p1d    vss   5f
+cw_p1db   p1db   vss   5f
+
+* bias to the array's top-plate reset row
+cw_vcmtop vcmtop vss  10f
+
+* amplifier to common-mode feedback, no share in the array
 cw_vcmfb  vcmfb  vss   5f
 
 .ends finegain_core

@@ -191,3 +191,18 @@ vcmtop overshoots to 1.24 V, then takes about 5 us to settle at ss_cold
 10 us, as the specification's start-up case does, and is met at every
 corner. The cmfb bench ramps its supply over 1 us. A faster supply step has
 not been made a row, and the overshoot is not mended yet.
+
+18 Merged groups read 6 to 8% high on the extracted array
+=========================================================
+
+The first extraction of the drawn array gave group_error_pct = 8.1% at tt
+in the array bench, which read each group against a fixed 10.0 fF unit.
+Magic's extraction adds about 0.56 fF from each unit's top plate to its own
+bottom plate outside the MIM device, so every unit, fixed or merged, reads
+near 10.6 fF. Group 0 on side N read 1.6% above the mean fixed unit
+besides, because the bottom-plate tracks of each column ran 0.6 um from the
+next column's summing-node strap. The tracks now run under a vss met4
+shield, and the bench reads each group against its own side's mean unit
+from the 160 fixed units, which is the ratio the gain depends on. The
+error fell to 0.14% at tt. The shield adds about 90 fF from each summing
+node to vss, which the extraction holds.
