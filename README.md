@@ -49,8 +49,10 @@ are shorted to each other 4 ns or more after that (phases bench).
 
 ## 3 Results
 
-The figures below come from the schematic, because no layout is drawn yet.
-They are from one `signoff run signoff/finegain.toml` of this revision on a
+The figures below come from the schematic, from a revision before the
+capacitor array was drawn. Every bench now simulates the extracted array
+(section 6), and the whole table has not been run again on it. They are
+from one `signoff run signoff/finegain.toml` of this revision on a
 clean clone, at the four corners of the specification (tt at 1.8 V and
 27 C, ss_cold at 1.62 V and -20 C, ss_hot at 1.62 V and 85 C, ff_hot at
 1.98 V and 85 C). Step linearity adds eight fixed-seed mismatch samples at
@@ -95,6 +97,8 @@ pending list, signoff/pending.
 | Command | What it does |
 |:--------|:-------------|
 | `make stage` | the whole stage at the typical corner, printing the gain of codes 0, 5, 10 and 15 |
+| `make layout` | the capacitor array's GDS, build/layout/capacitor_array.gds, from its klayout.db script |
+| `make picture` | doc/capacitor_array_layout.png from that GDS |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 
 `make test` is what continuous integration runs, through .ci/run, and it
@@ -105,8 +109,41 @@ prints the pending list at its end.
 | Folder | Content |
 |:-------|:--------|
 | cells/ | one subcircuit a block, and the top level finegain.spice |
+| layout/ | the klayout.db script that draws the capacitor array |
 | benches/ | ngspice testbenches, one for each figure of the specification and each block target |
 | finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
-| tests/ | pytest tests of the measurement code, and their records in tests/cases/ |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| tests/ | pytest tests of the measurement code, their records in tests/cases/, and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | doc/ | error budget, design review, and notes on design failures |
+
+## 6 Capacitor array layout
+
+The capacitor array and its switches are drawn by layout/capacitor_array.py
+with klayout.db, and the GDS is built, never committed. The 356 units of
+the array stand in 20 columns and 18 rows inside one ring of dummy units,
+on a pitch of 5.2 by 3.7 um. The columns run P, N, N, P across the array,
+so that each side is mirrored about the centre, and every merged group and
+both fixed groups take point-symmetric pairs of slots. Groups 0 to 3 sit
+in the four columns nearest the centre. The four spare slots and the ring
+are dummies with both plates on vss.
+
+Top plates join met4 straps beside each column, which meet the summing-node
+buses on met5 above the array. The top-plate and middle-node resets sit
+between the array and those buses. Bottom plates reach met2 tracks beside
+each column, under a vss met4 shield, and run down to a met3 channel that
+also carries the inputs, outputs and phase and code lines. The transmission
+gates stand in three rows below the channel. The half units join top plate
+to top plate, and their middle nodes rise on met5 to their resets.
+
+The figures of the drawn array are listed in the next table. They come from
+`signoff run signoff/capacitor_array.toml` on the extracted array.
+
+| Figure | Value |
+|:-------|------:|
+| Size | 112.0 x 165.0 um |
+| Units, dummies included | 440 (84 dummies) |
+| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.17%, ff_hot |
+| Extracted unit with its plate-edge fringe, tt | 10.59 fF |
+| Summing node to vss, extracted | about 135 fF a side |
+
+A picture of the layout is in doc/capacitor_array_layout.png.
