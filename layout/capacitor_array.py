@@ -119,16 +119,18 @@ def assign_side(side, columns):
     slots[(8, inner)] = (top_net, "group1" + side)
     slots[mirror((8, inner))] = (top_net, "group1" + side)
 
-    # group 0 is a single unit; its mirror slot takes a sampling unit
+    # group 0 is one unit, and its mirror slot takes a sampling unit
     slots[(8, centre)] = (top_net, "group0" + side)
     slots[mirror((8, centre))] = (top_net, "bottom" + side)
 
-    # fixed units fill the remaining mirror pairs, interleaved
-    free = sorted(slot for slot in ((r, c) for r in range(ROWS) for c in columns)
-                  if slot not in slots and slot < mirror(slot))
+    # Fixed units fill the remaining mirror pairs, interleaved. Three of the
+    # 87 sampling units are already placed on the mirrors above.
+    open_slots = sorted(slot for slot in ((r, c) for r in range(ROWS) for c in columns)
+                        if slot not in slots and slot < mirror(slot))
     sampling_pairs = (87 - 3) // 2
-    for number, slot in enumerate(free):
-        take = (number + 1) * sampling_pairs // len(free) > number * sampling_pairs // len(free)
+    pairs = len(open_slots)
+    for number, slot in enumerate(open_slots):
+        take = (number + 1) * sampling_pairs // pairs > number * sampling_pairs // pairs
         net = "bottom" + side if take else "out" + side
         slots[slot] = (top_net, net)
         slots[mirror(slot)] = (top_net, net)
@@ -172,7 +174,7 @@ def tie_dummy(x, y):
 
 def via_stack(x, y, lowest, highest):
     """Cuts and pads from metal `lowest` up to metal `highest` at (x, y)."""
-    pads = {2: 0.34, 3: 0.6, 4: 1.18, 5: 1.6}
+    pads = {2: 0.34, 3: 0.6, 4: 1.18}
     cuts = {1: ("via1", 0.15), 2: ("via2", 0.2), 3: ("via3", 0.2), 4: ("via4", 0.8)}
     for level in range(lowest, highest):
         square(cuts[level][0], x, y, cuts[level][1])
@@ -300,9 +302,11 @@ for (row, column), (top_plate, bottom_plate) in sorted(SLOTS.items()):
         TRACK_TOP[(column, bottom_plate)] = max(TRACK_TOP.get((column, bottom_plate), 0),
                                                 middle + 0.185)
     elif bottom_plate.startswith("sum"):
+        # half unit's outer plate, up to the strap
         box("met3", x - 0.9, middle - 0.2, x - 0.14, middle + 0.2)
         square("via3", x - 0.55, middle, 0.2)
     else:
+        # spare dummy, its plate joined to the ring
         tie_dummy(x, y)
         if row == ROWS - 1:
             box("met3", x - 0.14, y + UNIT, x + UNIT + 0.14, row_y(ROWS))
