@@ -201,8 +201,10 @@ Magic's extraction adds about 0.56 fF from each unit's top plate to its own
 bottom plate outside the MIM device, so every unit, fixed or merged, reads
 near 10.6 fF. Group 0 on side N read 1.6% above the mean fixed unit
 besides, because the bottom-plate tracks of each column ran 0.6 um from the
-next column's summing-node strap. The tracks now run under a vss met4
-shield, and the bench reads each group against its own side's mean unit
-from the 160 fixed units, which is the ratio the gain depends on. The
-error fell to 0.14% at tt. The shield adds about 90 fF from each summing
-node to vss, which the extraction holds.
+next column's summing-node strap. The bench now reads each group against
+its own side's mean unit from the 160 fixed units, which is the ratio the
+gain depends on, and the group tracks run under a vss met4 shield. A
+shield over every track of the whole array brought the error to 0.14% at
+tt but added about 90 fF from each summing node to vss. The shield now
+covers only the group columns up to their highest group unit, which leaves
+0.43% at tt and about 20 fF added.

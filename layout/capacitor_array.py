@@ -330,13 +330,20 @@ for (column, net), x in TRACKS.items():
     metal2(x - 0.14, LINE_Y[net] - 0.185, x + 0.14, TRACK_TOP[(column, net)])
     square("via2", x, LINE_Y[net], 0.2)
 
-# Each column's tracks run under a vss met4 shield, because the next
-# column's top-plate strap passes 0.6 um from the last track.
+# Group tracks run under a vss met4 shield, because the next column's
+# top-plate strap passes 0.6 um from a fourth track and read as up to
+# 1.6% of a unit on group 0. The shield stops at the highest group unit
+# and skips columns without groups, since along the top plates it adds
+# to the summing-node load.
 for column in range(COLUMNS):
+    groups = [top for (c, net), top in TRACK_TOP.items()
+              if c == column and net.startswith("group")]
+    if not groups:
+        continue
     x = column_x(column)
-    box("met4", x + 2.35, row_y(-1) + 0.8, x + 3.85, row_y(ROWS) + 1.6)
-    for y in (row_y(-1) + 1.2, row_y(ROWS) + 1.2):
-        square("via3", x + 3.2, y, 0.2)
+    right = max(track for (c, _), track in TRACKS.items() if c == column) + 0.3
+    box("met4", x + 2.5, row_y(-1) + 0.8, right, max(groups) + 0.5)
+    square("via3", (x + 2.5 + right) / 2, row_y(-1) + 1.2, 0.2)
 
 # top-plate straps up to the summing-node buses
 for column in range(COLUMNS):

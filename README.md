@@ -130,8 +130,9 @@ are dummies with both plates on vss.
 Top plates join met4 straps beside each column, which meet the summing-node
 buses on met5 above the array. The top-plate and middle-node resets sit
 between the array and those buses. Bottom plates reach met2 tracks beside
-each column, under a vss met4 shield, and run down to a met3 channel that
-also carries the inputs, outputs and phase and code lines. The transmission
+each column and run down to a met3 channel that also carries the inputs,
+outputs and phase and code lines. The tracks of the merged groups run
+under a vss met4 shield. The transmission
 gates stand in three rows below the channel. The half units join top plate
 to top plate, and their middle nodes rise on met5 to their resets.
 
@@ -142,9 +143,9 @@ The figures of the drawn array are listed in the next table. They come from
 |:-------|------:|
 | Size | 112.0 x 165.0 um |
 | Units, dummies included | 440 (84 dummies) |
-| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.17%, ff_hot |
-| Extracted unit with its plate-edge fringe, tt | 10.59 fF |
-| Summing node to vss, extracted | about 135 fF a side |
+| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.53%, ff_hot |
+| Extracted unit with its plate-edge fringe, tt | 10.63 fF |
+| Summing node to vss, extracted | 64 fF (sumn) and 70 fF (sump) |
 
 With the extracted array, the function bench at tt reads a gain of 0.020,
 1.012, 2.013 and 3.027 dB for codes 0, 5, 10 and 15 (gain error
