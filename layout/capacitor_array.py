@@ -189,8 +189,10 @@ def via_stack(x, y, lowest, highest):
 RING_TOP = row_y(ROWS) + UNIT + 0.14
 RESET_DIFF = RING_TOP + 2.8
 STACK_Y = RESET_DIFF + 4.0
-TOP_LINES = {"vcmtop": STACK_Y + 1.5, "p1e": STACK_Y + 2.2, "p1eb": STACK_Y + 2.9}
 BUS_Y = {"sumn": STACK_Y + 4.9, "sump": STACK_Y + 8.3}
+
+# The reset lines lie above the buses, where no top-plate strap crosses them.
+TOP_LINES = {"vcmtop": STACK_Y + 12.5, "p1e": STACK_Y + 13.2, "p1eb": STACK_Y + 13.9}
 LEFT_EDGE = column_x(-1) - 0.14
 RIGHT_EDGE = column_x(COLUMNS) + 2.6
 
