@@ -208,3 +208,15 @@ shield over every track of the whole array brought the error to 0.14% at
 tt but added about 90 fF from each summing node to vss. The shield now
 covers only the group columns up to their highest group unit, which leaves
 0.43% at tt and about 20 fF added.
+
+19 THD bench past its time limit on the extracted array (open)
+==============================================================
+
+With the extracted array, ``signoff sim signoff/finegain.toml thd --corner
+ss_hot`` stopped at signoff's 30-minute limit for a run, with no figure.
+The extracted netlist holds each finger of the switches and each MIM unit
+as its own device (772 MOSFETs and 440 units), where the schematic holds
+about 64 instances with m, and the function bench at tt took 301 s of CPU
+time against 57 s on the schematic. By the same ratio the thd bench, 284 s
+on the schematic at tt, would take about 25 minutes at tt, and at ss_hot it
+took more than 30. No fix is made yet.

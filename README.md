@@ -141,16 +141,16 @@ The figures of the drawn array are listed in the next table. They come from
 
 | Figure | Value |
 |:-------|------:|
-| Size | 112.0 x 165.0 um |
+| Size | 112.0 x 170.0 um |
 | Units, dummies included | 440 (84 dummies) |
 | Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.53%, ff_hot |
 | Extracted unit with its plate-edge fringe, tt | 10.63 fF |
-| Summing node to vss, extracted | 64 fF (sumn) and 70 fF (sump) |
+| Summing node to vss, extracted | 64 fF (sumn) and 69 fF (sump) |
 
 With the extracted array, the function bench at tt reads a gain of 0.017,
 1.008, 2.008 and 3.021 dB for codes 0, 5, 10 and 15 (gain error
 0.017 dB), from one `signoff sim signoff/finegain.toml function --corner
-tt`. That run took 302 s of CPU time against 57 s on the schematic,
+tt`. That run took 301 s of CPU time against 57 s on the schematic,
 because the extracted netlist holds each finger and each unit as its own
 device (772 MOSFETs and 440 MIM units). No other whole-stage bench has been
 run on this revision of the array.
