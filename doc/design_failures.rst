@@ -216,7 +216,7 @@ With the extracted array, ``signoff sim signoff/finegain.toml thd --corner
 ss_hot`` stopped at signoff's 30-minute limit for a run, with no figure.
 The extracted netlist holds each finger of the switches and each MIM unit
 as its own device (772 MOSFETs and 440 units), where the schematic holds
-about 64 instances with m, and the function bench at tt took 301 s of CPU
+76 instances with m, and the function bench at tt took 301 s of CPU
 time against 57 s on the schematic. By the same ratio the thd bench, 284 s
 on the schematic at tt, would take about 25 minutes at tt, and at ss_hot it
 took more than 30. No fix is made yet.
