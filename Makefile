@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage layout picture test pytest signoff lock pending clean
+.PHONY: all stage layout extraction picture test pytest signoff lock pending clean
 
 all: stage
 
@@ -20,12 +20,22 @@ layout: build/layout/capacitor_array.gds
 build/layout/capacitor_array.gds: layout/capacitor_array.py
 	$(KLAYOUT_PYTHON) layout/capacitor_array.py $@
 
+# Extracted array with parallel devices merged, for the stage benches.
+# It is kept apart from layout because the planted fault rebuilds layout
+# alone, and a faulty array must not reach the stage benches.
+extraction: build/layout/capacitor_array.reduced.spice
+
+build/layout/capacitor_array.reduced.spice: build/layout/capacitor_array.gds cells/capacitor_array.spice \
+		signoff/capacitor_array.toml layout/reduce_netlist.py
+	$(SIGNOFF) extract signoff/capacitor_array.toml capacitor_array
+	$(PYTHON) layout/reduce_netlist.py build/extracted/capacitor_array.spice $@
+
 # Picture of the drawn array for the documents
 picture: build/layout/capacitor_array.gds
 	$(KLAYOUT_PYTHON) doc/capacitor_array_picture.py $< doc/capacitor_array_layout.png
 
 # Whole stage at the typical corner, gain per code
-stage: layout
+stage: extraction
 	$(SIGNOFF) sim signoff/finegain.toml function --corner tt
 
 # Measurement tests, then every sign-off configuration
@@ -34,7 +44,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extraction
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run -j $(JOBS) $$config | tee build/signoff-$$(basename $$config .toml).log; \
