@@ -225,6 +225,8 @@ def main(arguments):
     try:
         text, summary = reduce_netlist(source.read_text(), source)
     except (OSError, NetlistError) as error:
+        # An older netlist is removed, so that no bench simulates it.
+        target.unlink(missing_ok=True)
         print(f"reduce_netlist.py: {error}", file=sys.stderr)
         return 1
 

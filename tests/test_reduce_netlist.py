@@ -85,6 +85,7 @@ def test_wiring_capacitors_summed_by_net_pair(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_garbled_line_fails(tmp_path):
+    (tmp_path / "reduced.spice").write_text("* older netlist\n")
     result, target = reduce("small_array_garbled.spice", tmp_path)
     assert result.returncode != 0
     assert "line 8" in result.stderr
