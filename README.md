@@ -98,6 +98,7 @@ pending list, signoff/pending.
 |:--------|:-------------|
 | `make stage` | the whole stage at the typical corner, printing the gain of codes 0, 5, 10 and 15 |
 | `make layout` | the capacitor array's GDS, build/layout/capacitor_array.gds, from its klayout.db script |
+| `make extraction` | Magic's extraction of that GDS with parallel devices merged, build/layout/capacitor_array.reduced.spice, which the stage benches simulate |
 | `make picture` | doc/capacitor_array_layout.png from that GDS |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 
@@ -109,7 +110,7 @@ prints the pending list at its end.
 | Folder | Content |
 |:-------|:--------|
 | cells/ | one subcircuit a block, and the top level finegain.spice |
-| layout/ | the klayout.db script that draws the capacitor array |
+| layout/ | the klayout.db script that draws the capacitor array, and the script that merges parallel devices of its extraction |
 | benches/ | ngspice testbenches, one for each figure of the specification and each block target |
 | finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
 | tests/ | pytest tests of the measurement code, their records in tests/cases/, and planted faults in tests/faults/ |
@@ -147,12 +148,23 @@ The figures of the drawn array are listed in the next table. They come from
 | Extracted unit with its plate-edge fringe, tt | 10.63 fF |
 | Summing node to vss, extracted | 64 fF (sumn) and 69 fF (sump) |
 
-With the extracted array, the function bench at tt reads a gain of 0.017,
-1.008, 2.008 and 3.021 dB for codes 0, 5, 10 and 15 (gain error
-0.017 dB), from one `signoff sim signoff/finegain.toml function --corner
-tt`. That run took 301 s of CPU time against 57 s on the schematic,
-because the extracted netlist holds each finger and each unit as its own
-device (772 MOSFETs and 440 MIM units). No other whole-stage bench has been
-run on this revision of the array.
+The stage benches simulate Magic's extraction with parallel devices merged
+(56 MOSFET and 21 MIM instances in place of 772 MOSFETs and 440 units),
+which `make extraction` builds. With it, the function bench at tt reads a
+gain of 0.017, 1.008, 2.008 and 3.021 dB for codes 0, 5, 10 and 15 (gain
+error 0.017 dB), from one `signoff sim signoff/finegain.toml function
+--corner tt --samples 0 --at vdd=1.8`. The gains agree with the unmerged
+extraction within 3e-6 dB. The CPU time of that run is listed in the next
+table.
+
+| Array netlist | Function bench at tt, CPU time |
+|:--------------|-------------------------------:|
+| Schematic | 57 s |
+| Extraction, parallel devices merged | 81 s |
+| Extraction as Magic writes it | 296 s |
+
+The stability bench at tt and the noise bench at ff_hot have also been run
+on the merged extraction. No other whole-stage bench has been run on this
+revision of the array.
 
 A picture of the layout is in doc/capacitor_array_layout.png.
