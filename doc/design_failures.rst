@@ -209,8 +209,8 @@ tt but added about 90 fF from each summing node to vss. The shield now
 covers only the group columns up to their highest group unit, which leaves
 0.43% at tt and about 20 fF added.
 
-19 THD bench past its time limit on the extracted array (open)
-==============================================================
+19 THD bench past its time limit on the extracted array
+=======================================================
 
 With the extracted array, ``signoff sim signoff/finegain.toml thd --corner
 ss_hot`` stopped at signoff's 30-minute limit for a run, with no figure.
@@ -219,4 +219,50 @@ as its own device (772 MOSFETs and 440 units), where the schematic holds
 76 instances with m, and the function bench at tt took 301 s of CPU
 time against 57 s on the schematic. By the same ratio the thd bench, 284 s
 on the schematic at tt, would take about 25 minutes at tt, and at ss_hot it
-took more than 30. No fix is made yet.
+took more than 30. The fix is given in failure 20.
+
+20 Stage benches five times slower on the extracted array
+=========================================================
+
+Magic's extraction of the array, which every whole-stage bench simulated,
+holds each switch finger and each MIM unit as its own device (772 MOSFETs
+and 440 units, against 76 instances in the schematic). The function bench
+at tt took 296 s of CPU time on it against 57 s on the schematic, which is
+the cause of failure 19.
+
+The stage benches now simulate the same extraction with parallel devices
+merged, which ``make extraction`` builds with layout/reduce_netlist.py.
+MOSFETs of one model and size on the same nets (drain and source in either
+order) become one instance with m and mult equal to their count, and their
+drain and source areas and perimeters are averaged, so the totals are
+kept. MIM units on the same plates are merged alike. Magic already gives
+one wiring capacitor for each pair of nets, so the 1105 of them are kept.
+The merged netlist holds 56 MOSFET and 21 MIM instances, and signoff
+matches it to the schematic before it is simulated.
+
+Both netlists were run with ``signoff sim signoff/finegain.toml BENCH
+--corner CORNER``, the function bench with ``--samples 0 --at vdd=1.8``, and
+the results are compared in the next table. The CPU times are those of the
+whole command, which includes Magic's extraction and the match.
+
+=========================================  ===========  ===========
+Run and figure                             Unmerged     Merged
+=========================================  ===========  ===========
+function, tt, 1.8 V, CPU time              296 s        81 s
+function, gain of code 0                   0.017263 dB  0.017263 dB
+function, gain of code 5                   1.008526 dB  1.008526 dB
+function, gain of code 10                  2.007541 dB  2.007544 dB
+function, gain of code 15                  3.020646 dB  3.020646 dB
+stability, tt, CPU time                    69 s         15 s
+stability, differential phase margin       88.27 deg    88.27 deg
+stability, common-mode phase margin        87.76 deg    87.76 deg
+stability, output operating point error    1.4627 mV    1.4631 mV
+noise, ff_hot, 85 C, CPU time              26 s         8.5 s
+noise, input-referred                      257.66 uV    257.66 uV
+=========================================  ===========  ===========
+
+On the merged netlist, ``signoff sim signoff/finegain.toml thd --corner tt``
+and ``--corner ss_hot`` each finished both of their points (0.9 and 1.0 V
+of input common mode) in 380 to 450 s of CPU time a point. THD at 0.9 V
+was -83.8 dBc at tt and -67.5 dBc at ss_hot. A whole ``signoff run`` has
+not been made on the merged netlist yet.

@@ -163,8 +163,9 @@ table.
 | Extraction, parallel devices merged | 81 s |
 | Extraction as Magic writes it | 296 s |
 
-The stability bench at tt and the noise bench at ff_hot have also been run
-on the merged extraction. No other whole-stage bench has been run on this
-revision of the array.
+The stability bench at tt, the noise bench at ff_hot and the thd bench at
+tt and ss_hot have also been run on the merged extraction, and each thd
+point took 380 to 450 s of CPU time. No other whole-stage bench has been
+run on this revision of the array.
 
 A picture of the layout is in doc/capacitor_array_layout.png.
