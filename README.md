@@ -49,8 +49,10 @@ are shorted to each other 4 ns or more after that (phases bench).
 
 ## 3 Results
 
-The figures below come from the schematic, because no layout is drawn yet.
-They are from one `signoff run signoff/finegain.toml` of this revision on a
+The figures below come from the schematic, from a revision before the
+capacitor array was drawn. Every bench now simulates the extracted array
+(section 6), and the whole table has not been run again on it. They are
+from one `signoff run signoff/finegain.toml` of this revision on a
 clean clone, at the four corners of the specification (tt at 1.8 V and
 27 C, ss_cold at 1.62 V and -20 C, ss_hot at 1.62 V and 85 C, ff_hot at
 1.98 V and 85 C). Step linearity adds eight fixed-seed mismatch samples at
@@ -95,6 +97,9 @@ pending list, signoff/pending.
 | Command | What it does |
 |:--------|:-------------|
 | `make stage` | the whole stage at the typical corner, printing the gain of codes 0, 5, 10 and 15 |
+| `make layout` | the capacitor array's GDS, build/layout/capacitor_array.gds, from its klayout.db script |
+| `make extraction` | Magic's extraction of that GDS with parallel devices merged, build/layout/capacitor_array.reduced.spice, which the stage benches simulate |
+| `make picture` | doc/capacitor_array_layout.png from that GDS |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 | `make mismatch` | settling and THD at ss_hot with eight fixed-seed mismatch samples (sweeps/mismatch.toml), outside continuous integration |
 | `make crossings` | the block benches and the function bench at the crossings of the supply and temperature ranges (sweeps/crossings.toml), outside continuous integration |
@@ -107,9 +112,63 @@ prints the pending list at its end.
 | Folder | Content |
 |:-------|:--------|
 | cells/ | one subcircuit a block, and the top level finegain.spice |
+| layout/ | the klayout.db script that draws the capacitor array, and the script that merges parallel devices of its extraction |
 | benches/ | ngspice testbenches, one for each figure of the specification and each block target |
 | finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
-| tests/ | pytest tests of the measurement code, and their records in tests/cases/ |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| tests/ | pytest tests of the measurement code and the netlist merge, their records in tests/cases/, and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | sweeps/ | configurations of the longer runs, which continuous integration does not make |
-| doc/ | error budget, design review, notes on design failures, and the mismatch and crossing runs |
+| doc/ | error budget, stability, design review, notes on design failures, and the mismatch and crossing runs |
+
+## 6 Capacitor array layout
+
+The capacitor array and its switches are drawn by layout/capacitor_array.py
+with klayout.db, and the GDS is built, never committed. The 356 units of
+the array stand in 20 columns and 18 rows inside one ring of dummy units,
+on a pitch of 5.2 by 3.7 um. The columns run P, N, N, P across the array,
+so that each side is mirrored about the centre, and every merged group and
+both fixed groups take point-symmetric pairs of slots. Groups 0 to 3 sit
+in the four columns nearest the centre. The four spare slots and the ring
+are dummies with both plates on vss.
+
+Top plates join met4 straps beside each column, which meet the summing-node
+buses on met5 above the array. The top-plate and middle-node resets sit
+between the array and those buses. Bottom plates reach met2 tracks beside
+each column and run down to a met3 channel that also carries the inputs,
+outputs and phase and code lines. The tracks of the merged groups run
+under a vss met4 shield. The transmission
+gates stand in three rows below the channel. The half units join top plate
+to top plate, and their middle nodes rise on met5 to their resets.
+
+The figures of the drawn array are listed in the next table. They come from
+`signoff run signoff/capacitor_array.toml` on the extracted array.
+
+| Figure | Value |
+|:-------|------:|
+| Size | 112.0 x 170.0 um |
+| Units, dummies included | 440 (84 dummies) |
+| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.53%, ff_hot |
+| Extracted unit with its plate-edge fringe, tt | 10.63 fF |
+| Summing node to vss, extracted | 64 fF (sumn) and 69 fF (sump) |
+
+The stage benches simulate Magic's extraction with parallel devices merged
+(56 MOSFET and 21 MIM instances in place of 772 MOSFETs and 440 units),
+which `make extraction` builds. With it, the function bench at tt reads a
+gain of 0.017, 1.008, 2.008 and 3.021 dB for codes 0, 5, 10 and 15 (gain
+error 0.017 dB), from one `signoff sim signoff/finegain.toml function
+--corner tt --samples 0 --at vdd=1.8`. The gains agree with the unmerged
+extraction within 3e-6 dB. The CPU time of that run is listed in the next
+table.
+
+| Array netlist | Function bench at tt, CPU time |
+|:--------------|-------------------------------:|
+| Schematic | 57 s |
+| Extraction, parallel devices merged | 81 s |
+| Extraction as Magic writes it | 296 s |
+
+The stability bench at tt, the noise bench at ff_hot and the thd bench at
+tt and ss_hot have also been run on the merged extraction, and each thd
+point took 380 to 450 s of CPU time. No other whole-stage bench has been
+run on this revision of the array.
+
+A picture of the layout is in doc/capacitor_array_layout.png.
