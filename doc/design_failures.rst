@@ -271,7 +271,7 @@ eight samples). Every PMOS current source is now a 4/2 um unit, the same
 W/L with twice the area, which gave 4.4 to 14.4 mV in the cmfb bench and
 0.3 to 10.6 mV in the function bench at tt. Its gain at ss_hot is 72.5 dB
 and its noise at ff_hot 263.7 uV (ota and noise benches).
-=======
+
 23 Merged groups read 6 to 8% high on the extracted array
 =========================================================
 
