@@ -66,19 +66,13 @@ signoff: extraction
 # leave cores free on a shared machine.
 SWEEP_JOBS ?= 3
 
-mismatch:
+mismatch: extraction
 	@mkdir -p build
 	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/mismatch.toml | tee build/mismatch.log
-
-# The array bench has no row at these corners, because its row reads the
-# typical cap corner's unit, so its figures are printed by a plain sim.
-CROSSINGS := ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_passives_low,ff_hot_passives_high
 
 crossings:
 	@mkdir -p build
 	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossings.toml | tee build/crossings.log
-	set -o pipefail; $(SIGNOFF) sim -j $(SWEEP_JOBS) --out build/signoff/crossings-array \
-		sweeps/crossings.toml array --corner $(CROSSINGS) | tee -a build/crossings.log
 
 lock:
 	$(SIGNOFF) lock
