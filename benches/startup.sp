@@ -13,7 +13,11 @@ finegain startup: output common mode after a supply ramp from 0 V
 * supply, as they would on the chip.
 vdd   vdd   0     pwl(0 0 10u {vdd})
 vss   vss   0     0
-ibias vdd   ibias 5u
+* The bench current has the compliance of a mirror's output: it falls
+* off within about 0.1 V of vdd. An ideal source drove ibias to 14 V
+* early in the ramp, while the reference was still off, and stalled the
+* simulation at ss_cold.
+bibias vdd  ibias i = 5u*tanh(v(vdd, ibias)/0.05)
 bvocm vocms 0     v = 0.9*v(vdd)/{vdd}
 rvocm vocms vocm  500
 

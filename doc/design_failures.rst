@@ -348,3 +348,17 @@ was -83.8 dBc at tt and -67.5 dBc at ss_hot. A whole ``signoff run`` has
 not been made on the merged netlist yet. The runs of notes 23 to 25 were
 made on the stage as it stood before the changes of notes 18 to 22 (the
 first next stage, OTA and noise deck).
+
+26 Start-up run stalled at ss_cold
+==================================
+
+With eight return stages in the phase generator (note 21), the startup
+bench at ss_cold stopped 6.01 us into the supply ramp with "timestep too
+small" in the bias network. Its bench current was an ideal 5 uA source from
+vdd, and while the reference was still off early in the ramp it drove
+ibias to 14 V (vdd was 0.97 V). Any change of the phase timing near that
+instant could then stall the run, and the first generator had passed by
+chance. The bench current now has the compliance of a mirror's output
+(5 uA times tanh of its headroom over 50 mV), which holds ibias below
+vdd. The run converges at every corner, and the common-mode error at the
+tenth amplify phase is 0.41 mV at ss_cold (startup bench, schematic).
