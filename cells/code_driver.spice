@@ -30,17 +30,19 @@ XMP7     sample_true         sample_request      vdd                 vdd  sky130
 XMN8     share_true          share_request       vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMP8     share_true          share_request       vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* output stages, n times for a group of n units
+* Output stages, n times for a group of n units. The share outputs are
+* never fewer than four, because each share line carries about 30 fF of
+* wiring in the drawn array, which a single unit drove in 7 ns at ss_hot.
 * The sample outputs and their request gates are three times the share
 * outputs, because each sample gate in the array is three units wide.
 XMN9     sample              sample_request      vss                 vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58 m={n} mult={n}
 XMP9     sample              sample_request      vdd                 vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58 m={n} mult={n}
 XMN10    sampleb             sample_true         vss                 vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58 m={n} mult={n}
 XMP10    sampleb             sample_true         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58 m={n} mult={n}
-XMN11    share               share_request       vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
-XMP11    share               share_request       vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
-XMN12    shareb              share_true          vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={n} mult={n}
-XMP12    shareb              share_true          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={n} mult={n}
+XMN11    share               share_request       vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={max(n,4)} mult={max(n,4)}
+XMP11    share               share_request       vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={max(n,4)} mult={max(n,4)}
+XMN12    shareb              share_true          vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58 m={max(n,4)} mult={max(n,4)}
+XMP12    shareb              share_true          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58 m={max(n,4)} mult={max(n,4)}
 
 * ----------------------------------------------------------------------
 * Feedback

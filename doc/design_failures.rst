@@ -362,3 +362,15 @@ chance. The bench current now has the compliance of a mirror's output
 (5 uA times tanh of its headroom over 50 mV), which holds ibias below
 vdd. The run converges at every corner, and the common-mode error at the
 tenth amplify phase is 0.41 mV at ss_cold (startup bench, schematic).
+
+27 Share lines slow on the extracted array
+==========================================
+
+The first sign-off run on the extracted array missed the phase_edges row:
+the share outputs of the code drivers for groups 0 and 1 (h0, h1) fell in
+6.96 ns at ss_hot against 2 ns. Their output stages were one or two units
+of 0.5/1 um, sized for the one or two share gates of their group, and the
+extraction gives each share line about 30 fF of wiring across the array.
+The share output stages now have at least four units, and the slowest
+edge is 0.66 ns at ss_hot and 0.70 ns at ss_cold (phases bench on the
+extracted array).

@@ -21,8 +21,8 @@ integration with eight samples. They are run by ``make mismatch`` from a
 configuration of its own in sweeps/, at ss_hot alone, because that corner
 has the least margin for both rows without mismatch.
 
-Every figure below comes from the schematic with the kit's mismatch models
-switched on. Sample n uses the seed n, so each sample can be run again.
+Every figure below comes from the kit's mismatch models switched on, with
+the netlist that each section names. Sample n uses the seed n, so each sample can be run again.
 
 2 Runs
 ======
@@ -77,27 +77,34 @@ corner.
 The figures of the settling and thd benches at ss_hot are listed in the
 next table. Settling is the worse of the two step directions at the end of
 the 400 ns amplify phase, with a limit of 0.05%, and THD is taken at 1 Vpp
-differential output and code 15, with a limit of -66 dBc.
+differential output and code 15, with a limit of -66 dBc. They come from
+``make mismatch SWEEP_JOBS=4`` on 2026-12-21, which simulates the drawn
+array's extraction (parallel devices merged) and the schematic of every
+other block. The run took 87.5 minutes of CPU time, 22 min 24 s on four
+cores beside other jobs, and its verdict was SIGNOFF PASS.
 
 =========  ================  ============
 Sample     Settling error    THD
 =========  ================  ============
-1          0.00119%          -67.48 dBc
-2          0.00203%          -68.39 dBc
-3          0.00157%          -67.23 dBc
-4          0.00126%          -66.73 dBc
-5          0.00231%          -67.76 dBc
-6          0.00089%          -66.65 dBc
-7          0.00098%          -67.01 dBc
-8          0.00188%          -66.89 dBc
-Worst      0.00231%          -66.65 dBc
+1          0.01298%          -79.83 dBc
+2          0.01146%          -80.18 dBc
+3          0.00985%          -79.96 dBc
+4          0.00912%          -80.34 dBc
+5          0.00993%          -80.32 dBc
+6          0.01210%          -80.12 dBc
+7          0.01578%          -80.19 dBc
+8          0.01082%          -79.98 dBc
+Worst      0.01578%          -79.83 dBc
 =========  ================  ============
 
-Both rows are met in every sample, and the run's verdict was SIGNOFF PASS.
-The settling error stays more than twenty times below its limit. THD is
-tight. The last sign-off run without mismatch gave -67.3 dBc at ss_hot,
-and with mismatch it lies between -68.39 and -66.65 dBc, so the worst
-sample (seed 6) is only 0.65 dB inside the limit. The run took 22 min 21 s on three cores.
+Both rows are met in every sample. THD lies between -80.34 and -79.83 dBc,
+about 14 dB inside the limit, because the next stage's bottom-plate switch
+that set it at ss_hot is now 1 um wide (design failure note 18). The
+settling error is at most 0.016%, a third of its limit.
+
+An earlier run of the same target, on the schematic array with the first
+next stage and the first OTA, gave THD between -68.39 and -66.65 dBc and
+settling errors between 0.00089% and 0.00231%.
 
 5 Not run
 =========
