@@ -27,18 +27,20 @@ the netlist that each section names. Sample n uses the seed n, so each sample ca
 2 Runs
 ======
 
-The runs are listed in the next table. Both ran on 2026-12-20 on this
-revision, beside other jobs on the same machine.
+The runs are listed in the next table. Both simulate the drawn array's
+extraction (parallel devices merged) with the schematics of the other
+blocks, and both ran on 2026-12-21 on this revision's circuits.
 
-=========================  ========  =============================================================================
-Run                        CPU time  Command
-=========================  ========  =============================================================================
-Function with mismatch     1068 s    ``signoff sim -j 3 signoff/finegain.toml function --corner tt,ss_hot --samples 8``
-Settling and THD           3068 s    ``make mismatch``, which runs ``signoff run -j 3 sweeps/mismatch.toml``
-=========================  ========  =============================================================================
+=========================  ===========  ==========================================================================
+Run                        CPU time     Command
+=========================  ===========  ==========================================================================
+Function with mismatch     part of the  ``.ci/run`` on a clean clone, whose ``signoff run signoff/finegain.toml``
+                           whole run    holds the rows function_mismatch and output_common_mode_mismatch
+Settling and THD           5250 s       ``make mismatch SWEEP_JOBS=4``, which runs ``signoff run -j 4 sweeps/mismatch.toml``
+=========================  ===========  ==========================================================================
 
-The first run also made one run without mismatch at each corner, which is
-given as the nominal line of its table.
+The nominal line of the next table is the same run's rows function and
+output_common_mode, without mismatch.
 
 3 Gain error and output common mode
 ===================================
@@ -52,24 +54,23 @@ from 0.9 V, with a limit of 30 mV.
 Sample     Gain error, tt   Common mode, tt  Gain error,      Common mode,
                                              ss_hot           ss_hot
 =========  ===============  ===============  ===============  ===============
-Nominal    0.00562 dB       3.99 mV          0.02148 dB       2.61 mV
-1          0.00537 dB       17.06 mV         0.02105 dB       15.61 mV
-2          0.00554 dB       5.03 mV          0.02111 dB       6.20 mV
-3          0.00608 dB       4.18 mV          0.02310 dB       2.91 mV
-4          0.00232 dB       11.41 mV         0.01853 dB       10.06 mV
-5          0.00677 dB       3.22 mV          0.02238 dB       4.38 mV
-6          0.00731 dB       26.37 mV         0.02282 dB       24.67 mV
-7          0.00524 dB       11.00 mV         0.02075 dB       9.51 mV
-8          0.00871 dB       11.12 mV         0.02542 dB       9.74 mV
-Worst      0.00871 dB       26.37 mV         0.02542 dB       24.67 mV
+Nominal    0.01238 dB       1.19 mV          0.01057 dB       0.69 mV
+1          0.01256 dB       2.85 mV          0.01064 dB       3.27 mV
+2          0.01063 dB       0.29 mV          0.00887 dB       0.37 mV
+3          0.01303 dB       6.48 mV          0.01123 dB       5.57 mV
+4          0.01199 dB       8.23 mV          0.01011 dB       7.29 mV
+5          0.01647 dB       10.52 mV         0.01478 dB       9.62 mV
+6          0.01080 dB       0.98 mV          0.00868 dB       1.79 mV
+7          0.01201 dB       10.42 mV         0.01024 dB       10.89 mV
+8          0.00936 dB       7.70 mV          0.00778 dB       6.91 mV
+Worst      0.01647 dB       10.52 mV         0.01478 dB       10.89 mV
 =========  ===============  ===============  ===============  ===============
 
 Both rows are met in every sample. Mismatch moves the gain error by less
-than 0.005 dB, well inside the limit. The common-mode error is another
-matter. It rises from 4 mV to as much as 26.4 mV (tt, sample 6), which
-leaves 3.6 mV of margin against 30 mV. The same seed gives the worst
-figure at both corners, so the figure follows the draw rather than the
-corner.
+than 0.005 dB, well inside the limit. The common-mode error rises from
+about 1 mV to at most 10.9 mV (ss_hot, sample 7), which leaves 19 mV of
+margin. The first run of these rows, with PMOS current-source units of
+2/1 um, reached 26.4 mV at tt (design failure note 22).
 
 4 Settling and THD at ss_hot
 ============================

@@ -18,9 +18,11 @@ Every figure below comes from the schematic at tt (1.8 V, 27 C). The copies
 of benches named in sections 2 to 4 were run outside the sign-off set, at
 tt only, and are not part of it. They were made before the OTA got its
 0.2 pF output load and 28 uA tail (design failure note 20). On the present
-stage the stability bench gives 88.6 degrees for the differential loop and
-87.6 degrees for the common-mode loop at tt, and the step bench again reads
-its bound of 76.3 degrees.
+stage with the extracted array, the clean-clone sign-off run gave 88.7
+degrees for the differential loop and 87.6 degrees for the common-mode
+loop at tt. Its step bench read an overshoot of 0.019%, which the formula
+of section 5 turns into 74.7 degrees. That overshoot was not traced, and
+the step was not run again at other amplitudes on the extracted array.
 
 2 Margin from the loop probe
 ============================

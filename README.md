@@ -4,7 +4,7 @@ foyer-gain is a fully differential switched-capacitor gain stage with an
 intrinsic sample-and-hold, for the column readout of a low-power image
 sensor on SKY130 with 1.8 V devices. It gives 0 to +3 dB in 0.2 dB steps
 on a static 4-bit code k, with the approximated-log gain
-G = (87.5 + k)/(87.5 - k), at 1 MS/s and about 120 uW.
+G = (87.5 + k)/(87.5 - k), at 1 MS/s and about 130 uW.
 
 The gain is a ratio of 10 fF MIM units. Each side holds 87.5 fixed sampling
 units, 72.5 fixed feedback units and 15 merged units in groups of 1, 2, 4
@@ -15,18 +15,20 @@ switched, and a half unit is a series pair of units.
 ## 1 Block diagram
 
 The blocks and the signal path are shown below. Each block is one
-hand-written SPICE subcircuit in cells/, and cells/finegain.spice wires them
-with estimated wire loads.
+hand-written SPICE subcircuit in cells/, and cells/finegain.spice wires
+them with estimated loads for the wires between blocks. The capacitor array
+with its switches is drawn (layout/capacitor_array.py), and every
+whole-stage bench simulates its extraction.
 
 ```
  clk ──► phase_generator ──► p1e p1 p1d p2 (and complements) ──────┐
                          └─► strobe (to the next stage)            │
  gain[3:0] ──► code_driver ×4 ──► sample, share, feedback ─────────┤
                                                                    ▼
- inp, inn ──► capacitor_array ──► sump, sumn ──► ota ──┬──► outp, outn ──► next stage
-                    ▲  feedback units and bit-0 groups ┘         │
- ibias ──► bias ──► vbp vbpc vbnc vbn vbncm vcmtop              │
- vocm ──► cmfb ◄── outp, outn      cmfb ──► vcmfb ──► ota ◄──────┘
+ inp, inn ──► capacitor_array (drawn) ──► sump, sumn ──► ota ──┬──► outp, outn ──► next stage
+                    ▲  feedback units and bit-0 groups ────────┘         │
+ ibias ──► bias ──► vbp vbpc vbnc vbn vbncm vcmtop                       │
+ vocm ──► cmfb ◄── outp, outn      cmfb ──► vcmfb ──► ota ◄──────────────┘
 ```
 
 ## 2 Ports
@@ -49,41 +51,58 @@ are shorted to each other 4 ns or more after that (phases bench).
 
 ## 3 Results
 
-The figures below come from the schematic, from a revision before the
-capacitor array was drawn. Every bench now simulates the extracted array
-(section 6), and the whole table has not been run again on it. They are
-from one `signoff run signoff/finegain.toml` of this revision on a
-clean clone, at the four corners of the specification (tt at 1.8 V and
-27 C, ss_cold at 1.62 V and -20 C, ss_hot at 1.62 V and 85 C, ff_hot at
-1.98 V and 85 C). Step linearity adds eight fixed-seed mismatch samples at
-each corner, and noise is taken at 85 C. The worst corner is named beside
-its figure.
+The figures below come from one `.ci/run` (`make test`) on a clean clone of
+this revision's sources, on 2026-12-21, at the four corners of the
+specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ss_hot at
+1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Every whole-stage bench
+simulates the drawn capacitor array's extraction (Magic, capacitance only,
+parallel devices merged) with the schematics of the other blocks, so the
+source of those figures is the extracted array. Step linearity adds eight
+fixed-seed mismatch samples at each corner, and noise is taken at 85 C. The
+worst corner and the margin to the limit are given beside each figure.
 
-| Row | Limit | tt | Worst, corner | Bench |
-|:----|:------|---:|:--------------|:------|
-| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0056 dB | 0.0215 dB, ss_hot | function |
-| Output common-mode error | 30 mV | 4.0 mV | 6.3 mV, ff_hot | function |
-| Step linearity, 16 codes, before trim | 0.04 dB (stretch 0.02) | 0.0090 dB | 0.0090 dB, ff_hot sample 4 | linearity |
-| Settling error at 400 ns, code 15 | 0.05% | 0.0006% | 0.0012%, ss_hot | settling |
-| THD, 1 Vpp differential, code 15 | -66 dBc | -82.9 dBc | -67.3 dBc, ss_hot | thd |
-| Input-referred noise, code 0, 85 C (estimate from .noise plus kT/C) | 300 uV rms | 258 uV | 278 uV, ff_hot | noise |
-| Phase margin, differential loop | 60 deg | 87.8 deg | 87.2 deg, ff_hot | stability |
-| Phase margin, common-mode loop | 55 deg | 87.6 deg | 87.6 deg, tt | stability |
-| Common-mode error, tenth phase after the supply ramp | 30 mV | 3.5 mV | 5.1 mV, ff_hot | startup |
-| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 122 uW | tt only | power |
+| Row | Limit | tt | Worst, corner | Margin | Source | Bench |
+|:----|:------|---:|:--------------|-------:|:-------|:------|
+| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0124 dB | 0.0152 dB, ff_hot | 0.085 dB | extracted array | function |
+| Output common-mode error | 30 mV | 1.2 mV | 1.8 mV, ff_hot | 28 mV | extracted array | function |
+| Step linearity, 16 codes, before trim, 8 samples | 0.04 dB (stretch 0.02) | 0.0082 dB | 0.0089 dB, ss_hot sample 7 | 0.031 dB | extracted array | linearity |
+| Settling error at 400 ns, code 15 | 0.05% | 0.0011% | 0.0114%, ss_hot | 0.039% | extracted array | settling |
+| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -81.0 dBc | -72.7 dBc, ss_cold | 6.7 dB | extracted array | thd |
+| Input-referred noise, code 0, 85 C (estimate from .noise plus kT/C) | 300 uV rms (stretch 270) | 234 uV | 257 uV, ff_hot | 43 uV | extracted array | noise |
+| Phase margin, differential loop | 60 deg | 88.7 deg | 88.3 deg, ff_hot | 28 deg | extracted array | stability |
+| Phase margin, common-mode loop | 55 deg | 87.6 deg | 87.6 deg, ff_hot | 33 deg | extracted array | stability |
+| Common-mode error, tenth phase after the supply ramp | 30 mV | 1.2 mV | 1.5 mV, ff_hot | 28 mV | extracted array | startup |
+| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 132 uW | tt only | 118 uW | extracted array | power |
 
-The gain of codes 0, 5, 10 and 15 at tt is 0.0056, 0.998, 1.999 and
-3.012 dB (ideal 0, 0.994, 1.994 and 3.008 dB). Of the 258 uV of noise at tt,
-153 uV is the sampled kT/C of the summing nodes and 208 uV the amplifier,
-switches and bias in the amplify phase. The model's agreement with the
-transistors, the gain register and its flow are not built yet and stand on
-the pending list.
+The project's own rows on mismatch and crossings gave the figures in the
+next table, from the same run.
 
-A run of the whole stage at tt takes about 4 s of CPU time per simulated
-microsecond in ngspice on one thread (reltol 1e-4, 10 ns maximum step):
-284 s for the 70 us of the thd bench, and 57 s for the 11 us of the function
-bench with its two operating points. The whole `signoff run` took 111 to
-146 CPU minutes in four runs, 17 to 22 minutes on 8 cores.
+| Row | Limit | Worst, corner | Source | Bench |
+|:----|:------|:--------------|:-------|:------|
+| Gain error, 8 mismatch samples at tt and ss_hot | 0.1 dB | 0.0165 dB, tt sample 5 | extracted array | function |
+| Output common-mode error, 8 mismatch samples at tt and ss_hot | 30 mV | 10.9 mV, ss_hot sample 7 | extracted array | function |
+| Gain error at ff_hot with the supply at 1.62 V | 0.1 dB | 0.0137 dB | extracted array | function |
+| THD at ss_cold with the input common mode at 1.0 V | -66 dBc | -75.5 dBc | extracted array | thd |
+| Merged groups against their side's unit | 1% | 0.53%, ff_hot | extracted array | array |
+
+The gain of codes 0, 5, 10 and 15 at tt is 0.0124, 1.0049, 2.0041 and
+3.0166 dB (ideal 0, 0.9938, 1.9941 and 3.0077 dB). The extracted array
+reads about 0.012 dB higher than the schematic at every code, and 0.004 to
+0.005 dB of every reading comes from the next stage's held sample (error
+budget, section 4). Of the 257 uV of noise at ff_hot, 185 uV is the
+sampled kT/C of the summing nodes (1783 fF each as p1e opens, with the
+extraction) and 179 uV the amplifier, switches and bias in the amplify
+phase. The model's agreement with the transistors, the gain register and
+its flow are not built yet and stand on the pending list.
+
+The whole clean-clone run took 34 min 37 s on 8 cores (249.5 CPU minutes),
+above the 30 minutes that continuous integration aims at, and this stands
+on the pending list. With the extracted array a whole-stage run takes
+about 8 s of CPU time per simulated microsecond in ngspice on one thread
+(reltol 1e-4, 10 ns maximum step), twice the schematic's 4 s: 303 s for
+the 36 us of one linearity run at tt, from `signoff sim
+signoff/finegain.toml linearity --corner tt --samples 0`. The 32 linearity
+runs take about 160 of the 249.5 CPU minutes.
 
 ## 4 Set-up
 
@@ -153,12 +172,11 @@ The figures of the drawn array are listed in the next table. They come from
 
 The stage benches simulate Magic's extraction with parallel devices merged
 (56 MOSFET and 21 MIM instances in place of 772 MOSFETs and 440 units),
-which `make extraction` builds. With it, the function bench at tt reads a
-gain of 0.017, 1.008, 2.008 and 3.021 dB for codes 0, 5, 10 and 15 (gain
-error 0.017 dB), from one `signoff sim signoff/finegain.toml function
---corner tt --samples 0 --at vdd=1.8`. The gains agree with the unmerged
-extraction within 3e-6 dB. The CPU time of that run is listed in the next
-table.
+which `make extraction` builds, and signoff matches that netlist to the
+schematic before it simulates it. On a revision before the present OTA and
+next stage, one `signoff sim signoff/finegain.toml function --corner tt
+--samples 0 --at vdd=1.8` on each netlist gave the same gains within
+3e-6 dB and the CPU times in the next table.
 
 | Array netlist | Function bench at tt, CPU time |
 |:--------------|-------------------------------:|
@@ -166,9 +184,6 @@ table.
 | Extraction, parallel devices merged | 81 s |
 | Extraction as Magic writes it | 296 s |
 
-The stability bench at tt, the noise bench at ff_hot and the thd bench at
-tt and ss_hot have also been run on the merged extraction, and each thd
-point took 380 to 450 s of CPU time. No other whole-stage bench has been
-run on this revision of the array.
+Every whole-stage figure of section 3 comes from the merged extraction.
 
 A picture of the layout is in doc/capacitor_array_layout.png.
