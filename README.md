@@ -106,9 +106,10 @@ runs take about 160 of the 249.5 CPU minutes.
 
 ## 4 Set-up
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-the packages in requirements.txt, and `signoff`, the sign-off command
-installed on the machine. `signoff` judges every figure against the
+The project needs ngspice, Magic and netgen, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with the packages in requirements.txt (the klayout
+module draws the array, with `$PYTHON_EXE` where it is set), and `signoff`,
+the sign-off command installed on the machine. `signoff` judges every figure against the
 specification's limits, and only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, signoff/pending.
