@@ -144,8 +144,8 @@ bench with the present stage (OTA with a 28 uA tail and 0.2 pF output
 load, 1 um bottom-plate switch) on the schematic array gives the errors
 listed in the next table, in dB, from the held sample and from the stage's
 output in the same run. The extracted array reads about 0.012 dB higher
-at every code (README, section 3), and its read term was not taken apart
-in the same way.
+at every code in the clean-clone sign-off run, and its read term was not
+taken apart in the same way.
 
 =========  ========================  ========================  ===============
 Corner     Held, codes 0 and 15      Output, codes 0 and 15    Read, range
