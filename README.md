@@ -65,7 +65,7 @@ worst corner and the margin to the limit are given beside each figure.
 |:----|:------|---:|:--------------|-------:|:-------|:------|
 | Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0124 dB | 0.0152 dB, ff_hot | 0.085 dB | extracted array | function |
 | Output common-mode error | 30 mV | 1.2 mV | 1.8 mV, ff_hot | 28 mV | extracted array | function |
-| Step linearity, 16 codes, before trim, 8 samples | 0.04 dB (stretch 0.02) | 0.0082 dB | 0.0089 dB, ss_hot sample 7 | 0.031 dB | extracted array | linearity |
+| Step linearity, 16 codes, before trim, 8 samples | 0.04 dB (stretch 0.02) | 0.0088 dB (worst sample) | 0.0089 dB, ss_hot sample 7 | 0.031 dB | extracted array | linearity |
 | Settling error at 400 ns, code 15 | 0.05% | 0.0011% | 0.0114%, ss_hot | 0.039% | extracted array | settling |
 | THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -81.0 dBc | -72.7 dBc, ss_cold | 6.7 dB | extracted array | thd |
 | Input-referred noise, code 0, 85 C (estimate from .noise plus kT/C) | 300 uV rms (stretch 270) | 234 uV | 257 uV, ff_hot | 43 uV | extracted array | noise |
