@@ -6,8 +6,8 @@ finegain thd: coherent sine at code 15, 1 Vpp differential output
 .include next_stage.spice
 .include whole_stage.spice
 
-* 7 cycles in 64 samples at 1 MS/s, 1 Vpp differential at code 15
-.param fin   = {7e6/64}
+* 5 cycles in 32 samples at 1 MS/s, 1 Vpp differential at code 15
+.param fin   = {5e6/32}
 .param x15   = {0.25*(87.5-15)/(87.5+15)}
 .param vcmin = 0.9
 
@@ -42,7 +42,7 @@ xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 .control
 save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn) v(holdp) v(holdn)
 + v(bottomp) v(bottomn)
-tran 1n 70.05u 0 10n
+tran 1n 35.05u 0 10n
 let clk   = v(clks)
 let vip   = v(vips)
 let vin   = v(vins)

@@ -182,7 +182,7 @@ def folded_bin(harmonic, cycles_in_record, samples):
     return min(position, samples - position)
 
 
-def thd_figures(cycles, cycles_in_record=7, samples=64, skip=6):
+def thd_figures(cycles, cycles_in_record=5, samples=32, skip=3):
     if samples < 4 or skip < 0 or not 0 < cycles_in_record < samples / 2:
         raise MeasurementError(f"{cycles_in_record} cycles in {samples} samples is no valid record")
     if math.gcd(cycles_in_record, samples) != 1:

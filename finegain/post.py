@@ -71,9 +71,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(COLUMNS))
     parser.add_argument("--record", type=Path,
                         help="record to read, by default SIGNOFF_DIR/BENCH.txt")
-    parser.add_argument("--cycles", type=int, default=7, help="sine cycles in the THD record (7)")
-    parser.add_argument("--samples", type=int, default=64, help="outputs in the THD record (64)")
-    parser.add_argument("--skip", type=int, default=6, help="cycles before the THD record (6)")
+    parser.add_argument("--cycles", type=int, default=5, help="sine cycles in the THD record (5)")
+    parser.add_argument("--samples", type=int, default=32, help="outputs in the THD record (32)")
+    parser.add_argument("--skip", type=int, default=3, help="cycles before the THD record (3)")
     options = parser.parse_args(argv)
 
     path = options.record

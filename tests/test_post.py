@@ -98,7 +98,7 @@ def test_settling_takes_the_worse_direction(capsys, case, positive, negative):
 
 
 def test_thd_of_a_coherent_record(capsys):
-    result = figures(capsys, "thd", "thd.txt", "--cycles", 7, "--samples", 64, "--skip", 6)
+    result = figures(capsys, "thd", "thd.txt", "--cycles", 5, "--samples", 32, "--skip", 3)
     expected = 10 * math.log10(10 ** -7.0 + 10 ** -7.4 + 10 ** -8.0)
     assert result["thd_dbc"] == pytest.approx(expected, abs=0.1)
     assert result["fundamental_vpp"] == pytest.approx(1.0, abs=1e-4)
@@ -106,7 +106,7 @@ def test_thd_of_a_coherent_record(capsys):
 
 def test_thd_defaults_are_the_bench_settings(capsys):
     assert figures(capsys, "thd", "thd.txt") == figures(
-        capsys, "thd", "thd.txt", "--cycles", 7, "--samples", 64, "--skip", 6)
+        capsys, "thd", "thd.txt", "--cycles", 5, "--samples", 32, "--skip", 3)
 
 
 def test_startup_counts_from_the_end_of_the_ramp(capsys):
@@ -137,7 +137,7 @@ def test_startup_counts_from_the_end_of_the_ramp(capsys):
     ("linearity", "function.txt", "no measured cycles at code 1,"),
     ("settling", "function.txt", "no long amplify phase"),
     ("thd", "thd_incoherent.txt", "not a coherent sine"),
-    ("thd", "function.txt", "needs 70"),
+    ("thd", "function.txt", "needs 35"),
     ("startup", "function.txt", "lacks column vdd"),
 ])
 def test_failures_print_no_figure(capsys, bench, case, words):

@@ -19,7 +19,7 @@ the format of ngspice's wrdata, which has no comment line.
     settling_pos.txt         positive step settles worse, positive first
     settling_neg.txt         negative step settles worse, negative first
     thd.txt                  coherent sine with known harmonics
-    thd_incoherent.txt       7.5 sine cycles in 64 samples
+    thd_incoherent.txt       5.5 sine cycles in 32 samples
     startup.txt              supply ramp and a known common-mode decay
     back_in_time.txt         time that steps back at line 4
     short_row.txt            a row with one field at line 3
@@ -230,8 +230,8 @@ def settling_steps(errors, negative_first):
 THD_AMPLITUDE  = 0.5       # V, differential output
 THD_OFFSET     = 0.004
 THD_HARMONICS  = {2: (-70, 0.3), 3: (-74, -0.7), 7: (-80, 1.1), 10: (-60, 0.0)}
-THD_SKIP       = 6
-THD_SAMPLES    = 64
+THD_SKIP       = 3
+THD_SAMPLES    = 32
 THD_EXTRA      = 2
 PHASE          = 0.4
 
@@ -322,8 +322,8 @@ def cases():
         {"positive": 4e-4, "negative": 1e-4}, negative_first=False)))
     yield "settling_neg.txt", render(*build(settling_steps(
         {"positive": 2e-4, "negative": 3e-4}, negative_first=True)))
-    yield "thd.txt", render(*thd_record(7))
-    yield "thd_incoherent.txt", render(*thd_record(7.5))
+    yield "thd.txt", render(*thd_record(5))
+    yield "thd_incoherent.txt", render(*thd_record(5.5))
     yield "startup.txt", render(*startup_record())
     yield "back_in_time.txt", " time clk\n 0.0 0.0\n 2e-9 1.8\n 1e-9 1.8\n"
     yield "short_row.txt", " time clk\n 0.0 0.0\n 1e-9\n 2e-9 1.8\n"
