@@ -3,6 +3,7 @@ finegain function: gain of codes 0, 5, 10 and 15 from the next stage's held samp
 * function.sp  Whole stage, gain per code and output common mode
 * ======================================================================
 .include ../cells/finegain.spice
+.include ../cells/gain_register.spice
 .include next_stage.spice
 .include whole_stage.spice
 
@@ -35,9 +36,11 @@ rin   vins  inn   2k
 * ----------------------------------------------------------------------
 * Gain bits: code 0 to cycle 4, 5 in 5-6, 10 in 7-8, 15 in 9-10
 * ----------------------------------------------------------------------
-vbit02 ga    0    pwl(0 0 5.05u 0 5.051u {vdd} 7.05u {vdd} 7.051u 0
-+ 9.05u 0 9.051u {vdd})
-vbit13 gb    0    pwl(0 0 7.05u 0 7.051u {vdd})
+* Bits change 200 ns into the amplify phase, and the register takes them
+* as the next sampling phase starts.
+vbit02 ga    0    pwl(0 0 4.8u 0 4.801u {vdd} 6.8u {vdd} 6.801u 0
++ 8.8u 0 8.801u {vdd})
+vbit13 gb    0    pwl(0 0 6.8u 0 6.801u {vdd})
 rg0   ga    gain0 1k
 rg2   ga    gain2 1k
 rg1   gb    gain1 1k
@@ -49,16 +52,17 @@ rg3   gb    gain3 1k
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
 .control
-save v(clks) v(vips) v(vins) v(ga) v(gb) v(outp) v(outn) v(holdp) v(holdn)
+save v(clks) v(vips) v(vins) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
++ v(outp) v(outn) v(holdp) v(holdn)
 + v(bottomp) v(bottomn)
 tran 1n 11.06u 0 10n
 let clk   = v(clks)
 let vip   = v(vips)
 let vin   = v(vins)
-let g3    = v(gb)
-let g2    = v(ga)
-let g1    = v(gb)
-let g0    = v(ga)
+let g3    = v(xdut.code3)
+let g2    = v(xdut.code2)
+let g1    = v(xdut.code1)
+let g0    = v(xdut.code0)
 let outp  = v(outp)
 let outn  = v(outn)
 let holdp = v(holdp) - v(bottomp)

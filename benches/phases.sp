@@ -162,6 +162,9 @@ if after_rise_p1db < short_close
   let short_close = after_rise_p1db
 end
 let strobe_gap = (short_close - after_rise_strobe) * 1e9
+
+* clk crosses half supply 0.5 ns before each period ends
+let clk_to_p1 = (after_rise_p1 - 2999.5n) * 1e9
 let edge = edge * 1e9
 
 if missing = 0
@@ -170,6 +173,7 @@ if missing = 0
   echo "strobe_gap_ns = $&strobe_gap"
   echo "max_gap_ns = $&max_gap"
   echo "edge_ns = $&edge"
+  echo "clk_to_p1_ns = $&clk_to_p1"
 else
   echo "phases: $&missing crossings were not found, no figures printed"
 end

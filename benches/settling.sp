@@ -3,6 +3,7 @@ finegain settling: full-scale step at code 15 against a 5 us amplify phase
 * settling.sp  Whole stage, settling at the end of the amplify phase
 * ======================================================================
 .include ../cells/finegain.spice
+.include ../cells/gain_register.spice
 .include next_stage.spice
 .include whole_stage.spice
 
@@ -47,15 +48,16 @@ rg3   gs    gain3 1k
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
 .control
-save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn)
+save v(clks) v(vips) v(vins) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
++ v(outp) v(outn)
 tran 1n 16.26u 0 10n
 let clk  = v(clks)
 let vip  = v(vips)
 let vin  = v(vins)
-let g3   = v(gs)
-let g2   = v(gs)
-let g1   = v(gs)
-let g0   = v(gs)
+let g3   = v(xdut.code3)
+let g2   = v(xdut.code2)
+let g1   = v(xdut.code1)
+let g0   = v(xdut.code0)
 let outp = v(outp)
 let outn = v(outn)
 set wr_singlescale

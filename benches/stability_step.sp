@@ -3,6 +3,7 @@ finegain stability_step: phase margin from the overshoot of a small step
 * stability_step.sp  Whole stage, small-step overshoot at code 15
 * ======================================================================
 .include ../cells/finegain.spice
+.include ../cells/gain_register.spice
 .include next_stage.spice
 .include whole_stage.spice
 

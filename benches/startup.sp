@@ -3,6 +3,7 @@ finegain startup: output common mode after a supply ramp from 0 V
 * startup.sp  Whole stage, start-up from discharged capacitors
 * ======================================================================
 .include ../cells/finegain.spice
+.include ../cells/gain_register.spice
 .include next_stage.spice
 
 * ----------------------------------------------------------------------
@@ -38,25 +39,30 @@ rg1   gs    gain1 1k
 rg2   gs    gain2 1k
 rg3   gs    gain3 1k
 
+* Reset held through the supply ramp, as a power-on reset would
+vreset resets 0   pwl(0 0 10u 0 10.001u {vdd})
+rreset resets reset_n 1k
+
 * ----------------------------------------------------------------------
 * Stage and next stage
 * ----------------------------------------------------------------------
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
-+ finegain
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 reset_n ibias vocm
++ strobe finegain
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
 .control
 set num_threads=1
-save v(vdd) v(clks) v(vips) v(vins) v(gs) v(outp) v(outn)
+save v(vdd) v(clks) v(vips) v(vins) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
++ v(outp) v(outn)
 tran 1n 21u 0 10n uic
 let vdd  = v(vdd)
 let clk  = v(clks)
 let vip  = v(vips)
 let vin  = v(vins)
-let g3   = v(gs)
-let g2   = v(gs)
-let g1   = v(gs)
-let g0   = v(gs)
+let g3   = v(xdut.code3)
+let g2   = v(xdut.code2)
+let g1   = v(xdut.code1)
+let g0   = v(xdut.code0)
 let outp = v(outp)
 let outn = v(outn)
 set wr_singlescale

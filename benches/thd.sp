@@ -3,6 +3,7 @@ finegain thd: coherent sine at code 15, 1 Vpp differential output
 * thd.sp  Whole stage, distortion of the held output samples
 * ======================================================================
 .include ../cells/finegain.spice
+.include ../cells/gain_register.spice
 .include next_stage.spice
 .include whole_stage.spice
 
@@ -40,16 +41,17 @@ rg3   gs    gain3 1k
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
 .control
-save v(clks) v(vips) v(vins) v(gs) v(outp) v(outn) v(holdp) v(holdn)
+save v(clks) v(vips) v(vins) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
++ v(outp) v(outn) v(holdp) v(holdn)
 + v(bottomp) v(bottomn)
 tran 1n 35.05u 0 10n
 let clk   = v(clks)
 let vip   = v(vips)
 let vin   = v(vins)
-let g3    = v(gs)
-let g2    = v(gs)
-let g1    = v(gs)
-let g0    = v(gs)
+let g3    = v(xdut.code3)
+let g2    = v(xdut.code2)
+let g1    = v(xdut.code1)
+let g0    = v(xdut.code0)
 let outp  = v(outp)
 let outn  = v(outn)
 let holdp = v(holdp) - v(bottomp)

@@ -15,11 +15,15 @@ rvocm vocms vocm  500
 * Clock source impedance, driven on clks by the deck's own clock
 rclk  clks  clk   50
 
+* Reset of the gain register, released 100 ns after the start
+vreset resets 0   pwl(0 0 100n 0 101n {vdd})
+rreset resets reset_n 1k
+
 * ----------------------------------------------------------------------
 * Stage
 * ----------------------------------------------------------------------
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 ibias vocm strobe
-+ finegain
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 reset_n ibias vocm
++ strobe finegain
 
 * ----------------------------------------------------------------------
 * Settled start of the common-mode feedback

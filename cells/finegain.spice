@@ -5,11 +5,24 @@
 * The stage is split in two so that the small-signal testbenches can hold
 * the phases static and break the loop between the amplifier's outputs
 * (otap, otan) and the output nets. finegain joins them.
+*
+* gain_register takes the code as p1 rises, after the next stage has held
+* its sample, so a code that changes while clk is low never reaches the
+* amplify phase in progress. Its netlist is in gain_register.spice, which
+* every deck includes beside this file.
 .subckt finegain vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0
-+ ibias vocm strobe
-xphase vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe         phase_generator
-xcore  vdd vss inp inn outp outn outp outn gain3 gain2 gain1 gain0 ibias vocm
++ reset_n ibias vocm strobe
+xphase    vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe      phase_generator
+xregister vdd vss p1 reset_n gain3 gain2 gain1 gain0
++ code3 code2 code1 code0 gain_register
+xcore     vdd vss inp inn outp outn outp outn code3 code2 code1 code0 ibias vocm
 + p1 p1b p1e p1eb p1d p1db p2 p2b finegain_core
+
+* register to the code drivers
+cw_code3  code3  vss   5f
+cw_code2  code2  vss   5f
+cw_code1  code1  vss   5f
+cw_code0  code0  vss   5f
 .ends finegain
 
 .subckt finegain_core vdd vss inp inn otap otan outp outn gain3 gain2 gain1 gain0

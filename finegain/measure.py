@@ -17,6 +17,7 @@ COMMON_MODE      = 0.9         # V
 WARM_UP_INPUT    = 1e-3        # V, smaller inputs are skipped
 FUNCTION_CODES   = (0, 5, 10, 15)
 SETTLING_CODE    = 15
+CHANGE_RUNS      = 2           # code changes in the code_change bench
 NORMAL_AMPLIFY   = 400e-9      # s
 LONG_AMPLIFY     = 4e-6        # s, shortest long phase
 SAME_INPUT       = 1e-3        # relative, normal against long step
@@ -61,12 +62,11 @@ def measured_cycles(cycles):
     return [cycle for cycle in cycles if abs(cycle.input) >= WARM_UP_INPUT]
 
 
-def gain_per_code(cycles):
+def code_runs(cycles):
     measured = measured_cycles(cycles)
     if not measured:
         raise MeasurementError(f"no cycle has an input of {WARM_UP_INPUT * 1e3:g} mV or more")
 
-    # Runs of one code
     runs = []
     for cycle in measured:
         if cycle.code < 0:
@@ -76,6 +76,18 @@ def gain_per_code(cycles):
             runs[-1][1].append(cycle)
         else:
             runs.append((cycle.code, [cycle]))
+    return runs, measured
+
+
+def pair_gain(code, first, second):
+    if first.input * second.input >= 0:
+        raise MeasurementError(f"code {code} has a pair without a positive and a "
+                               f"negative input at {first.sample_time * 1e6:.3f} us")
+    return (first.output - second.output) / (first.input - second.input)
+
+
+def gain_per_code(cycles):
+    runs, measured = code_runs(cycles)
 
     # Gain of each pair
     ratios = {}
@@ -84,11 +96,7 @@ def gain_per_code(cycles):
             raise MeasurementError(f"code {code} has an incomplete pair, with an odd number "
                                    f"of cycles from {run[0].sample_time * 1e6:.3f} us")
         for first, second in zip(run[0::2], run[1::2]):
-            if first.input * second.input >= 0:
-                raise MeasurementError(f"code {code} has a pair without a positive and a "
-                                       f"negative input at {first.sample_time * 1e6:.3f} us")
-            ratio = (first.output - second.output) / (first.input - second.input)
-            ratios.setdefault(code, []).append(ratio)
+            ratios.setdefault(code, []).append(pair_gain(code, first, second))
 
     gains = {code: float(np.mean(values)) for code, values in sorted(ratios.items())}
     for code, gain in gains.items():
@@ -128,6 +136,40 @@ def linearity_figures(cycles):
     figures = [("deviation_db", float(np.max(np.abs(residual)))), ("gain_error_db", error_db)]
     figures += [(f"gain_db_k{code:02d}", value) for code, value in zip(codes, gains_db)]
     return figures
+
+
+# ----------------------------------------------------------------------
+# Code taken between cycles
+# ----------------------------------------------------------------------
+# Each code is held for three cycles at +x, -x and +x. The pair that holds
+# the first sample after the change is compared with the pair after it, so
+# a first sample taken with the old code, or a held sample disturbed by the
+# new one, shows as a difference between the two gains.
+
+def code_change_figures(cycles):
+    runs, measured = code_runs(cycles)
+    if len(runs) < CHANGE_RUNS:
+        raise MeasurementError(f"the record has {len(runs)} runs of one code and needs "
+                               f"{CHANGE_RUNS}")
+
+    figures = []
+    change_db, error_db = 0.0, 0.0
+    for code, run in runs:
+        if len(run) != 3:
+            raise MeasurementError(f"code {code} is held for {len(run)} measured cycles from "
+                                   f"{run[0].sample_time * 1e6:.3f} us, not 3")
+        first, second, third = run
+        entering = pair_gain(code, first, second)
+        settled = pair_gain(code, third, second)
+        if entering <= 0 or settled <= 0:
+            raise MeasurementError(f"code {code} has a gain of the wrong sign")
+        change_db = max(change_db, abs(20 * math.log10(entering / settled)))
+        error_db = max(error_db, abs(20 * math.log10(settled / ideal_gain(code))))
+        figures.append((f"first_db_k{code:02d}", 20 * math.log10(entering)))
+
+    vocm_mv = max(abs(cycle.common_mode - COMMON_MODE) for cycle in measured) * 1e3
+    return [("first_sample_db", change_db), ("gain_error_db", error_db),
+            ("vocm_error_mv", vocm_mv)] + figures
 
 
 # ----------------------------------------------------------------------

@@ -25,11 +25,12 @@ BITS     = ("g3", "g2", "g1", "g0")
 OUTPUTS  = ("outp", "outn")
 
 COLUMNS = {
-    "function":  BASE + INPUTS + BITS + OUTPUTS,
-    "linearity": BASE + INPUTS + BITS + OUTPUTS,
-    "settling":  BASE + INPUTS + BITS + OUTPUTS,
-    "thd":       BASE + INPUTS + OUTPUTS,
-    "startup":   BASE + OUTPUTS + ("vdd",),
+    "function":    BASE + INPUTS + BITS + OUTPUTS,
+    "code_change": BASE + INPUTS + BITS + OUTPUTS,
+    "linearity":   BASE + INPUTS + BITS + OUTPUTS,
+    "settling":    BASE + INPUTS + BITS + OUTPUTS,
+    "thd":         BASE + INPUTS + OUTPUTS,
+    "startup":     BASE + OUTPUTS + ("vdd",),
 }
 
 DECIMALS = {"db": 5, "dbc": 3, "mv": 3, "pct": 5, "vpp": 5, "us": 4}
@@ -56,6 +57,8 @@ def figures_for(bench, record, options):
     cycles = find_cycles(record)
     if bench == "function":
         return measure.function_figures(cycles)
+    if bench == "code_change":
+        return measure.code_change_figures(cycles)
     if bench == "linearity":
         return measure.linearity_figures(cycles)
     if bench == "settling":

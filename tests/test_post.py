@@ -109,6 +109,16 @@ def test_thd_defaults_are_the_bench_settings(capsys):
         capsys, "thd", "thd.txt", "--cycles", 5, "--samples", 32, "--skip", 3)
 
 
+def test_code_change_compares_the_first_pair_with_the_next(capsys):
+    result = figures(capsys, "code_change", "code_change.txt")
+    # The first sample at code 15 is 0.4% high, which moves its pair by half
+    assert result["first_sample_db"] == pytest.approx(20 * math.log10(1.002), abs=1e-5)
+    assert result["first_db_k15"] == pytest.approx(
+        20 * math.log10(102.5 / 72.5 * (1 - 0.004) * 1.002), abs=1e-5)
+    assert result["first_db_k00"] == pytest.approx(20 * math.log10(1.002), abs=1e-5)
+    assert result["gain_error_db"] == pytest.approx(-20 * math.log10(1 - 0.004), abs=1e-5)
+
+
 def test_startup_counts_from_the_end_of_the_ramp(capsys):
     result = figures(capsys, "startup", "startup.txt")
     # The ramp ends at 9.74 us, inside the amplify phase that ends at 10 us,
@@ -134,6 +144,7 @@ def test_startup_counts_from_the_end_of_the_ramp(capsys):
     ("function", "function_no_code15.txt", "no measured cycles at code 15"),
     ("function", "header_only.txt", "fewer than two rows"),
     ("linearity", "function_unpaired.txt", "incomplete pair"),
+    ("code_change", "function.txt", "is held for 2 measured cycles"),
     ("linearity", "function.txt", "no measured cycles at code 1,"),
     ("settling", "function.txt", "no long amplify phase"),
     ("thd", "thd_incoherent.txt", "not a coherent sine"),

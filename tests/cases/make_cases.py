@@ -14,6 +14,7 @@ the format of ngspice's wrdata, which has no comment line.
     function_nan.txt         function.txt with a NaN in outp
     function_unpaired.txt    code 10 with a positive input alone
     function_no_code15.txt   codes 0, 5 and 10 only
+    code_change.txt          codes 15 and 0 for three cycles each, a known error on the first
     header_only.txt          column names and no rows
     linearity.txt            16 codes about a known line, 0.03 dB deviation
     settling_pos.txt         positive step settles worse, positive first
@@ -182,6 +183,20 @@ def incomplete_cut(steps):
     return finished + SAMPLE + 200e-9
 
 
+FIRST_ERROR    = 0.004     # relative, first sample after the change to code 15
+CHANGE_OFFSET  = 0.002
+
+
+def code_change_steps():
+    steps = [Step(0.0, 0, 0.0)]
+    for code, error in ((15, FIRST_ERROR), (0, 0.0)):
+        gain = ideal_gain(code) * (1 + FUNCTION_ERROR[code])
+        inputs = (0.3, -0.3, 0.3)
+        steps += pair_steps(code, gain, inputs, CHANGE_OFFSET, (CM, CM, CM))
+        steps[-3].output += error * gain * inputs[0]
+    return steps
+
+
 LINE_DEVIATION = 0.03      # dB
 LINE_OFFSET    = 0.01
 
@@ -317,6 +332,7 @@ def cases():
     yield "function_unpaired.txt", render(*build(unpaired, cut=incomplete_cut(unpaired)))
     yield "function_no_code15.txt", render(*build(no_code15))
     yield "header_only.txt", rows[0] + "\n"
+    yield "code_change.txt", render(*build(code_change_steps()))
     yield "linearity.txt", render(*build(linearity_steps()))
     yield "settling_pos.txt", render(*build(settling_steps(
         {"positive": 4e-4, "negative": 1e-4}, negative_first=False)))
