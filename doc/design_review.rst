@@ -199,3 +199,74 @@ drawn. The runs named are ``signoff sim signoff/finegain.toml BENCH
      - One include (benches/whole_stage.spice) and a loop over the gates in
        the phases bench, with the same figures at tt before and after.
      - Every whole-stage row, and ``make crossings`` for the phases bench.
+
+4 Review of the gain register
+=============================
+
+The gain register adds a reset port and four flip-flops on p1, so the
+changed plan and the specification went to one reviewer who had no part in
+the plan before the register was joined to the stage. The reviewer ran
+copies of the function and startup decks with four kit flip-flops on p1 at
+tt, ss_cold and ff_hot. The findings are listed in the next table. The runs
+named are ``signoff sim signoff/finegain.toml BENCH --corner C`` with the
+extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The measurement read the code from the gain pins at the start and
+       the end of each amplify phase. With the pins changing 200 ns into the
+       amplify phase, every cycle of a change was marked as a change inside
+       the cycle, and a code held for three cycles could not be paired.
+     - Function and step linearity print no figure at any corner.
+     - The records carry the register's outputs as the code, which change
+       as p1 rises. The first sample after a change is judged by a bench
+       of its own, code_change, which holds each code for three cycles.
+     - Function at tt reads 0.01238 dB at code 0 and 3.01662 dB at code 15,
+       as before the register. Row code_change_first_sample (2e-5 dB at
+       tt), and pytest cases of the three-cycle record.
+   * - 16
+     - The register's 112 transistors beside the stage's 319 add 40 to 42%
+       of CPU time to every whole-stage run (74 s against 104 s for the
+       function bench at tt, in pairs), and 58% with port and clock
+       buffers.
+     - Continuous integration runs longer than the 30 minutes it aims at.
+     - The register stays in every whole-stage bench. The THD record was
+       halved (5 cycles in 32 samples, -81.06 dBc at tt against -81.0),
+       and the clean-clone time is recorded with the CI time item on the
+       pending list.
+     - Clean-clone ``.ci/run``, README section 3.
+   * - 17
+     - A gain pin that changes as p1 rises, 4.1 to 7.1 ns after clk, can be
+       taken by some flip-flops and missed by others, so one sample has a
+       wrong code.
+     - One wrong sample. No row fails, because the benches change the pins
+       in the amplify phase.
+     - The datasheet gives the window around the rising edge of clk in
+       which the gain pins must be stable. The phases bench prints the
+       clk-to-p1 delay.
+     - Phases bench: clk_to_p1_ns 5.0 at tt, 7.1 at ss_cold, 4.1 at ff_hot.
+   * - 18
+     - reset_n asserted in the amplify phase clears the code at once, so
+       the merged units leave the share mid-amplify and the sample being
+       held is wrong.
+     - One wrong sample after a reset.
+     - The datasheet marks the sample in progress at a reset as invalid.
+     - None; it is a rule of use.
+
+The reviewer found the rest sound. Four clock pins add about 7 fF to the
+roughly 1 pF on p1, and the register's outputs change 0.15 to 0.40 ns
+after p1, 3.9 to 7.0 ns after strobe has fallen, so no share gate and no
+held sample sees a new code. The code reaches the drivers while p1e holds
+the summing nodes. With reset_n held through the supply ramp and released
+at its end, the startup bench at ss_cold reads 0.389 mV, as before. The
+slow Liberty corner (1.60 V) covers the stage's 1.62 V. The fast one is at
+1.95 V, 30 mV below the stage's 1.98 V, and the 5% derate of the flow is
+taken to cover that gap.

@@ -23,7 +23,8 @@ whole-stage bench simulates its extraction.
 ```
  clk ──► phase_generator ──► p1e p1 p1d p2 (and complements) ──────┐
                          └─► strobe (to the next stage)            │
- gain[3:0] ──► code_driver ×4 ──► sample, share, feedback ─────────┤
+ gain[3:0] ─► gain_register ─► code_driver ×4 ─► sample, share,    │
+ reset_n ───►  (on p1)                           feedback ─────────┤
                                                                    ▼
  inp, inn ──► capacitor_array (drawn) ──► sump, sumn ──► ota ──┬──► outp, outn ──► next stage
                     ▲  feedback units and bit-0 groups ────────┘         │
@@ -41,7 +42,8 @@ The ports of the `finegain` subcircuit are listed in the next table.
 | inp, inn | input | differential input, common mode 0.9 V, 1 Vpp/G(k) differential for full scale |
 | outp, outn | output | common mode 0.9 V, 1 Vpp differential full scale, valid at the end of the amplify phase, 1 pF load a side |
 | clk | input | 1 MHz, high 600 ns (sampling), low 400 ns (amplify) |
-| gain3 to gain0 | input | static code k, gain3 the most significant bit |
+| gain3 to gain0 | input | code k, gain3 the most significant bit, taken by the gain register as p1 rises, 4.1 to 7.1 ns after clk rises |
+| reset_n | input | asynchronous reset of the gain register to code 0, active low |
 | ibias | input | 5 uA bench current into an NMOS diode |
 | vocm | input | 0.9 V output common-mode reference |
 | strobe | output | buffered copy of the amplify phase, for the next stage's sampling switch |
