@@ -187,3 +187,68 @@ real next stage that transfers the charge of its bottom plate would see a
 different term. It is about half of the specification's limit of 0.01 dB on
 the model's agreement per code, so the model must carry it per corner. It
 was measured at 0.4 V differential output only.
+
+5 Gain offset of the extracted array
+====================================
+
+The extracted array reads 0.0115 dB above the schematic at code 0 and
+0.0082 dB above it at code 15 at tt. These differences take the
+schematic's held-sample errors of section 4.2 and the extracted array's
+from the clean-clone sign-off run (function bench).
+
+The offset is the capacitance of the summing-node wiring to the other
+side's plates, as the merged extraction (``make extraction``) gives it.
+Each summing node couples to the other side's output (1.49 fF from sump to
+outn and 1.76 fF from sumn to outp). That output moves against the node's
+own output in the amplify phase, so the coupling acts as a negative
+feedback capacitance and shrinks Cf. The same wiring couples each summing
+node to the other side's bottom plates (0.82 and 0.71 fF), which take away
+sampled charge. The plate edges add about 0.58 fF to each fixed unit and
+0.55 fF to each group unit, so the groups, which sit in feedback at low
+codes, tilt the ratio. The middle nodes of the half units carry about
+4.5 fF each to fixed nets, which shrinks both half units alike.
+
+5.1 Form for the model
+----------------------
+
+With the wiring read from the extracted netlist, each side's sampled and
+feedback capacitances are
+
+.. math::
+
+   C_s(k) = n_s(k)\,C_u + F_s(k) - X_s(k) + h_s, \qquad
+   C_f(k) = n_f(k)\,C_u + F_f(k) - X_f(k) + h_f
+
+where n_s and n_f are the whole units on each side, F the fringe from the
+summing node to its own plates, X the coupling from the summing node to the
+other side's plates, and h the half unit,
+
+.. math::
+
+   h = \frac{(C_u + f_{low})(C_u + f_{high})}{2 C_u + f_{low} + f_{high} + c_m}
+
+with f the wiring beside its two units and c_m the rest of its middle
+node's capacitance. The stage's gain with an ideal amplifier is then
+C_s/C_f for equal sides. The model keeps the two sides apart (Fine-gain
+stage: error and noise model, section 2).
+
+5.2 Contributions
+-----------------
+
+The contribution of each kind of wiring, alone on the schematic's units,
+is listed in the next table. The figures come from the model bench,
+``signoff sim signoff/finegain.toml model --corner tt``, on the extracted
+array (model).
+
+================================================  ===========  ===========
+Wiring                                            Code 0 (dB)  Code 15 (dB)
+================================================  ===========  ===========
+Summing node to the other side's output           +0.01610     +0.01944
+Summing node to the other side's bottom plates    -0.00721     -0.00675
+Plate-edge fringe to the own plates               +0.00291     -0.00508
+Middle nodes of the half units                    +0.00038     +0.00165
+All together                                      +0.01168     +0.00847
+================================================  ===========  ===========
+
+The total lies within 0.0003 dB of the difference that the transistors
+read, so no other mechanism of that size is left in the array.

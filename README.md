@@ -87,13 +87,22 @@ next table, from the same run.
 
 The gain of codes 0, 5, 10 and 15 at tt is 0.0124, 1.0049, 2.0041 and
 3.0166 dB (ideal 0, 0.9938, 1.9941 and 3.0077 dB). The extracted array
-reads about 0.012 dB higher than the schematic at every code, and 0.004 to
-0.005 dB of every reading comes from the next stage's held sample (error
-budget, section 4). Of the 257 uV of noise at ff_hot, 185 uV is the
+reads about 0.012 dB higher than the schematic at every code, mostly
+because each summing node couples to the other side's output (error
+budget, section 5), and 0.004 to 0.005 dB of every reading comes from the
+next stage's held sample (error budget, section 4). Of the 257 uV of noise at ff_hot, 185 uV is the
 sampled kT/C of the summing nodes (1783 fF each as p1e opens, with the
 extraction) and 179 uV the amplifier, switches and bias in the amplify
-phase. The model's agreement with the transistors, the gain register and
-its flow are not built yet and stand on the pending list.
+phase. The gain register and its flow are not built yet and stand on the
+pending list.
+
+The Python model of errors and noise (gainmodel/) runs in two command
+benches of signoff/finegain.toml, model and model_yield, with parameters
+from block runs at each corner. Its equations, figures and runs are given
+in Fine-gain stage: error and noise model. It was run outside the
+clean-clone run above, and its CPU time (about 6 minutes a corner for
+model and half a minute for model_yield, 24 CPU minutes over the four
+corners) is not in the figures of CI time below.
 
 The whole clean-clone run took 34 min 37 s on 8 cores (249.5 CPU minutes),
 above the 30 minutes that continuous integration aims at, and this stands
@@ -133,12 +142,13 @@ prints the pending list at its end.
 |:-------|:--------|
 | cells/ | one subcircuit a block, and the top level finegain.spice |
 | layout/ | the klayout.db script that draws the capacitor array, and the script that merges parallel devices of its extraction |
-| benches/ | ngspice testbenches, one for each figure of the specification and each block target |
+| benches/ | ngspice testbenches, one for each figure of the specification and each block target, and in benches/model the block decks of the model |
 | finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
-| tests/ | pytest tests of the measurement code and the netlist merge, their records in tests/cases/, and planted faults in tests/faults/ |
+| gainmodel/ | the model of errors and noise, its netlist and block-run readers, and its two command benches |
+| tests/ | pytest tests of the measurement code, the netlist merge and the model, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | sweeps/ | configurations of the longer runs, which continuous integration does not make |
-| doc/ | error budget, stability, design review, notes on design failures, and the mismatch and crossing runs |
+| doc/ | error budget, stability, the model, design review, notes on design failures, and the mismatch and crossing runs |
 
 ## 6 Capacitor array layout
 
