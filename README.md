@@ -101,7 +101,7 @@ benches of signoff/finegain.toml, model and model_yield, with parameters
 from block runs at each corner. Its equations, figures and runs are given
 in Fine-gain stage: error and noise model. It was run outside the
 clean-clone run above, and its CPU time (about 6 minutes a corner for
-model and half a minute for model_yield, 24 CPU minutes over the four
+model and half a minute for model_yield, 25 CPU minutes over the four
 corners) is not in the figures of CI time below.
 
 The whole clean-clone run took 34 min 37 s on 8 cores (249.5 CPU minutes),
