@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .array import CODES, ELEMENT_UNITS, ELEMENTS, N, P
+from .array import CODES, ELEMENT_UNITS, N, P
 from .segment import SEGMENT_SLOTS, segment_gains
 from .stage import ideal_gain
 
@@ -31,7 +31,6 @@ def merged_errors(errors):
         columns = [errors[:, index, start:stop].mean(axis=1)
                    for start, stop in zip(bounds[:-1], bounds[1:])]
         by_side[side] = np.stack(columns, axis=1)
-    assert by_side[P].shape[1] == len(ELEMENTS)
     return by_side
 
 

@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import os
 import subprocess
 import sys
 from dataclasses import replace
@@ -348,3 +349,12 @@ def test_model_cases_match_their_generator(tmp_path):
     assert written == committed
     for name in written:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+def test_command_without_a_corner_fails():
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "gainmodel", "yield"], cwd=CASES.parent.parent,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == "" and "=" not in done.stderr
