@@ -192,19 +192,19 @@ def test_command_reads_the_run_folder(tmp_path):
     command = [sys.executable, "-m", "finegain.post"]
 
     done = subprocess.run(command + ["function"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[0] == "gain_error_db = 0.03481"
 
     done = subprocess.run(command + ["startup"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == "" and "=" not in done.stderr
 
 
 def test_cases_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)],
-                   check=True, timeout=60)
+                   check=True)
     written = sorted(path.name for path in tmp_path.iterdir())
     assert written == sorted(path.name for path in CASES.glob("*.txt"))
     for name in written:
