@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage layout extraction picture test pytest signoff mismatch crossings lock pending clean
+.PHONY: all stage layout extraction picture logic test pytest signoff mismatch crossings lock pending clean
 
 all: stage
 
@@ -33,6 +33,10 @@ build/layout/capacitor_array.reduced.spice: build/layout/capacitor_array.gds cel
 # Picture of the drawn array for the documents
 picture: build/layout/capacitor_array.gds
 	$(KLAYOUT_PYTHON) doc/capacitor_array_picture.py $< doc/capacitor_array_layout.png
+
+# Icarus benches of the register
+logic:
+	$(PYTHON) logic/tests/run_benches.py build/logic
 
 # Whole stage at the typical corner, gain per code
 # The supply is set, because the function row at 1.62 V would otherwise add
