@@ -1,0 +1,47 @@
+# ======================================================================
+# config.mk  OpenROAD flow settings of the gain register
+# ======================================================================
+
+export DESIGN_NAME     = gain_register
+export DESIGN_NICKNAME = gain_register
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/logic/gain_register.sv
+export SDC_FILE      = $(PROJECT_ROOT)/logic/flow/constraint.sdc
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+
+# Slow at 1.60 V and 100 C, fast at 1.95 V and -40 C, the kit's views
+# nearest outside the stage's 1.62 to 1.98 V and -20 to 85 C.
+SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+export DIE_AREA      = 0 0 60 60
+export CORE_AREA     = 10 10 50 50
+export PLACE_DENSITY = 0.6
+
+# buffer_ports picks a delay buffer on its own, which adds about half a
+# nanosecond to every code bit at the slow corner.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# ----------------------------------------------------------------------
+# Timing repair
+# ----------------------------------------------------------------------
+
+export HOLD_SLACK_MARGIN      = 0.1
+export SETUP_SLACK_MARGIN     = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/logic/flow/post_cts.tcl
+export REGISTER_SDC           = $(SDC_FILE)
+
+# One thread, to keep the run on one core
+export NUM_CORES = 1
