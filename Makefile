@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage layout extraction picture logic test pytest signoff mismatch crossings lock pending clean
+.PHONY: all stage layout extraction picture register logic test pytest signoff mismatch crossings lock pending clean
 
 all: stage
 
@@ -33,6 +33,15 @@ build/layout/capacitor_array.reduced.spice: build/layout/capacitor_array.gds cel
 # Picture of the drawn array for the documents
 picture: build/layout/capacitor_array.gds
 	$(KLAYOUT_PYTHON) doc/capacitor_array_picture.py $< doc/capacitor_array_layout.png
+
+# Gain register through the OpenROAD flow, and its gate-level netlist for
+# the stage decks
+REGISTER_PORTS := p1 reset_n gain3 gain2 gain1 gain0 code3 code2 code1 code0
+
+register:
+	$(PYTHON) logic/flow/run_flow.py build/flow
+	$(PYTHON) logic/netlist_to_spice.py build/flow/results/sky130hd/gain_register/base/6_final.v \
+		cells/gain_register.spice --ports "$(REGISTER_PORTS)"
 
 # Icarus benches of the register
 logic:
