@@ -92,8 +92,10 @@ reads about 0.012 dB higher than the schematic at every code, and 0.004 to
 budget, section 4). Of the 257 uV of noise at ff_hot, 185 uV is the
 sampled kT/C of the summing nodes (1783 fF each as p1e opens, with the
 extraction) and 179 uV the amplifier, switches and bias in the amplify
-phase. The model's agreement with the transistors, the gain register and
-its flow are not built yet and stand on the pending list.
+phase. The model's agreement with the transistors is not built yet and
+stands on the pending list. The gain register (section 7) is built but not
+yet in the whole-stage decks, which still drive the code drivers from the
+gain pins, and this stands on the pending list too.
 
 The whole clean-clone run took 34 min 37 s on 8 cores (249.5 CPU minutes),
 above the 30 minutes that continuous integration aims at, and this stands
@@ -108,7 +110,9 @@ runs take about 160 of the 249.5 CPU minutes.
 
 The project needs ngspice, Magic and netgen, the SKY130 kit under
 `$PDK_ROOT`, Python 3 with the packages in requirements.txt (the klayout
-module draws the array, with `$PYTHON_EXE` where it is set), and `signoff`,
+module draws the array, with `$PYTHON_EXE` where it is set), Icarus
+Verilog, and for the register's flow Yosys, OpenROAD, KLayout and
+OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`,
 the sign-off command installed on the machine. `signoff` judges every figure against the
 specification's limits, and only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -119,6 +123,8 @@ pending list, signoff/pending.
 | `make stage` | the whole stage at the typical corner, printing the gain of codes 0, 5, 10 and 15 |
 | `make layout` | the capacitor array's GDS, build/layout/capacitor_array.gds, from its klayout.db script |
 | `make extraction` | Magic's extraction of that GDS with parallel devices merged, build/layout/capacitor_array.reduced.spice, which the stage benches simulate |
+| `make register` | the register through the OpenROAD flow in build/flow, then its final netlist as cells/gain_register.spice |
+| `make logic` | the register's Icarus testbenches, printing failures and unknown outputs |
 | `make picture` | doc/capacitor_array_layout.png from that GDS |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 | `make mismatch` | settling and THD at ss_hot with eight fixed-seed mismatch samples (sweeps/mismatch.toml), outside continuous integration |
@@ -132,10 +138,11 @@ prints the pending list at its end.
 | Folder | Content |
 |:-------|:--------|
 | cells/ | one subcircuit a block, and the top level finegain.spice |
+| logic/ | the gain register's RTL, its Icarus testbenches, its OpenROAD flow script and the netlist converter |
 | layout/ | the klayout.db script that draws the capacitor array, and the script that merges parallel devices of its extraction |
 | benches/ | ngspice testbenches, one for each figure of the specification and each block target |
 | finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
-| tests/ | pytest tests of the measurement code and the netlist merge, their records in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code, the netlist merge and the register's netlist converter, their records in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | sweeps/ | configurations of the longer runs, which continuous integration does not make |
 | doc/ | error budget, stability, design review, notes on design failures, and the mismatch and crossing runs |
@@ -188,3 +195,49 @@ next stage, one `signoff sim signoff/finegain.toml function --corner tt
 Every whole-stage figure of section 3 comes from the merged extraction.
 
 A picture of the layout is in doc/capacitor_array_layout.png.
+
+## 7 Gain register
+
+The register `gain_register` (logic/gain_register.sv) holds the code that
+the four code drivers see. It takes gain[3:0] on the rising edge of p1, at
+the start of the sampling phase, and clears to code 0 while reset_n is low.
+It goes through the stock OpenROAD flow for sky130hd (logic/flow), and
+`make register` writes its final netlist as a subcircuit of kit standard
+cells, cells/gain_register.spice, which is committed with a header that
+names its source. Its ports are listed in the next table.
+
+| Port | Direction | Description |
+|:-----|:----------|:------------|
+| vdd, vss | supply | the stage's supply, also on the cells' wells |
+| p1 | input | sampling phase from the phase generator |
+| reset_n | input | asynchronous clear to code 0, active low |
+| gain3 to gain0 | input | code from the pins, changed in the amplify phase and settled 200 ns before p1 rises |
+| code3 to code0 | output | code to the code drivers, code3 the most significant bit |
+
+The flow's constraints hold the code pins to 5 ns after p1 rises, and the
+gain and reset inputs to the window from 100 ns after p1 rises to 200 ns
+before the next rise. Both corners use the kit's Liberty views nearest
+outside the stage's ranges (ss at 1.60 V and 100 C, ff at 1.95 V and
+-40 C) with a 5% derate. In the benches signoff simulates each standard
+cell from the kit's layout of the cell, extracted with capacitance, by a
+`[[cell]]` entry in signoff/finegain.toml, because the kit's SPICE gives
+the cells' devices no junction areas.
+
+The figures in the next table come from `signoff sim signoff/finegain.toml`
+with the benches logic, flow and register (this at each corner), on this
+revision.
+
+| Row | Limit | Figure | Source |
+|:----|:------|:-------|:-------|
+| logic_bench | 0 | 0 mismatches in 53,063 checks over 10,000 cycles | RTL in Icarus |
+| logic_reset | 0 | 0 unknown bits after reset and 16 later clocks | RTL in Icarus |
+| flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew and capacitance) | routed layout |
+| flow_slack_slow | 0 ns | 1.334 ns, hold at the code pins | routed layout, extracted parasitics |
+| flow_slack_fast | 0 ns | 0.386 ns, hold at the code pins | routed layout, extracted parasitics |
+| register_codes | 0 | 0 at tt, ss_cold, ss_hot and ff_hot | final netlist, cells' layouts extracted |
+| register_delay | 5 ns | 0.79 ns (tt), 1.37 ns (ss_cold), 1.28 ns (ss_hot), 0.547 ns (ff_hot) | final netlist, cells' layouts extracted |
+
+The final netlist holds four sky130_fd_sc_hd__dfrtp_1 flip-flops, nine
+sky130_fd_sc_hd__buf_2 port buffers and three sky130_fd_sc_hd__clkbuf_8 of
+the clock tree. The flow took 148 s of user and 20 s of system CPU time on
+one thread, and a register run about 85 s of CPU time at each corner.
