@@ -1,0 +1,51 @@
+# ======================================================================
+# config.mk  OpenROAD flow settings of the gain register
+# ======================================================================
+
+export DESIGN_NAME     = gain_register
+export DESIGN_NICKNAME = gain_register
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/logic/gain_register.sv
+export SDC_FILE      = $(PROJECT_ROOT)/logic/flow/constraint.sdc
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+
+# Slow at 1.60 V and 100 C, fast at 1.95 V and -40 C, the kit's views
+# nearest outside the stage's 1.62 to 1.98 V and -20 to 85 C.
+SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+export DIE_AREA      = 0 0 60 60
+export CORE_AREA     = 10 10 50 50
+export PLACE_DENSITY = 0.6
+
+# The block sits inside the stage, between the gain pins and the code
+# drivers' first inverters, so its ports get no buffers. Every cell of the
+# routed netlist is simulated in transistors in each whole-stage run, and
+# port buffers and an 8x clock tree would add 114 transistors to the
+# register's 112.
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_1
+
+# ----------------------------------------------------------------------
+# Timing repair
+# ----------------------------------------------------------------------
+
+export HOLD_SLACK_MARGIN      = 0.1
+export SETUP_SLACK_MARGIN     = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/logic/flow/post_cts.tcl
+export REGISTER_SDC           = $(SDC_FILE)
+
+# One thread, to keep the run on one core
+export NUM_CORES = 1
