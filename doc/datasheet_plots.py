@@ -136,12 +136,40 @@ def thd_plot(spec, output, corner):
     save(figure, output / "datasheet_thd.png", f"{spec}/thd/{corner}")
 
 
+# ----------------------------------------------------------------------
+# Model: step linearity over the mismatch draws
+# ----------------------------------------------------------------------
+
+def yield_plot(spec, output, corner):
+    path = spec / "model_yield" / corner / "draws.csv"
+    if not path.is_file():
+        sys.exit(f"datasheet_plots: no draws {path}")
+    draws = np.genfromtxt(path, delimiter=",", names=True)
+    if draws.size < 10000 or not all(np.all(np.isfinite(draws[name])) for name in draws.dtype.names):
+        sys.exit(f"datasheet_plots: {path} holds fewer than 10,000 finite draws")
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    bins = np.linspace(0, 45, 181)
+    axes.hist(draws["linearity_db"] * 1e3, bins=bins, label="merged capacitor switching")
+    axes.hist(draws["segment_linearity_db"] * 1e3, bins=bins, alpha=0.7,
+              label="capacitor-segment stage, same unit")
+    for limit, label in ((20, "stretch"), (40, "limit")):
+        axes.axvline(limit, color="r", lw=0.8, ls=":")
+        axes.text(limit, axes.get_ylim()[1] * 0.95, f" {label}", color="r", va="top")
+    axes.set_title(f"Step linearity over {draws.size:,} mismatch draws, model, {corner}",
+                   fontsize=10)
+    axes.set_xlabel("largest deviation from the line (mdB)")
+    axes.set_ylabel("draws")
+    axes.legend(loc="center left")
+    save(figure, output / "datasheet_yield.png", f"{path}")
+
+
 def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else Path("build/signoff/finegain/spec")
     output = Path(argv[2]) if len(argv) > 2 else Path("doc")
     gain_plot(spec, output)
     settling_plot(spec, output, ["tt", "ss_hot"])
     thd_plot(spec, output, "tt")
+    yield_plot(spec, output, "tt")
 
 
 if __name__ == "__main__":

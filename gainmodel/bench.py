@@ -307,6 +307,12 @@ def mismatch_yields():
     gain_errors, deviations = yields.merged_figures(stage, errors, LINEARITY_OUTPUT)
     segment_deviations = yields.segment_figures(unit, errors)
 
+    # every draw, for the datasheet's histogram
+    np.savetxt(corner.folder / "draws.csv",
+               np.column_stack([gain_errors, deviations, segment_deviations]),
+               fmt="%.6e", delimiter=",", comments="",
+               header="gain_error_db,linearity_db,segment_linearity_db")
+
     output("gain_yield_pct", yields.yield_pct(gain_errors, yields.GAIN_ERROR_DB), 2)
     output("linearity_yield_pct", yields.yield_pct(deviations, yields.LINEARITY_DB), 2)
     output("linearity_stretch_yield_pct", yields.yield_pct(deviations, yields.STRETCH_DB), 2)
