@@ -133,13 +133,24 @@ def read_netlists(corner):
 # Block runs
 # ----------------------------------------------------------------------
 
-def amplifier_from(figures, unit):
+# A point of the DC sweep whose output common mode the deck's servo did not
+# hold is a false solution of the sweep, not a point of the amplifier's
+# curve. One such pair appeared at ss_cold with a faulty OTA, 478 mV off.
+CURVE_COMMON_MV = 5.0
+
+
+def held_points(figures):
     count = int(figures["curve_points"])
     points = list(range(1, count + 1))
-    found = [point for point in points
-             if f"curve_vod_{point}" in figures and f"curve_vid_{point}" in figures]
+    names = ("curve_vod", "curve_vid", "curve_cm_mv")
+    found = [point for point in points if all(f"{name}_{point}" in figures for name in names)]
     if found != points or count < 2:
         raise BlockError(f"the OTA run gave {len(found)} of {count} points of its transfer curve")
+    return [point for point in points if abs(figures[f"curve_cm_mv_{point}"]) <= CURVE_COMMON_MV]
+
+
+def amplifier_from(figures, unit):
+    points = held_points(figures)
     return Amplifier(
         curve_output=np.array([figures[f"curve_vod_{point}"] for point in points]),
         curve_input=np.array([figures[f"curve_vid_{point}"] for point in points]),
@@ -179,6 +190,7 @@ def build_stage(corner, netlists):
     ota = run_deck(DECKS / "ota.sp", corner.folder, "ota", corner.header, corner.netlist,
                    required=OTA_FIGURES)
     amplifier = amplifier_from(ota, unit)
+    output("curve_points_dropped", int(ota["curve_points"]) - len(held_points(ota)), 0)
 
     say(f"{corner.name}: noise block run")
     noise = run_deck(DECKS / "noise.sp", corner.folder, "noise", corner.header, corner.netlist,

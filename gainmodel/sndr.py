@@ -15,6 +15,7 @@ RECORD_CYCLES  = 1021          # prime, so coherent with any power of two
 RECORD_CODE    = 15
 OUTPUT_VPP     = 1.0           # differential
 NEWTON_STEPS   = 30
+SPAN_TOLERANCE = 1e-4          # relative, of the transfer curve's span
 
 
 def amplifier_output(stage, code, targets):
@@ -39,8 +40,10 @@ def record(stage, errors=None, seed=1, code=RECORD_CODE, samples=RECORD_SAMPLES,
     mismatch (errors), the amplifier's transfer curve and slewing."""
     if math.gcd(cycles, samples) != 1 or not 0 < cycles < samples / 2:
         raise ValueError(f"{cycles} cycles in {samples} samples is no coherent record")
+    # The deck's servo leaves each end of the sweep a few microvolts short
+    # of its target, so the span is judged to a part in 10,000.
     low, high = stage.amplifier.span
-    if output_vpp / 2 > min(-low, high):
+    if output_vpp / 2 > min(-low, high) * (1 + SPAN_TOLERANCE):
         raise ValueError(f"the transfer curve covers {low:g} to {high:g} V, "
                          f"short of {output_vpp / 2:g} V")
 

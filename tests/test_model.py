@@ -16,7 +16,7 @@ from finegain.measure import ideal_table
 from finegain.records import RecordError
 from gainmodel import sndr, yields
 from gainmodel.array import CODES, ELEMENTS, N, P, MergedArray
-from gainmodel.bench import OTA_FIGURES, amplifier_from, read_terms
+from gainmodel.bench import OTA_FIGURES, amplifier_from, held_points, read_terms
 from gainmodel.blocks import BlockError, check_log, compose_deck, read_figures
 from gainmodel.kit import Kit, KitError, read_kit
 from gainmodel.netlist import NetlistError, capacitances, read_netlist, subcircuit
@@ -283,6 +283,24 @@ def test_truncated_transfer_curve_fails():
     figures = ota_figures()
     del figures["curve_vod_13"]
     with pytest.raises(BlockError, match="22 of 23 points"):
+        amplifier_from(figures, UNIT)
+
+
+def test_false_sweep_points_are_dropped():
+    figures = ota_figures()
+    clean = amplifier_from(figures, UNIT)
+    figures["curve_vid_3"], figures["curve_cm_mv_3"] = 0.107, 478.0
+    figures["curve_vid_21"], figures["curve_cm_mv_21"] = -0.107, 478.0
+    assert len(held_points(figures)) == 21
+    held = amplifier_from(figures, UNIT)
+    assert held.gain_at(0.2) == pytest.approx(clean.gain_at(0.2), rel=1e-3)
+
+
+def test_a_curve_of_false_points_fails():
+    figures = ota_figures()
+    for point in range(1, 19):
+        figures[f"curve_cm_mv_{point}"] = 50.0
+    with pytest.raises(ValueError, match="the transfer curve has 5 points"):
         amplifier_from(figures, UNIT)
 
 
