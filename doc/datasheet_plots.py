@@ -53,38 +53,64 @@ def save(figure, path, source):
 # Gain and deviation from the line
 # ----------------------------------------------------------------------
 
+def model_gains(spec, corner):
+    path = spec / "model" / corner / "command.log"
+    if not path.is_file():
+        sys.exit(f"datasheet_plots: no model run {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if name.startswith("model_gain_db_k"):
+            figures[int(name[-2:])] = float(value)
+    if sorted(figures) != list(range(measure.CODES)):
+        sys.exit(f"datasheet_plots: {path} lacks the model's gain of some code")
+    return [figures[code] for code in range(measure.CODES)]
+
+
 def gain_plot(spec, output):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     codes = np.arange(measure.CODES)
     upper.plot(codes, 20 * np.log10(measure.ideal_gain(codes)), "k--", lw=1,
                label="ideal G(k)")
 
-    corners = sorted(path.name for path in (spec / "linearity").iterdir()
-                     if path.name.startswith("tt"))
-    for corner in corners:
-        gains, _ = measure.gain_per_code(find_cycles(record(spec, "linearity", corner)))
+    # The model bench runs the whole stage at tt without mismatch, and the
+    # linearity bench its mismatch samples.
+    runs = [("model", "tt")]
+    runs += [("linearity", path.name) for path in sorted((spec / "linearity").iterdir())
+             if path.name.startswith("tt_sample_")]
+    for bench, corner in runs:
+        path = spec / bench / corner / "linearity.txt"
+        if not path.is_file():
+            sys.exit(f"datasheet_plots: no record {path}")
+        gains, _ = measure.gain_per_code(find_cycles(read_record(path, COLUMNS["linearity"])))
         gains_db = [20 * math.log10(gains[code]) for code in codes]
         _, _, residual = measure.line_fit(codes, gains_db)
-        nominal = corner == "tt"
+        nominal = bench == "model"
         style = dict(color="C0", lw=1.5, marker="o", ms=3) if nominal else \
             dict(color="C1", lw=0.6, alpha=0.7)
         if nominal:
             upper.plot(codes, gains_db, label="tt, extracted array", **style)
-        lower.plot(codes, residual * 1e3, label="tt" if nominal else None, **style)
+        lower.plot(codes, residual * 1e3, label="tt, extracted array" if nominal else None,
+                   **style)
     lower.plot([], [], color="C1", lw=0.6, label="tt, 8 mismatch samples")
+
+    model = model_gains(spec, "tt")
+    _, _, residual = measure.line_fit(codes, model)
+    upper.plot(codes, model, "x", color="C2", label="tt, model")
+    lower.plot(codes, residual * 1e3, "x", color="C2", label="tt, model")
 
     for limit in (-40, 40):
         lower.axhline(limit, color="r", lw=0.8, ls=":")
-    upper.set_title("Gain per code, extracted array, typical corner", fontsize=10)
+    upper.set_title("Gain per code, extracted array and model, typical corner", fontsize=10)
     upper.set_ylabel("gain (dB)")
     upper.legend(loc="upper left")
     upper.grid(alpha=0.3)
     lower.set_ylabel("deviation from line (mdB)")
     lower.set_xlabel("code k")
     lower.set_ylim(-45, 45)
-    lower.legend(loc="upper left", ncol=2)
+    lower.legend(loc="lower center", ncol=3, fontsize=8)
     lower.grid(alpha=0.3)
-    save(figure, output / "datasheet_gain.png", f"{spec}/linearity/tt*")
+    save(figure, output / "datasheet_gain.png", f"{spec}/model/tt and linearity/tt_sample_*")
 
 
 # ----------------------------------------------------------------------

@@ -374,3 +374,33 @@ extraction gives each share line about 30 fF of wiring across the array.
 The share output stages now have at least four units, and the slowest
 edge is 0.66 ns at ss_hot and 0.70 ns at ss_cold (phases bench on the
 extracted array).
+
+28 Code read from the gain pins
+===============================
+
+With the gain register in the stage, the benches change the gain pins
+200 ns into the amplify phase, and the register takes them as p1 rises.
+The measurement read the code of a cycle from the pins at the start and
+the end of its amplify phase, so every cycle in which the pins changed was
+taken as a code change inside the cycle and the function bench gave no
+figure ("the gain code changes inside the cycle sampled at 4.600 us", a
+review run at tt). The records now carry the register's outputs as the
+code. The function bench at tt reads the same gains as before the
+register (0.01238 dB at code 0, 3.01662 dB at code 15), and the
+code_change bench judges the first sample after a change (design review,
+finding 15).
+
+29 Register netlist three times its logic
+=========================================
+
+The first routed netlist of the register held nine buf_2 port buffers and
+a clock tree of three clkbuf_8 cells beside its four flip-flops: 226
+transistors in the kit's netlists, against 319 in the rest of the stage.
+Every cell is simulated in every whole-stage run, and device evaluation
+sets the run time, so the buffers alone would have added about 30% to
+each run. The register's ports connect to the stage's own gates, so the
+flow now inserts no port buffers, and the clock tree is built of
+clkbuf_1 cells (124 transistors). The flow still routes with no violation
+and 1.28 ns (slow) and 0.32 ns (fast) of slack, and the register bench
+reads 1.22 ns from p1 to the code at ss_cold with no code error (flow and
+register benches).
