@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage layout extraction picture register logic test pytest signoff mismatch crossings lock pending clean
+.PHONY: all stage layout extraction picture plots register logic test pytest signoff mismatch crossings lock pending clean
 
 all: stage
 
@@ -33,6 +33,10 @@ build/layout/capacitor_array.reduced.spice: build/layout/capacitor_array.gds cel
 # Picture of the drawn array for the documents
 picture: build/layout/capacitor_array.gds
 	$(KLAYOUT_PYTHON) doc/capacitor_array_picture.py $< doc/capacitor_array_layout.png
+
+# Datasheet plots from the records of the last whole sign-off run
+plots:
+	$(PYTHON) doc/datasheet_plots.py build/signoff/finegain/spec doc
 
 # Gain register through the OpenROAD flow, and its gate-level netlist for
 # the stage decks

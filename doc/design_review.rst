@@ -242,9 +242,10 @@ extracted array.
        halved (5 cycles in 32 samples, -81.06 dBc at tt against -81.0),
        and the clean-clone time is recorded with the CI time item on the
        pending list.
-     - Clean-clone ``.ci/run``, README section 3.
+     - Clean-clone ``.ci/run`` (foyer-gain: fine-gain switched-capacitor
+       amplifier IP, section 11).
    * - 17
-     - A gain pin that changes as p1 rises, 4.1 to 7.1 ns after clk, can be
+     - A gain pin that changes as p1 rises, 4.1 to 7.3 ns after clk, can be
        taken by some flip-flops and missed by others, so one sample has a
        wrong code.
      - One wrong sample. No row fails, because the benches change the pins
@@ -252,7 +253,8 @@ extracted array.
      - The datasheet gives the window around the rising edge of clk in
        which the gain pins must be stable. The phases bench prints the
        clk-to-p1 delay.
-     - Phases bench: clk_to_p1_ns 5.0 at tt, 7.1 at ss_cold, 4.1 at ff_hot.
+     - Phases bench: clk_to_p1_ns 5.0 at tt, 7.1 at ss_cold, 7.3 at ss_hot
+       and 4.1 at ff_hot (clean-clone sign-off run of 7058db2).
    * - 18
      - reset_n asserted in the amplify phase clears the code at once, so
        the merged units leave the share mid-amplify and the sample being

@@ -189,20 +189,21 @@ Amplifier noise, code 15    178.5 uV rms    noise run, .noise at the output
 ----------------------------------
 
 The model's gain against the whole stage on transistors is listed in the
-next table. Each line is one ``signoff sim signoff/finegain.toml model
---corner CORNER`` on this revision. The transistor gains come from the
+next table, from the model bench in the clean-clone sign-off run of
+revision 7058db2, with the CPU time that the bench printed while eight
+runs shared the machine. The transistor gains come from the
 extracted array with the schematics of the other blocks, and the model's
 from the same corner's block runs. The limit is the specification's 0.01
 dB at every code.
 
 =========  ======================  ===========  =================  ===============
-Corner     Largest difference      Worst code   Code 0, model /    CPU time, user
-                                                transistors (dB)   and system
+Corner     Largest difference      Worst code   Code 0, model /    CPU time
+                                                transistors (dB)
 =========  ======================  ===========  =================  ===============
-tt         0.00037 dB              4            0.01273 / 0.01238  330 s
-ss_cold    0.00047 dB              0            0.01124 / 0.01077  361 s
-ss_hot     0.00103 dB              8            0.01130 / 0.01056  363 s
-ff_hot     0.00037 dB              7            0.01531 / 0.01503  344 s
+tt         0.00040 dB              4            0.01273 / 0.01238  502 s
+ss_cold    0.00047 dB              0            0.01124 / 0.01077  553 s
+ss_hot     0.00103 dB              8            0.01130 / 0.01056  499 s
+ff_hot     0.00037 dB              7            0.01531 / 0.01503  505 s
 =========  ======================  ===========  =================  ===============
 
 The model's terms at tt are listed in the next table, from the same run.
@@ -227,7 +228,8 @@ apart.
 
 The figures of the model over 10,000 mismatch draws are listed in the next
 table. Each line is one ``signoff sim signoff/finegain.toml model_yield
---corner CORNER`` on this revision, on the extracted array (model).
+--corner CORNER`` on the extracted array (model), and the clean-clone
+sign-off run of revision 7058db2 gave the same figures.
 
 =========  ===========  ===========  ===========  ===========  ===========  ===========  ========
 Corner     Gain yield   Linearity    Stretch      Worst gain   Worst        SNDR         CPU time

@@ -1,0 +1,375 @@
+======================================================
+foyer-gain: fine-gain switched-capacitor amplifier IP
+======================================================
+
+1 Description
+=============
+
+foyer-gain is a fully differential switched-capacitor gain stage with an
+intrinsic sample-and-hold for the column readout of a low-power image
+sensor, in SKY130 with 1.8 V devices. It gives 0 to +3.008 dB in steps of
+0.1985 to 0.2041 dB on a 4-bit code k, with the approximated-log gain
+
+.. math::
+
+   G(k) = \frac{87.5 + k}{87.5 - k}
+
+at 1 MS/s from one supply of 1.62 to 1.98 V, at -20 to 85 C.
+
+The gain is a ratio of 10 fF MIM units. Each side holds 87.5 fixed
+sampling units, 72.5 fixed feedback units and 15 merged units in groups of
+1, 2, 4 and 8. A group whose code bit is 1 samples the input beside the
+sampling units, and a group whose bit is 0 stays in the feedback path, so
+the sampling capacitance is 87.5 + k units and the feedback capacitance
+87.5 - k. This merged capacitor switching needs 15 switched units a side
+where separate sampling and feedback segments need 30, and a unit's
+mismatch moves one step by a fraction of that unit. The half unit is a
+series pair of units whose middle node is reset in the sampling phase.
+
+The amplifier is a PMOS-input folded-cascode OTA with switched-capacitor
+common-mode feedback, biased from a 5 uA bench current through a cascode
+bias network. Its input common mode sits near 0.25 V, so the top-plate
+switches are NMOS. The bottom-plate switches are transmission gates with
+low-threshold NMOS. A non-overlapping phase generator makes the phases
+from the clock, and a register of kit standard cells holds the code, so a
+code may change while a sample is amplified.
+
+The block diagram is shown below.
+
+::
+
+   clk ──► phase_generator ──► p1e p1 p1d p2 (and complements) ───────┐
+                           └─► strobe (to the next stage)             │
+   gain[3:0] ─► gain_register ─► code_driver ×4 ─► sample, share,     │
+   reset_n ───►  (on p1)                           feedback ──────────┤
+                                                                      ▼
+   inp, inn ──► capacitor_array (drawn) ──► sump, sumn ──► ota ──┬──► outp, outn
+                      ▲  feedback units and bit-0 groups ────────┘       │
+   ibias ──► bias ──► vbp vbpc vbnc vbn vbncm vcmtop                     │
+   vocm ──► cmfb ◄── outp, outn      cmfb ──► vcmfb ──► ota ◄────────────┘
+
+2 Ports
+=======
+
+The ports of the ``finegain`` subcircuit (cells/finegain.spice) are listed
+in the next table.
+
+=============  =========  ==================================================================
+Port           Direction  Description
+=============  =========  ==================================================================
+vdd, vss       supply     1.62 to 1.98 V
+inp, inn       input      differential input, common mode 0.9 V (0.8 to 1.0 V), full scale
+                          1 Vpp/G(k) differential
+outp, outn     output     common mode 0.9 V, 1 Vpp differential full scale, valid at the
+                          end of the amplify phase, 1 pF sampling load a side
+clk            input      1 MHz, high 600 ns (sampling), low 400 ns (amplify)
+gain3..gain0   input      code k, gain3 the most significant bit
+reset_n        input      asynchronous reset of the gain register to code 0, active low
+ibias          input      5 uA bias current into an NMOS diode
+vocm           input      0.9 V output common-mode reference
+strobe         output     buffered copy of the amplify phase for the next stage's sampling
+                          switch, which must open as strobe falls
+=============  =========  ==================================================================
+
+3 Timing
+========
+
+The sampling phase p1 starts a few ns after clk rises and the amplify
+phase p2 a few ns after clk falls. The gain register takes the gain pins
+as p1 rises, so a code takes effect from the sample that starts at that
+edge, and the sample being amplified or held keeps its code. The next
+table gives the timing at the ports, from the phases bench at the corners
+named in the clean-clone sign-off run of revision 7058db2 (schematic phase
+generator and code drivers on the extracted array).
+
+=============================================  ==================  ==============================
+Parameter                                      Value               Source
+=============================================  ==================  ==============================
+clk rising to p1 rising (register clock)       4.1 ns (ff_hot) to  phases bench, clk_to_p1_ns
+                                               7.3 ns (ss_hot)
+p1e opening ahead of p1 at the falling edge    1.5 ns or more      row phase_early_lead
+Sampling and amplify phases apart              2 ns or more        row phase_nonoverlap
+Output short closing after strobe falls        4 ns or more        row phase_strobe_gap
+Gain pins stable around the rising clk edge    from 2 ns before    from clk_to_p1_ns with the
+                                               to 15 ns after      flip-flop's setup and hold
+=============================================  ==================  ==============================
+
+The gain pins may change at any other time, and the benches change them
+200 ns into the amplify phase. reset_n clears the code at once. The
+sample that is in its amplify phase while reset_n falls is invalid, and
+the first valid sample after reset_n rises is the one whose sampling phase
+starts at the next rising edge of clk.
+
+4 Gain per code
+===============
+
+The gain of every code is listed in the next table, in dB: the ideal
+G(k), the stage with the schematic array, the stage with the extracted
+array, and the model at the same corner. The transistor gains are read from
+the next stage's held samples of a positive and a negative input at 0.4 V
+differential output. The schematic's come from ``signoff sim
+signoff/finegain.toml linearity --corner tt --samples 0 --schematic``, and
+the extracted array's and the model's from the model bench at tt in the
+clean-clone sign-off run (``.ci/run``) of revision 7058db2.
+
+====  =======  =========  =========  =======  =================
+Code  Ideal    Schematic  Extracted  Model    Model - extracted
+====  =======  =========  =========  =======  =================
+0     0.00000  0.00076    0.01238    0.01273  +0.00035
+1     0.19854  0.19929    0.21076    0.21101  +0.00025
+2     0.39714  0.39778    0.40897    0.40934  +0.00037
+3     0.59584  0.59662    0.60762    0.60778  +0.00016
+4     0.79469  0.79548    0.80598    0.80638  +0.00040
+5     0.99376  0.99439    1.00489    1.00518  +0.00029
+6     1.19308  1.19367    1.20412    1.20425  +0.00013
+7     1.39272  1.39327    1.40355    1.40363  +0.00008
+8     1.59272  1.59343    1.60302    1.60339  +0.00037
+9     1.79315  1.79370    1.80333    1.80356  +0.00023
+10    1.99406  1.99454    2.00404    2.00421  +0.00017
+11    2.19550  2.19595    2.20529    2.20540  +0.00011
+12    2.39752  2.39824    2.40713    2.40717  +0.00004
+13    2.60020  2.60075    2.60956    2.60959  +0.00003
+14    2.80357  2.80410    2.81282    2.81272  -0.00010
+15    3.00772  3.00820    3.01662    3.01661  -0.00001
+====  =======  =========  =========  =======  =================
+
+The extracted array reads about 0.012 dB above the schematic at code 0 and
+0.008 dB at code 15. The summing-node wiring couples each summing node to
+the other side's output, which acts as a negative feedback capacitance
+(Fine-gain stage: gain-error budget, section 5). The model carries that
+wiring from the extracted netlist, with finite OTA gain, settling and the
+next stage's read, and agrees with the transistors within 0.0011 dB at
+every code and corner. The gain curve and its deviation from the fitted
+line are plotted below for the nominal run and the eight mismatch samples
+at tt of the same sign-off run (extracted array), with the model.
+
+.. image:: datasheet_gain.png
+
+5 Specification
+===============
+
+The figures of the specification's rows are listed in the next table,
+with the limit, the typical figure, the worst corner and the margin. They
+come from the clean-clone sign-off run (``.ci/run``) of revision 7058db2.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
+85 C) and ff_hot (1.98 V, 85 C), with the kit's
+high or low capacitor and resistor corners beside the slow and fast
+devices. Every whole-stage figure comes from the stage with the extracted
+array and the schematics of the other blocks.
+
+=====================================  ===============  ==========  ===================  =========  ===============
+Row                                    Limit            tt          Worst, corner        Margin     Source
+=====================================  ===============  ==========  ===================  =========  ===============
+Gain error, codes 0, 5, 10 and 15      0.1 dB           0.0124 dB   0.0150 dB, ff_hot    0.085 dB   extracted array
+Output common-mode error               30 mV            1.2 mV      1.8 mV, ff_hot       28 mV      extracted array
+Step linearity, 16 codes, before       0.04 dB          0.0087 dB   0.0088 dB, ss_cold   0.031 dB   extracted array
+trim, 8 mismatch samples a corner      (stretch 0.02)
+Settling error at 400 ns, code 15      0.05%            0.0010%     0.0114%, ss_hot      0.039%     extracted array
+THD, 1 Vpp differential, code 15,      -66 dBc          -81.2 dBc   -69.8 dBc, ss_cold   3.8 dB     extracted array
+156 kHz                                (stretch -70)
+Input-referred noise, code 0, 85 C     300 uV rms       234 uV      257 uV, ff_hot       43 uV      extracted array,
+                                       (stretch 270)                                                estimate
+Phase margin, differential loop        60 deg           88.7 deg    88.3 deg, ff_hot     28 deg     extracted array
+Phase margin, common-mode loop         55 deg           87.6 deg    87.6 deg, ff_hot     33 deg     extracted array
+Common-mode error after start-up       30 mV            1.2 mV      1.5 mV, ff_hot       28 mV      extracted array
+Supply power, 1.8 V, 27 C              250 uW           132.2 uW    tt only              118 uW     extracted array
+                                       (stretch 150)
+Model against transistors, per code    0.01 dB          0.0004 dB   0.0010 dB, ss_hot    0.009 dB   model
+Register bench mismatches              0                0           no corner            0          RTL, Icarus
+Unknown outputs after reset            0                0           no corner            0          RTL, Icarus
+Flow violations                        0                0           one run              0          routed layout
+Worst slack, slow corner, 5% derate    0 ns or more     1.28 ns     one run              1.28 ns    routed layout
+Worst slack, fast corner, 5% derate    0 ns or more     0.32 ns     one run              0.32 ns    routed layout
+=====================================  ===============  ==========  ===================  =========  ===============
+
+The project's own rows on mismatch, crossings and the register gave the
+figures in the next table, from the same run.
+
+================================================  ===========  =========================  ===============
+Row                                               Limit        Worst, corner              Source
+================================================  ===========  =========================  ===============
+Gain error, 8 mismatch samples at tt, ss_hot      0.1 dB       0.0154 dB, tt sample 1     extracted array
+Output common-mode error, 8 mismatch samples      30 mV        25.3 mV, tt sample 3       extracted array
+at tt and ss_hot
+Gain error at ff_hot, supply at 1.62 V            0.1 dB       0.0137 dB                  extracted array
+THD at ss_cold, input common mode 1.0 V           -66 dBc      -72.6 dBc                  extracted array
+First sample after a code change, against         0.01 dB      0.0002 dB, ss_hot          extracted array
+the next pair
+Register, clock to code                           5 ns         1.22 ns, ss_cold           cells' layouts
+                                                                                          extracted
+Register, wrong codes                             0            0 at every corner          cells' layouts
+                                                                                          extracted
+Merged groups against their side's unit           1%           0.53%, ff_hot              extracted array
+================================================  ===========  =========================  ===============
+
+
+The settling of the full-scale step at tt and ss_hot and the spectrum of
+the held samples at tt are plotted below, from the records of the same run
+(extracted array).
+
+.. image:: datasheet_settling.png
+
+.. image:: datasheet_thd.png
+
+6 Power and noise
+=================
+
+The stage draws 132.2 uW from 1.8 V at 27 C at the typical corner
+(power bench, four cycles at 1 MS/s, the 5 uA bias current included),
+against the specification's 250 uW and its stretch of 150 uW.
+
+The input-referred noise at code 0 and 85 C is an estimate from .noise
+plus kT/C, because ngspice has no periodic noise analysis. It is split as
+the next table gives, from the noise bench in the clean-clone sign-off run
+of revision 7058db2.
+
+=========  ================  ===========  ===========  ===========
+Corner     Summing node,     kT/C         Amplifier    Total
+           as p1e opens
+=========  ================  ===========  ===========  ===========
+tt         2108 fF           164.4 uV     167.0 uV     234.4 uV
+ss_cold    2497 fF           147.7 uV     157.3 uV     215.8 uV
+ss_hot     2497 fF           147.7 uV     157.3 uV     215.8 uV
+ff_hot     1783 fF           185.3 uV     178.6 uV     257.3 uV
+=========  ================  ===========  ===========  ===========
+
+The noise row is taken at 85 C at every corner, so ss_cold and ss_hot give
+the same run.
+
+The kT/C term is the sampled noise of the summing nodes, from their whole
+capacitance as p1e opens, which the deck reads in the extracted array. The
+amplifier term integrates the amplifier's, the switches' and the bias
+network's noise at the output over the amplify phase, referred to the
+input by the gain.
+
+7 Input capacitance
+===================
+
+The capacitance that the driver of inp and inn sees on each side is listed
+in the next table, from the model_yield bench, which reads it from the
+extracted netlist (model). The capacitor-segment stage of the same unit
+and range (the version 1 stage of "A 12b 50 MS/s 0.18 um CMOS ADC with
+highly linear variable gain amplifier", section Proposed VGA scheme) is
+given beside it, as the model builds it (Fine-gain stage: error and noise
+model, section 7).
+
+=========  ==================  ===================  ==================  ===================
+Corner     Merged, code 0      Merged, code 15      Segment, code 0     Segment, code 15
+=========  ==================  ===================  ==================  ===================
+tt         1301 fF             1777 fF              1301 fF             2443 fF
+ss_cold    1488 fF             1995 fF              1488 fF             2706 fF
+ff_hot     1138 fF             1587 fF              1138 fF             2214 fF
+=========  ==================  ===================  ==================  ===================
+
+Merged capacitor switching moves one unit a step from feedback to the
+sampling side, so at code 15 the driver sees 27% less capacitance
+than with separate segments, from 178 units a side against 214.
+
+8 Model yield and SNDR
+======================
+
+The model draws 10,000 fixed-seed mismatch samples of every unit from the
+kit's MIM mismatch and reads each draw's gain error and step linearity.
+It also computes the SNDR of a coherent record of 2^14 samples at code 15
+and 1 Vpp differential output, with kT/C and amplifier noise, the worst
+draw's mismatch and the amplifier's transfer curve from a block run. The
+figures are listed in the next table, from the model_yield bench in the
+clean-clone sign-off run of revision 7058db2 (model).
+
+=========  ==========  ===========  ==========  ===========  ===========  =========  ==============
+Corner     Gain        Linearity    Stretch     Worst gain   Worst        SNDR       Segment stage,
+           yield       yield        yield       error        linearity               stretch yield
+=========  ==========  ===========  ==========  ===========  ===========  =========  ==============
+tt         100%        100%         100%        0.0161 dB    0.0092 dB    63.2 dB    0%
+ss_cold    100%        100%         100%        0.0142 dB    0.0091 dB    64.5 dB    0%
+ss_hot     100%        100%         100%        0.0136 dB    0.0091 dB    63.1 dB    0%
+ff_hot     100%        100%         100%        0.0181 dB    0.0092 dB    61.5 dB    0%
+=========  ==========  ===========  ==========  ===========  ===========  =========  ==============
+
+The yields are judged against 0.1 dB of gain error, 0.04 dB of step
+linearity and its stretch of 0.02 dB. The SNDR is set by noise, and the
+amplifier's transfer curve gives -91.6 to -94.6 dBc of distortion in it.
+
+The merged stage's step linearity over the draws is that of the
+approximated-log gain function itself (0.0082 dB for an ideal array)
+with little spread from mismatch, while the segment stage's is set by
+rounding its segments to whole units. The histogram of the draws at tt
+from the same run is plotted below (model).
+
+.. image:: datasheet_yield.png
+
+9 Layout
+========
+
+The capacitor array with its switches is the drawn core, 112.0 by
+170.0 um (0.019 mm2), with 356 units and 84 dummies in a common-centroid
+grid (foyer-gain: fine-gain switched-capacitor amplifier, section 6). It passes KLayout and Magic DRC and matches its
+schematic in netgen (signoff/capacitor_array.toml), and every whole-stage
+bench simulates its extraction. The gain register is routed by the stock
+OpenROAD flow as a block of its own. The other blocks are schematics with
+estimated wire loads.
+
+.. image:: capacitor_array_layout.png
+
+10 Gain register
+================
+
+The register holds four sky130_fd_sc_hd__dfrtp_1 flip-flops clocked by p1
+through a tree of three clkbuf_1 cells, with no port buffers, because its
+ports connect to the stage's own gates. The figures of its benches and its
+flow are listed in the next table, from the clean-clone sign-off run of
+revision 7058db2.
+
+==========================  ==================================  ======================
+Figure                      Value                               Source
+==========================  ==================================  ======================
+Self-checking bench         0 mismatches in 53,063 checks       RTL in Icarus
+                            over 10,000 cycles
+Reset test                  0 unknown output bits               RTL in Icarus
+Routing                     0 violations (routing, antenna,     routed layout
+                            DRC, slew, capacitance)
+Slack, slow and fast        1.28 ns and 0.32 ns, hold binding   routed layout,
+corners                     (setup 3.31 and 4.41 ns)            extracted parasitics
+Clock to code               0.70 ns (tt), 1.22 ns (ss_cold),    netlist, cells'
+                            1.13 ns (ss_hot), 0.49 ns (ff_hot)  layouts extracted
+==========================  ==================================  ======================
+
+11 Known limits
+===============
+
+The limits known at this revision are listed below.
+
+* Continuous integration took 59 min 31 s on 8 cores, against the 30 minutes
+  it aims at. Each whole-stage run simulates the extracted array and the
+  register's 124 transistors beside the stage's 319. On 4 us of the
+  function bench at tt, ngspice accepted about 520 time points a
+  microsecond, mostly at the phase edges, and spent 64% of its time in
+  device evaluation. The 32 step-linearity
+  runs with mismatch (8 samples at each corner, 16 codes at both input
+  polarities, 35 us each) take most of the run. Three attempts are
+  recorded. The THD record was halved to 35 us (5 cycles in 32 samples).
+  The register's netlist lost its port buffers and its 8x clock tree (226
+  to 124 transistors). Solver settings were timed on 4 us of the function
+  bench at tt, none of which was taken: KLU 24.2 s against 25.5 s, gear
+  28.3 s, trtol of 10 16% faster with the held sample 2e-5 off, device
+  bypass no change, and maximum steps of 20 and 50 ns 3 and 7% faster.
+* THD at ss_cold is -69.8 dBc at 156 kHz, 3.8 dB inside the
+  specification's limit and short of the project's stretch of -70 dBc. The
+  previous record, 7 cycles in 64 samples at 109 kHz, read -72.7 dBc there
+  before the register was added. The two records were not run on the
+  same stage, so the cause of the difference is not separated. Start-up
+  is not the cause: a longer run of the new record at ss_cold read
+  -69.85 dBc with 3, 6 or 9 start cycles.
+* The output common mode reached 25.3 mV from 0.9 V in one of the eight
+  mismatch samples at tt (sample 3), 4.7 mV inside the limit.
+* The amplifier, common-mode feedback, bias, phase generator and code
+  drivers are schematics with estimated wire loads. Only the capacitor
+  array is drawn and extracted.
+* Noise is an estimate from .noise plus kT/C.
+* The next stage in the benches is a model of a bottom-plate sampler with
+  1 pF a side. Its read term (about 0.0045 dB) belongs to that model and
+  is carried by the stage's model, not by the stage.
+* The fast Liberty corner of the register's flow is at 1.95 V, 30 mV
+  below the stage's 1.98 V, which the 5% derate is taken to cover.
+* The output common mode overshoots on an instant supply step (Fine-gain
+  stage: design failures and fixes, note 17), which no row covers.

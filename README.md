@@ -42,7 +42,7 @@ The ports of the `finegain` subcircuit are listed in the next table.
 | inp, inn | input | differential input, common mode 0.9 V, 1 Vpp/G(k) differential for full scale |
 | outp, outn | output | common mode 0.9 V, 1 Vpp differential full scale, valid at the end of the amplify phase, 1 pF load a side |
 | clk | input | 1 MHz, high 600 ns (sampling), low 400 ns (amplify) |
-| gain3 to gain0 | input | code k, gain3 the most significant bit, taken by the gain register as p1 rises, 4.1 to 7.1 ns after clk rises |
+| gain3 to gain0 | input | code k, gain3 the most significant bit, taken by the gain register as p1 rises, 4.1 to 7.3 ns after clk rises |
 | reset_n | input | asynchronous reset of the gain register to code 0, active low |
 | ibias | input | 5 uA bench current into an NMOS diode |
 | vocm | input | 0.9 V output common-mode reference |
@@ -53,66 +53,44 @@ are shorted to each other 4 ns or more after that (phases bench).
 
 ## 3 Results
 
-The figures below come from one `.ci/run` (`make test`) on a clean clone of
-this revision's sources, on 2026-12-21, at the four corners of the
-specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ss_hot at
-1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Every whole-stage bench
-simulates the drawn capacitor array's extraction (Magic, capacitance only,
-parallel devices merged) with the schematics of the other blocks, so the
-source of those figures is the extracted array. Step linearity adds eight
-fixed-seed mismatch samples at each corner, and noise is taken at 85 C. The
-worst corner and the margin to the limit are given beside each figure.
+The datasheet (foyer-gain: fine-gain switched-capacitor amplifier IP, in
+doc/) gives every figure of the stage with its source and run: the gain
+per code from the schematic, the extracted array and the model, the
+specification table with typical, worst corner and margin, noise and its
+split, the input capacitance against a capacitor-segment stage, the
+model's yields and SNDR, the register, the plots and the known limits. The
+main rows are summarised in the next table, from the clean-clone sign-off
+run (`.ci/run`, `make test`) of revision 7058db2 on 2026-12-21 at the four
+corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ss_hot at
+1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Every whole-stage figure
+comes from the stage with the drawn capacitor array's extraction and the
+gain register's cells in transistors.
 
-| Row | Limit | tt | Worst, corner | Margin | Source | Bench |
-|:----|:------|---:|:--------------|-------:|:-------|:------|
-| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0124 dB | 0.0152 dB, ff_hot | 0.085 dB | extracted array | function |
-| Output common-mode error | 30 mV | 1.2 mV | 1.8 mV, ff_hot | 28 mV | extracted array | function |
-| Step linearity, 16 codes, before trim, 8 samples | 0.04 dB (stretch 0.02) | 0.0088 dB (worst sample) | 0.0089 dB, ss_hot sample 7 | 0.031 dB | extracted array | linearity |
-| Settling error at 400 ns, code 15 | 0.05% | 0.0011% | 0.0114%, ss_hot | 0.039% | extracted array | settling |
-| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -81.0 dBc | -72.7 dBc, ss_cold | 6.7 dB | extracted array | thd |
-| Input-referred noise, code 0, 85 C (estimate from .noise plus kT/C) | 300 uV rms (stretch 270) | 234 uV | 257 uV, ff_hot | 43 uV | extracted array | noise |
-| Phase margin, differential loop | 60 deg | 88.7 deg | 88.3 deg, ff_hot | 28 deg | extracted array | stability |
-| Phase margin, common-mode loop | 55 deg | 87.6 deg | 87.6 deg, ff_hot | 33 deg | extracted array | stability |
-| Common-mode error, tenth phase after the supply ramp | 30 mV | 1.2 mV | 1.5 mV, ff_hot | 28 mV | extracted array | startup |
-| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 132 uW | tt only | 118 uW | extracted array | power |
+| Row | Limit | tt | Worst, corner | Source | Bench |
+|:----|:------|---:|:--------------|:-------|:------|
+| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0124 dB | 0.0150 dB, ff_hot | extracted array | function |
+| Step linearity, 16 codes, before trim, 8 samples a corner | 0.04 dB (stretch 0.02) | 0.0087 dB | 0.0088 dB, ss_cold | extracted array | linearity |
+| Settling error at 400 ns, code 15 | 0.05% | 0.0010% | 0.0114%, ss_hot | extracted array | settling |
+| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -81.2 dBc | -69.8 dBc, ss_cold | extracted array | thd |
+| Input-referred noise, code 0, 85 C (estimate) | 300 uV rms (stretch 270) | 234 uV | 257 uV, ff_hot | extracted array | noise |
+| Phase margin, differential and common-mode loop | 60 and 55 deg | 88.7 and 87.6 deg | 88.3 and 87.6 deg, ff_hot | extracted array | stability |
+| Output common-mode error, mismatch included | 30 mV | 1.2 mV | 25.3 mV, tt sample 3 | extracted array | function |
+| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 132.2 uW | tt only | extracted array | power |
+| Model against transistors, per code | 0.01 dB | 0.0004 dB | 0.0010 dB, ss_hot | model | model |
+| Gain-error and step-linearity yield, 10,000 draws | 99% (project) | 100% | 100% | model | model_yield |
+| Register bench and reset test | 0 | 0 and 0 | no corner | RTL in Icarus | logic |
+| Register flow: violations, slow and fast slack | 0, 0 ns, 0 ns | 0, 1.28 ns, 0.32 ns | one run | routed layout | flow |
 
-The project's own rows on mismatch and crossings gave the figures in the
-next table, from the same run.
+`signoff run signoff/finegain.toml` read SIGNOFF PASS, and every planted
+fault was caught: the early top-plate phase taken from the sampling chain
+(phase_early_lead), the OTA's NMOS cascodes on the sinks' bias (the
+model's gain yield), the register clearing to code 15 (logic_bench), and a
+dummy unit on a summing node (LVS of the array).
 
-| Row | Limit | Worst, corner | Source | Bench |
-|:----|:------|:--------------|:-------|:------|
-| Gain error, 8 mismatch samples at tt and ss_hot | 0.1 dB | 0.0165 dB, tt sample 5 | extracted array | function |
-| Output common-mode error, 8 mismatch samples at tt and ss_hot | 30 mV | 10.9 mV, ss_hot sample 7 | extracted array | function |
-| Gain error at ff_hot with the supply at 1.62 V | 0.1 dB | 0.0137 dB | extracted array | function |
-| THD at ss_cold with the input common mode at 1.0 V | -66 dBc | -75.5 dBc | extracted array | thd |
-| Merged groups against their side's unit | 1% | 0.53%, ff_hot | extracted array | array |
-
-The gain of codes 0, 5, 10 and 15 at tt is 0.0124, 1.0049, 2.0041 and
-3.0166 dB (ideal 0, 0.9938, 1.9941 and 3.0077 dB). The extracted array
-reads about 0.012 dB higher than the schematic at every code, mostly
-because each summing node couples to the other side's output (error
-budget, section 5), and 0.004 to 0.005 dB of every reading comes from the
-next stage's held sample (error budget, section 4). Of the 257 uV of noise at ff_hot, 185 uV is the
-sampled kT/C of the summing nodes (1783 fF each as p1e opens, with the
-extraction) and 179 uV the amplifier, switches and bias in the amplify
-phase.
-
-The Python model of errors and noise (gainmodel/) runs in two command
-benches of signoff/finegain.toml, model and model_yield, with parameters
-from block runs at each corner. Its equations, figures and runs are given
-in Fine-gain stage: error and noise model. It was run outside the
-clean-clone run above, and its CPU time (about 6 minutes a corner for
-model and half a minute for model_yield, 25 CPU minutes over the four
-corners) is not in the figures of CI time below.
-
-The whole clean-clone run took 34 min 37 s on 8 cores (249.5 CPU minutes),
-above the 30 minutes that continuous integration aims at, and this stands
-on the pending list. With the extracted array a whole-stage run takes
-about 8 s of CPU time per simulated microsecond in ngspice on one thread
-(reltol 1e-4, 10 ns maximum step), twice the schematic's 4 s: 303 s for
-the 36 us of one linearity run at tt, from `signoff sim
-signoff/finegain.toml linearity --corner tt --samples 0`. The 32 linearity
-runs take about 160 of the 249.5 CPU minutes.
+The clean-clone run took 59 min 31 s on 8 cores, against the 30 minutes
+that continuous integration aims at, and this stands on the pending list
+with the three attempts recorded in the datasheet, section 11. The 32
+step-linearity runs with mismatch take most of it.
 
 ## 4 Set-up
 
@@ -133,6 +111,7 @@ pending list, signoff/pending.
 | `make extraction` | Magic's extraction of that GDS with parallel devices merged, build/layout/capacitor_array.reduced.spice, which the stage benches simulate |
 | `make register` | the register through the OpenROAD flow in build/flow, then its final netlist as cells/gain_register.spice |
 | `make logic` | the register's Icarus testbenches, printing failures and unknown outputs |
+| `make plots` | the datasheet's PNG plots in doc/ from the records of a whole `signoff run` in build/signoff/finegain |
 | `make picture` | doc/capacitor_array_layout.png from that GDS |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 | `make mismatch` | settling and THD at ss_hot with eight fixed-seed mismatch samples (sweeps/mismatch.toml), outside continuous integration |
@@ -155,7 +134,7 @@ prints the pending list at its end.
 | logic/ | the gain register in SystemVerilog, its Icarus testbenches, its OpenROAD flow and the converter of its netlist to SPICE |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | sweeps/ | configurations of the longer runs, which continuous integration does not make |
-| doc/ | error budget, stability, the model, design review, notes on design failures, and the mismatch and crossing runs |
+| doc/ | the datasheet with its plots and their script, error budget, stability, the model, design review, notes on design failures, and the mismatch and crossing runs |
 
 ## 6 Capacitor array layout
 
@@ -233,21 +212,20 @@ cell from the kit's layout of the cell, extracted with capacitance, by a
 `[[cell]]` entry in signoff/finegain.toml, because the kit's SPICE gives
 the cells' devices no junction areas.
 
-The figures in the next table come from `signoff sim signoff/finegain.toml`
-with the benches logic, flow and register (this at each corner), on this
-revision.
+The figures in the next table come from the clean-clone sign-off run of
+revision 7058db2.
 
 | Row | Limit | Figure | Source |
 |:----|:------|:-------|:-------|
 | logic_bench | 0 | 0 mismatches in 53,063 checks over 10,000 cycles | RTL in Icarus |
 | logic_reset | 0 | 0 unknown bits after reset and 16 later clocks | RTL in Icarus |
 | flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew and capacitance) | routed layout |
-| flow_slack_slow | 0 ns | 1.334 ns, hold at the code pins | routed layout, extracted parasitics |
-| flow_slack_fast | 0 ns | 0.386 ns, hold at the code pins | routed layout, extracted parasitics |
+| flow_slack_slow | 0 ns | 1.28 ns, hold binding (setup 3.31 ns) | routed layout, extracted parasitics |
+| flow_slack_fast | 0 ns | 0.32 ns, hold binding (setup 4.41 ns) | routed layout, extracted parasitics |
 | register_codes | 0 | 0 at tt, ss_cold, ss_hot and ff_hot | final netlist, cells' layouts extracted |
-| register_delay | 5 ns | 0.79 ns (tt), 1.37 ns (ss_cold), 1.28 ns (ss_hot), 0.547 ns (ff_hot) | final netlist, cells' layouts extracted |
+| register_delay | 5 ns | 0.70 ns (tt), 1.22 ns (ss_cold), 1.13 ns (ss_hot), 0.49 ns (ff_hot) | final netlist, cells' layouts extracted |
 
-The final netlist holds four sky130_fd_sc_hd__dfrtp_1 flip-flops, nine
-sky130_fd_sc_hd__buf_2 port buffers and three sky130_fd_sc_hd__clkbuf_8 of
-the clock tree. The flow took 148 s of user and 20 s of system CPU time on
-one thread, and a register run about 85 s of CPU time at each corner.
+The final netlist holds four sky130_fd_sc_hd__dfrtp_1 flip-flops and a
+clock tree of three sky130_fd_sc_hd__clkbuf_1, 124 transistors. The flow
+inserts no port buffers, because the register's ports connect to the
+stage's own gates and every cell is simulated in each whole-stage run.
