@@ -261,9 +261,10 @@ ss_cold    1488 fF             1995 fF              1488 fF             2706 fF
 ff_hot     1138 fF             1587 fF              1138 fF             2214 fF
 =========  ==================  ===================  ==================  ===================
 
-Merged capacitor switching moves one unit a step from feedback to the
-sampling side, so at code 15 the driver sees 27% less capacitance
-than with separate segments, from 178 units a side against 214.
+ss_hot has the capacitors of ss_cold and gives the same figures. Merged
+capacitor switching moves one unit a step from feedback to the sampling
+side, so at code 15 the driver sees 27% less capacitance than with
+separate segments, and the array needs 178 units a side against 214.
 
 8 Model yield and SNDR
 ======================
@@ -303,8 +304,9 @@ from the same run is plotted below (model).
 
 The capacitor array with its switches is the drawn core, 112.0 by
 170.0 um (0.019 mm2), with 356 units and 84 dummies in a common-centroid
-grid (foyer-gain: fine-gain switched-capacitor amplifier, section 6). It passes KLayout and Magic DRC and matches its
-schematic in netgen (signoff/capacitor_array.toml), and every whole-stage
+grid (foyer-gain: fine-gain switched-capacitor amplifier, section 6). It
+passes KLayout and Magic DRC and matches its schematic in netgen
+(signoff/capacitor_array.toml), and every whole-stage
 bench simulates its extraction. The gain register is routed by the stock
 OpenROAD flow as a block of its own. The other blocks are schematics with
 estimated wire loads.
