@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage layout extraction picture plots register logic test pytest signoff mismatch crossings lock pending clean
+.PHONY: all stage layout extraction picture plots register logic test pytest signoff mismatch crossings column contributors lock pending clean
 
 all: stage
 
@@ -90,6 +90,28 @@ mismatch: extraction
 crossings:
 	@mkdir -p build
 	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossings.toml | tee build/crossings.log
+
+# Many mismatch draws of a short whole-stage run, as a column array holds
+column: extraction
+	@mkdir -p build
+	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/column.toml | tee build/column.log
+	$(PYTHON) -m finegain.column build/signoff/column/spec/column | tee build/column-statistics.txt
+
+# The same run at tt with mismatch in one block at a time, and in all
+CONTRIBUTOR_BLOCKS  ?= ota bias cmfb capacitor_array
+CONTRIBUTOR_SAMPLES ?= 20
+
+contributors: extraction
+	set -e; for block in $(CONTRIBUTOR_BLOCKS); do \
+		$(PYTHON) sweeps/quiet_blocks.py $$block build/contributors/$$block; \
+		$(SIGNOFF) sim -j $(SWEEP_JOBS) --out build/contributors/$$block/run sweeps/column.toml column \
+			--corner tt --samples $(CONTRIBUTOR_SAMPLES) -D blocks=build/contributors/$$block \
+			-D array=build/contributors/$$block/capacitor_array.reduced.spice; \
+	done; \
+	$(SIGNOFF) sim -j $(SWEEP_JOBS) --out build/contributors/all/run sweeps/column.toml column \
+		--corner tt --samples $(CONTRIBUTOR_SAMPLES)
+	$(PYTHON) -m finegain.column $(foreach block,$(CONTRIBUTOR_BLOCKS) all,build/contributors/$(block)/run/spec/column) \
+		| tee build/contributors.txt
 
 lock:
 	$(SIGNOFF) lock

@@ -16,6 +16,7 @@ CODES            = 16
 COMMON_MODE      = 0.9         # V
 WARM_UP_INPUT    = 1e-3        # V, smaller inputs are skipped
 FUNCTION_CODES   = (0, 5, 10, 15)
+COLUMN_CODES     = (0, 15)
 SETTLING_CODE    = 15
 CHANGE_RUNS      = 2           # code changes in the code_change bench
 NORMAL_AMPLIFY   = 400e-9      # s
@@ -136,6 +137,49 @@ def linearity_figures(cycles):
     figures = [("deviation_db", float(np.max(np.abs(residual)))), ("gain_error_db", error_db)]
     figures += [(f"gain_db_k{code:02d}", value) for code, value in zip(codes, gains_db)]
     return figures
+
+
+# ----------------------------------------------------------------------
+# Short run across a column array
+# ----------------------------------------------------------------------
+# Signed figures of one mismatch draw, so that the spread over many draws
+# keeps its mean. The offset is the output of the line through the pair
+# at zero input. The common mode is read in the last cycle, where the
+# draw's own offset has settled furthest.
+
+def column_figures(cycles):
+    runs, measured = code_runs(cycles)
+    pairs = {}
+    for code, run in runs:
+        if len(run) != 2:
+            raise MeasurementError(f"code {code} is held for {len(run)} measured cycles from "
+                                   f"{run[0].sample_time * 1e6:.3f} us, not 2")
+        if code in pairs:
+            raise MeasurementError(f"code {code} is held in two runs")
+        pairs[code] = run
+    missing = [str(code) for code in COLUMN_CODES if code not in pairs]
+    if missing:
+        raise MeasurementError(f"the record has no measured pair at code {', '.join(missing)}")
+
+    figures, gain_errors = [], []
+    for code in COLUMN_CODES:
+        first, second = pairs[code]
+        gain = pair_gain(code, first, second)
+        if gain <= 0:
+            raise MeasurementError(f"code {code} has a gain of the wrong sign")
+        offset = first.output - gain * first.input
+        error_db = 20 * math.log10(gain / ideal_gain(code))
+        common = 0.5 * (first.common_mode + second.common_mode) - COMMON_MODE
+        gain_errors.append(error_db)
+        figures += [(f"gain_error_db_k{code:02d}", error_db),
+                    (f"vocm_mv_k{code:02d}", common * 1e3),
+                    (f"offset_mv_k{code:02d}", offset * 1e3),
+                    (f"offset_input_mv_k{code:02d}", offset / gain * 1e3)]
+
+    last_mv = (measured[-1].common_mode - COMMON_MODE) * 1e3
+    return [("gain_error_db", max(abs(value) for value in gain_errors)),
+            ("vocm_error_mv", abs(last_mv)),
+            ("vocm_mv", last_mv)] + figures
 
 
 # ----------------------------------------------------------------------

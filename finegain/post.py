@@ -26,6 +26,7 @@ OUTPUTS  = ("outp", "outn")
 
 COLUMNS = {
     "function":    BASE + INPUTS + BITS + OUTPUTS,
+    "column":      BASE + INPUTS + BITS + OUTPUTS,
     "code_change": BASE + INPUTS + BITS + OUTPUTS,
     "linearity":   BASE + INPUTS + BITS + OUTPUTS,
     "settling":    BASE + INPUTS + BITS + OUTPUTS,
@@ -57,6 +58,8 @@ def figures_for(bench, record, options):
     cycles = find_cycles(record)
     if bench == "function":
         return measure.function_figures(cycles)
+    if bench == "column":
+        return measure.column_figures(cycles)
     if bench == "code_change":
         return measure.code_change_figures(cycles)
     if bench == "linearity":
