@@ -26,9 +26,9 @@ build/layout/capacitor_array.gds: layout/capacitor_array.py
 extraction: build/layout/capacitor_array.reduced.spice
 
 build/layout/capacitor_array.reduced.spice: build/layout/capacitor_array.gds cells/capacitor_array.spice \
-		signoff/capacitor_array.toml layout/reduce_netlist.py
+		signoff/capacitor_array.toml layout/reduce_netlist.py gainmodel/netlist.py
 	$(SIGNOFF) extract signoff/capacitor_array.toml capacitor_array
-	$(PYTHON) layout/reduce_netlist.py build/extracted/capacitor_array.spice $@
+	$(PYTHON) -m layout.reduce_netlist build/extracted/capacitor_array.spice $@
 
 # Picture of the drawn array for the documents
 picture: build/layout/capacitor_array.gds

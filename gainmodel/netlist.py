@@ -1,6 +1,8 @@
 # ======================================================================
-# netlist.py  Capacitors of a SPICE netlist
+# netlist.py  Capacitors of a SPICE netlist, and the project's SPICE reader
 # ======================================================================
+# logical_lines, split_card and number read SPICE for layout/reduce_netlist.py
+# too, which imports them from here.
 
 import re
 from collections import defaultdict
@@ -46,11 +48,17 @@ class Subcircuit:
 # Reading
 # ----------------------------------------------------------------------
 
-def logical_lines(text, source):
+def logical_lines(text, source, comments=False):
+    """Yields (where, line) for each line of SPICE text, stripped, with its
+    continuation lines ('+') joined; where names the source and the first
+    line. Blank and comment lines ('*') are skipped, so that a continuation
+    line after one goes on with the line before it. With comments=True they
+    are yielded as lines of their own, for a caller that copies them, and a
+    continuation line after one goes on with that comment or blank."""
     pending = None
     for count, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
-        if not line or line.startswith("*"):
+        if not comments and (not line or line.startswith("*")):
             continue
         if line.startswith("+"):
             if pending is None:
@@ -64,31 +72,44 @@ def logical_lines(text, source):
         yield pending
 
 
-def read_device(where, line):
+def split_card(where, line, repeated="last"):
+    """Splits a device line into its name, its positional fields and its
+    parameters (name=value, names in lower case), which must all follow the
+    positional fields. A parameter given twice keeps its last value with
+    repeated="last", and fails with repeated="fail"."""
+    if repeated not in ("last", "fail"):
+        raise ValueError(f"repeated is 'last' or 'fail', not {repeated!r}")
     tokens = line.split()
     positional, parameters = [], {}
     for token in tokens[1:]:
         if "=" in token:
             name, _, text = token.partition("=")
+            name = name.lower()
             if not name or not text:
                 raise NetlistError(f"{where}: parameter '{token}' has no name or no value")
-            parameters[name.lower()] = text
+            if repeated == "fail" and name in parameters:
+                raise NetlistError(f"{where}: parameter '{token}' is given twice")
+            parameters[name] = text
         elif parameters:
-            raise NetlistError(f"{where}: '{token}' stands among the parameters")
+            raise NetlistError(f"{where}: '{token}' stands among the parameters with no value")
         else:
             positional.append(token)
+    return tokens[0], positional, parameters
 
-    kind = tokens[0][0].lower()
+
+def read_device(where, line):
+    name, positional, parameters = split_card(where, line)
+    kind = name[0].lower()
     if kind == "c":
         if len(positional) != 3:
             raise NetlistError(f"{where}: a capacitor needs two nets and a value")
         value = number(positional[2], where)
-        return Device(tokens[0], tuple(positional[:2]), "", {"c": value}, where)
+        return Device(name, tuple(positional[:2]), "", {"c": value}, where)
     if kind == "x":
         if len(positional) < 2:
             raise NetlistError(f"{where}: an instance needs nets and a subcircuit")
-        return Device(tokens[0], tuple(positional[:-1]), positional[-1], parameters, where)
-    return Device(tokens[0], tuple(positional), "", parameters, where)
+        return Device(name, tuple(positional[:-1]), positional[-1], parameters, where)
+    return Device(name, tuple(positional), "", parameters, where)
 
 
 def read_netlist(path):

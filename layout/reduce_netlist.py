@@ -1,34 +1,24 @@
 # ======================================================================
 # reduce_netlist.py  Parallel devices of an extraction merged
 # ======================================================================
-"""Usage: python3 layout/reduce_netlist.py [EXTRACTED] [REDUCED]"""
+"""Usage, from the project's root: python3 -m layout.reduce_netlist [EXTRACTED] [REDUCED]
+
+It runs as a module, so that it reads SPICE with the gainmodel package's reader."""
 
 import re
 import sys
 from pathlib import Path
+
+from gainmodel.netlist import NetlistError, logical_lines, number, split_card
 
 EXTRACTED = "build/extracted/capacitor_array.spice"
 REDUCED   = "build/layout/capacitor_array.reduced.spice"
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 MIM    = re.compile(r"sky130_fd_pr__cap_mim_m[34]_[12]$")
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SCALE  = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 AREAS   = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def number(text, where):
-    match = NUMBER.match(text)
-    if not match:
-        raise NetlistError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SCALE[(match.group(2) or "").lower() or None]
 
 
 def spice(figure):
@@ -39,38 +29,9 @@ def spice(figure):
 # Reading
 # ----------------------------------------------------------------------
 
-def logical_lines(text, source):
-    """Yields (where, line) with continuation lines joined."""
-    pending = None
-    for count, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if line.startswith("+"):
-            if pending is None:
-                raise NetlistError(f"{source}, line {count}: a continuation line follows nothing")
-            pending = (pending[0], pending[1] + " " + line[1:].strip())
-            continue
-        if pending is not None:
-            yield pending
-        pending = (f"{source}, line {count}", line)
-    if pending is not None:
-        yield pending
-
-
 def read_device(where, line):
-    tokens = line.split()
-    positional = []
-    parameters = {}
-    for token in tokens[1:]:
-        if "=" in token:
-            name, _, text = token.partition("=")
-            name = name.lower()
-            if not name or not text or name in parameters:
-                raise NetlistError(f"{where}: parameter '{token}' is empty or given twice")
-            parameters[name] = text
-        elif parameters:
-            raise NetlistError(f"{where}: '{token}' stands among the parameters with no value")
-        else:
-            positional.append(token)
+    # A parameter given twice fails: its merged device would keep one value.
+    label, positional, parameters = split_card(where, line, repeated="fail")
     if len(positional) < 2:
         raise NetlistError(f"{where}: a device needs nets and a model, in '{line}'")
     model, nets = positional[-1], positional[:-1]
@@ -78,23 +39,23 @@ def read_device(where, line):
     if MOSFET.match(model):
         kind, needed = "mosfet", ("w", "l") + AREAS
         if len(nets) != 4:
-            raise NetlistError(f"{where}: MOSFET '{tokens[0]}' has {len(nets)} nets, not 4")
+            raise NetlistError(f"{where}: MOSFET '{label}' has {len(nets)} nets, not 4")
     elif MIM.match(model):
         kind, needed = "mim", ("w", "l")
         if len(nets) != 2:
-            raise NetlistError(f"{where}: MIM unit '{tokens[0]}' has {len(nets)} nets, not 2")
+            raise NetlistError(f"{where}: MIM unit '{label}' has {len(nets)} nets, not 2")
     else:
         raise NetlistError(f"{where}: model '{model}' is neither a MOSFET nor a MIM unit")
     missing = [name for name in needed if name not in parameters]
     if missing:
-        raise NetlistError(f"{where}: '{tokens[0]}' has no {', '.join(missing)}")
+        raise NetlistError(f"{where}: '{label}' has no {', '.join(missing)}")
 
     count = number(parameters.pop("m", "1"), where)
     if "mult" in parameters and number(parameters.pop("mult"), where) != count:
-        raise NetlistError(f"{where}: '{tokens[0]}' has mult unlike m")
+        raise NetlistError(f"{where}: '{label}' has mult unlike m")
     if count < 1 or count != int(count):
-        raise NetlistError(f"{where}: '{tokens[0]}' has m = {count}, not a whole count")
-    return {"name": tokens[0], "kind": kind, "model": model, "nets": nets,
+        raise NetlistError(f"{where}: '{label}' has m = {count}, not a whole count")
+    return {"name": label, "kind": kind, "model": model, "nets": nets,
             "parameters": parameters, "count": int(count)}
 
 
@@ -182,7 +143,8 @@ def reduce_netlist(text, source):
     output = [f"* parallel devices merged by layout/reduce_netlist.py from {source}"]
     summary = []
     body = None
-    for where, line in logical_lines(text, source):
+    # Comments and blank lines come through, for the header is copied.
+    for where, line in logical_lines(text, source, comments=True):
         lowered = line.lower()
         if not line or line.startswith("*"):
             if body is None:

@@ -10,14 +10,17 @@ import pytest
 
 ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases"
-SCRIPT = ROOT / "layout" / "reduce_netlist.py"
+
+
+def run_reduce(source, target):
+    # As the Makefile runs it: a module, from the project's root
+    return subprocess.run([sys.executable, "-m", "layout.reduce_netlist", source, target],
+                          capture_output=True, text=True, cwd=ROOT)
 
 
 def reduce(case, tmp_path):
     target = tmp_path / "reduced.spice"
-    result = subprocess.run([sys.executable, SCRIPT, CASES / case, target],
-                            capture_output=True, text=True)
-    return result, target
+    return run_reduce(CASES / case, target), target
 
 
 def devices(path):
@@ -104,8 +107,7 @@ def test_unknown_or_short_line_fails(tmp_path, line):
     source = tmp_path / "extra.spice"
     source.write_text(text)
     target = tmp_path / "reduced.spice"
-    result = subprocess.run([sys.executable, SCRIPT, source, target],
-                            capture_output=True, text=True)
+    result = run_reduce(source, target)
     assert result.returncode == 1
     assert "line 17" in result.stderr
     assert not target.exists()
