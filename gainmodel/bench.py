@@ -325,9 +325,15 @@ def mismatch_yields():
                fmt="%.6e", delimiter=",", comments="",
                header="gain_error_db,linearity_db,segment_linearity_db")
 
-    output("gain_yield_pct", yields.yield_pct(gain_errors, yields.GAIN_ERROR_DB), 2)
-    output("linearity_yield_pct", yields.yield_pct(deviations, yields.LINEARITY_DB), 2)
-    output("linearity_stretch_yield_pct", yields.yield_pct(deviations, yields.STRETCH_DB), 2)
+    # Each yield with its one-sided 95% lower confidence bound from the
+    # count of passing draws, which the project rows judge. The bound is
+    # rounded down, so that its two decimals never round it up to a limit.
+    for name, figures, limit in (("gain_yield", gain_errors, yields.GAIN_ERROR_DB),
+                                 ("linearity_yield", deviations, yields.LINEARITY_DB),
+                                 ("linearity_stretch_yield", deviations, yields.STRETCH_DB)):
+        passed, draws = yields.passing(figures, limit)
+        output(f"{name}_pct", yields.yield_pct(figures, limit), 2)
+        output(f"{name}_lower_pct", yields.floor_to(yields.lower_bound_pct(passed, draws), 2), 2)
     output("worst_gain_error_db", float(np.max(gain_errors)), 5)
     output("worst_gain_error_draw", float(np.argmax(gain_errors)), 0)
     output("worst_linearity_db", float(np.max(deviations)), 5)

@@ -232,6 +232,74 @@ def test_yield_counts_draws_at_the_limit():
     assert yields.yield_pct(figures, 0.04) == 75.0
 
 
+def test_passing_draws_counted_at_the_limit_and_not_a_number_failing():
+    figures = np.array([0.01, 0.04, 0.05, np.nan, 0.02])
+    assert yields.passing(figures, 0.04) == (3, 5)
+
+
+def binomial_lower_bound(passed, draws, confidence=0.95):
+    """The yield p at which passing at least passed of draws has the chance
+    1 - confidence, found by bisection of the binomial sum."""
+    def at_least(p):
+        return sum(math.comb(draws, i) * p ** i * (1 - p) ** (draws - i)
+                   for i in range(passed, draws + 1))
+    low, high = 0.0, 1.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if at_least(middle) < 1 - confidence:
+            low = middle
+        else:
+            high = middle
+    return 100 * 0.5 * (low + high)
+
+
+@pytest.mark.parametrize("draws", [1, 10, 10_000])
+def test_yield_bound_with_every_draw_passing(draws):
+    # P(all pass) = p^n = 0.05
+    assert yields.lower_bound_pct(draws, draws) == pytest.approx(100 * 0.05 ** (1 / draws), rel=1e-12)
+
+
+def test_yield_bound_of_all_10000_draws_passing_is_below_the_limit_of_100():
+    assert yields.floor_to(yields.lower_bound_pct(10_000, 10_000), 2) == 99.97
+
+
+@pytest.mark.parametrize("draws", [1, 10_000])
+def test_yield_bound_with_no_draw_passing(draws):
+    assert yields.lower_bound_pct(0, draws) == 0.0
+
+
+@pytest.mark.parametrize("passed, draws", [(17, 20), (190, 200), (1, 30)])
+def test_yield_bound_against_the_binomial_sum(passed, draws):
+    bound = yields.lower_bound_pct(passed, draws)
+    assert bound == pytest.approx(binomial_lower_bound(passed, draws), rel=1e-9)
+    assert bound < 100 * passed / draws
+
+
+def test_yield_bound_at_another_confidence():
+    assert yields.lower_bound_pct(17, 20, confidence=0.9) == \
+        pytest.approx(binomial_lower_bound(17, 20, confidence=0.9), rel=1e-9)
+
+
+@pytest.mark.parametrize("passed, draws, words", [
+    (0, 0, "no draws"),
+    (3, 2, "cannot pass"),
+    (-1, 10, "cannot pass"),
+    (2.5, 10, "no count"),
+    (float("nan"), 10, "no count"),
+    (True, 10, "no count"),
+    (5, None, "no count"),
+])
+def test_yield_bound_of_no_count_fails(passed, draws, words):
+    with pytest.raises(yields.YieldError, match=words):
+        yields.lower_bound_pct(passed, draws)
+    assert issubclass(yields.YieldError, ValueError)
+
+
+def test_yield_bound_rounded_down():
+    assert yields.floor_to(98.999, 2) == 98.99
+    assert yields.floor_to(99.0, 2) == 99.0
+
+
 def test_segment_stage_without_mismatch():
     assert int(np.sum(segment_units())) == 36
     gains = segment_gains(UNIT, np.zeros((1, 2, SEGMENT_SLOTS)))
