@@ -288,8 +288,13 @@ ff_hot     100%        100%         100%        0.0181 dB    0.0092 dB    61.5 d
 =========  ==========  ===========  ==========  ===========  ===========  =========  ==============
 
 The yields are judged against 0.1 dB of gain error, 0.04 dB of step
-linearity and its stretch of 0.02 dB. The SNDR is set by noise, and the
-amplifier's transfer curve gives -91.6 to -94.6 dBc of distortion in it.
+linearity and its stretch of 0.02 dB. The project rows judge each yield's
+one-sided 95% lower confidence bound from its count of passing draws
+(Clopper-Pearson), against 99%. In the model_yield run at tt of revision
+f2bbc3c (``signoff sim signoff/finegain.toml model_yield --corner tt``),
+all 10,000 draws pass each limit and each bound is 99.97% (model). The
+SNDR is set by noise, and the amplifier's transfer curve gives -91.6 to
+-94.6 dBc of distortion in it.
 
 The merged stage's step linearity over the draws is that of the
 approximated-log gain function itself (0.0082 dB for an ideal array)

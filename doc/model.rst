@@ -157,6 +157,14 @@ from their least-squares line in dB. The yields count the draws within
 0.1 dB, 0.04 dB and the stretch of 0.02 dB, each with the stage's own gain
 at 0.4 V differential output.
 
+Beside each yield the model states its one-sided 95% lower confidence
+bound from the count of passing draws (Clopper-Pearson, scipy.stats.beta):
+the yield at which passing at least that many of the 10,000 draws has a
+chance of 5%. It is printed rounded down to 0.01% as gain_yield_lower_pct,
+linearity_yield_lower_pct and linearity_stretch_yield_lower_pct, and the
+project rows judge it against their 99%. With every draw passing it is
+0.05^(1/10,000), 99.97%, and with none passing 0%.
+
 5 Parameters
 ============
 
@@ -240,6 +248,11 @@ ss_cold    100%         100%         100%         0.01415 dB   0.00913 dB   64.4
 ss_hot     100%         100%         100%         0.01361 dB   0.00914 dB   63.06 dB     30 s
 ff_hot     100%         100%         100%         0.01814 dB   0.00919 dB   61.52 dB     30 s
 =========  ===========  ===========  ===========  ===========  ===========  ===========  ========
+
+The run ``signoff sim signoff/finegain.toml model_yield --corner tt`` of
+revision f2bbc3c, which prints the lower bounds, gave the figures of the tt
+line again, with all 10,000 draws within each of the three limits and so
+a lower bound of 99.97% on each yield (model).
 
 The gain function alone lies 0.0082 dB from its line, and the median draw
 reads 0.0082 dB at every corner, so mismatch adds at most 0.001 dB. The
