@@ -12,6 +12,24 @@ and 8. Merged capacitor switching puts the bit-1 groups on the sampling side
 and leaves the bit-0 groups in feedback, so only 15 units a side are
 switched, and a half unit is a series pair of units.
 
+From the project's root, with the tools and packages of section 4:
+
+```
+make stage
+make test
+```
+
+`make stage` draws and extracts the capacitor array where build/ lacks
+it, then runs
+`signoff sim signoff/finegain.toml function --corner tt --samples 0 --at vdd=1.8`,
+which prints the function bench's figures at tt (gain error, output
+common-mode error, and the gain of codes 0, 5, 10 and 15 in dB) and each
+row that they judge, with its limit. `make test` prints the pytest
+result, then runs `signoff run` on each configuration in signoff/, each
+ending on its verdict line, `SIGNOFF PASS` or `SIGNOFF OPEN` (all that
+failed is pending), and at its end the pending list, signoff/pending. Any
+other verdict fails it. It takes about an hour on 8 cores (section 3).
+
 ## 1 Block diagram
 
 The blocks and the signal path are shown below. Each block is one
