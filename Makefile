@@ -87,7 +87,7 @@ mismatch: extraction
 	@mkdir -p build
 	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/mismatch.toml | tee build/mismatch.log
 
-crossings:
+crossings: extraction
 	@mkdir -p build
 	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/crossings.toml | tee build/crossings.log
 

@@ -133,7 +133,9 @@ pending list, signoff/pending.
 | `make picture` | doc/capacitor_array_layout.png from that GDS |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
 | `make mismatch` | settling and THD at ss_hot with eight fixed-seed mismatch samples (sweeps/mismatch.toml), outside continuous integration |
-| `make crossings` | the block benches and the function bench at the crossings of the supply and temperature ranges (sweeps/crossings.toml), outside continuous integration |
+| `make crossings` | the block benches and the function, settling and THD benches of the whole stage at the crossings of the supply, temperature and passive ranges (sweeps/crossings.toml), outside continuous integration |
+| `make column` | the short column bench with 200 fixed-seed mismatch draws at tt and ss_hot (sweeps/column.toml), then the spread of its common mode, gain error and offsets, outside continuous integration |
+| `make contributors` | the column bench at tt with mismatch in one block at a time, to rank what sets the spread |
 
 `make test` is what continuous integration runs, through .ci/run, and it
 prints the pending list at its end.
