@@ -14,6 +14,9 @@ the format of ngspice's wrdata, which has no comment line.
     function_nan.txt         function.txt with a NaN in outp
     function_unpaired.txt    code 10 with a positive input alone
     function_no_code15.txt   codes 0, 5 and 10 only
+    column.txt               column run, codes 0 and 15 with known gain, offset and common mode
+    column_second.txt        a second draw of it, with offsets and common mode of the other sign
+    column_no_code15.txt     column.txt without its code-15 pair
     code_change.txt          codes 15 and 0 for three cycles each, a known error on the first
     header_only.txt          column names and no rows
     linearity.txt            16 codes about a known line, 0.03 dB deviation
@@ -178,6 +181,23 @@ def function_steps(without=()):
     return steps + [Step(0.35, 15, gain(15) * 0.35 + FUNCTION_OFFSET)]
 
 
+COLUMN_DRAWS = {
+    "column.txt":        {"error": (0.002, -0.004), "offset": (0.015, 0.020),
+                          "common": ((0.905, 0.897), (0.911, 0.912))},
+    "column_second.txt": {"error": (-0.001, 0.003), "offset": (-0.010, -0.006),
+                          "common": ((0.893, 0.894), (0.892, 0.892))},
+}
+
+
+def column_steps(error, offset, common, with_code15=True):
+    steps = [Step(0.0, 0, 0.0, 0.95)] * 3
+    pairs = ((0, 0.3), (15, 0.35)) if with_code15 else ((0, 0.3),)
+    for index, (code, value) in enumerate(pairs):
+        gain = ideal_gain(code) * (1 + error[index])
+        steps += pair_steps(code, gain, (value, -value), offset[index], common[index])
+    return steps
+
+
 def incomplete_cut(steps):
     finished = sum(SAMPLE + step.amplify for step in steps[:-1])
     return finished + SAMPLE + 200e-9
@@ -331,6 +351,10 @@ def cases():
     yield "function_nan.txt", "\n".join(nan)
     yield "function_unpaired.txt", render(*build(unpaired, cut=incomplete_cut(unpaired)))
     yield "function_no_code15.txt", render(*build(no_code15))
+    for name, draw in COLUMN_DRAWS.items():
+        yield name, render(*build(column_steps(**draw)))
+    yield "column_no_code15.txt", render(*build(column_steps(**COLUMN_DRAWS["column.txt"],
+                                                            with_code15=False)))
     yield "header_only.txt", rows[0] + "\n"
     yield "code_change.txt", render(*build(code_change_steps()))
     yield "linearity.txt", render(*build(linearity_steps()))
