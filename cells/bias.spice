@@ -23,10 +23,14 @@ XC2  vbncm  vss                sky130_fd_pr__cap_mim_m3_1     w=2.09 l=2.09 m=20
 * PMOS reference
 * ----------------------------------------------------------------------
 
-XN3  vbp    vbnc   nsrc   vss  sky130_fd_pr__nfet_01v8     w=4    l=1              ad=1.16   as=1.16   pd=8.58 ps=8.58
-XN4  nsrc   vbn    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=6              ad=0.29   as=0.29   pd=2.58 ps=2.58
-XP1  pref   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=2              ad=1.16   as=1.16   pd=8.58 ps=8.58
-XP2  vbp    vbpc   pref   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5            ad=0.58   as=0.58   pd=4.58 ps=4.58
+* XN4 and XP1 set vbp, and so every PMOS current of the OTA, and their
+* error reaches the output common mode through the CMFB. The branch is
+* two units wide at 2 uA, the same density as the OTA's units, to halve
+* the mismatch power of a single unit.
+XN3  vbp    vbnc   nsrc   vss  sky130_fd_pr__nfet_01v8     w=4    l=1   m=2 mult=2 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XN4  nsrc   vbn    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=6   m=2 mult=2 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XP1  pref   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=2   m=2 mult=2 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XP2  vbp    vbpc   pref   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.5 m=2 mult=2 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------
 * Cascode gate voltages

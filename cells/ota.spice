@@ -44,13 +44,17 @@ XM8  outn  vbnc  foldn vss   sky130_fd_pr__nfet_01v8     w=4   l=1   m=14 mult=1
 * lvt so that vbn and vbncm stay near 0.7 V at ss_cold, where the CMFB's
 * minimum-size gate-side switches still pass vbncm quickly.
 
-* fixed part 14 uA a side
-XM9  foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=14 mult=14 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM10 foldn vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=14 mult=14 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* fixed part 2 uA a side, which keeps the folding nodes biased while
+* vcmfb comes up from 0 V
+XM9  foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=2  mult=2  ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM10 foldn vbn   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=2  mult=2  ad=0.29 as=0.29 pd=2.58  ps=2.58
 
-* common-mode part 14 uA a side, half the sink, to keep enough gm on vcmfb
-XM11 foldp vcmfb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=14 mult=14 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XM12 foldn vcmfb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=14 mult=14 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* common-mode part 26 uA a side. The output common-mode error is the
+* current error of the PMOS devices over the gm on vcmfb, so nearly all
+* of the sink sits here. The CMFB's loop gain stays as it was, because
+* the gate capacitance on vcmfb grows with the gm.
+XM11 foldp vcmfb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=26 mult=26 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XM12 foldn vcmfb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=1   l=6   m=26 mult=26 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------
 * Output load
