@@ -1,4 +1,4 @@
-finegain stability_step: phase margin from the overshoot of a small step
+finegain stability_step: overshoot of a small step in the amplify phase
 * ======================================================================
 * stability_step.sp  Whole stage, small-step overshoot at code 15
 * ======================================================================
@@ -36,26 +36,41 @@ xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 save v(outp) v(outn)
 tran 0.1n 5.55u 0 0.5n
 let vd = v(outp) - v(outn)
+
+* Loop window and settled tail
+* The loop's own overshoot peaks within 70 ns of the step for 60 degrees
+* at the 6.6 MHz crossover, so the peak is sought in the 250 ns after the
+* amplify phase starts. Later the output carries a slow tail of its own
+* (tau near 240 ns), which the floor takes in.
 meas tran final  find vd at=5.55u
-meas tran peak   max  vd from=3.61u to=4.4u
+meas tran peak   max  vd from=3.61u to=3.86u
+meas tran closing find vd at=3.86u
+let tail_start = 3.86u
+let tail = abs(vd - final)*(time ge tail_start)
+let stray = vecmax(tail)
 if final < 5m
   echo "stability_step: the output step is missing"
   quit 1
 end
-
-* Second-order estimate: damping from overshoot, margin from damping.
-* Without overshoot the damping is 1 or more, and 76.3 degrees is then a
-* lower bound.
-let overshoot = (peak - final)/final
-if overshoot > 1e-4
-  let logo = ln(overshoot)
-  let zeta = -logo/sqrt(pi^2 + logo^2)
-else
-  let zeta = 1
+if abs(closing - final) > 0.01*final
+  echo "stability_step: the step is not within 1% of its final value 250 ns after the step, so the window misses the loop's response"
+  quit 1
 end
-let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-let overshoot_pct = 100*overshoot
+
+let overshoot_pct = 100*(peak - final)/final
+let floor_pct = 100*stray/final
 echo "overshoot_pct = $&overshoot_pct"
-echo "pm_deg = $&pm"
+echo "floor_pct = $&floor_pct"
+
+* Second-order estimate, given only for an overshoot of three floors or
+* more: damping from overshoot, margin from damping.
+if overshoot_pct > 3*floor_pct
+  let logo = ln(overshoot_pct/100)
+  let zeta = -logo/sqrt(pi^2 + logo^2)
+  let pm = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+  echo "pm_deg = $&pm"
+else
+  echo "stability_step: the overshoot is within three floors, so no margin is derived from it"
+end
 .endc
 .end

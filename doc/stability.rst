@@ -20,9 +20,9 @@ tt only, and are not part of it. They were made before the OTA got its
 0.2 pF output load and 28 uA tail (design failure note 20). On the present
 stage with the extracted array, the clean-clone sign-off run gave 88.7
 degrees for the differential loop and 87.6 degrees for the common-mode
-loop at tt. Its step bench read an overshoot of 0.019%, which the formula
-of section 5 turns into 74.7 degrees. That overshoot was not traced, and
-the step was not run again at other amplitudes on the extracted array.
+loop at tt. The step bench of that run read 0.019% of overshoot, which is
+a slow tail and not the loop's overshoot. Section 5 traces it and gives
+the bench's present method and figures.
 
 2 Margin from the loop probe
 ============================
@@ -96,19 +96,61 @@ degrees gives about -47.5 degrees there, and one of 76.3 degrees gives
 5 The step bench's figure
 =========================
 
-The stability_step bench turns overshoot into a damping factor and the
-damping factor into a margin with the formulas of a unity-feedback loop with
-an integrator and one further pole. Such a loop overshoots only when its
-damping factor is below 1, which is a margin below 76.3 degrees. When the
-overshoot is 0.01% or less the bench sets the damping factor to 1, so it
-prints 76.3 degrees, the value of the formula at that point. At tt the
-overshoot is -0.0004%, and 76.3 degrees is therefore this lower bound, not a
-measurement. It will read the same at any corner where the margin is above
-76.3 degrees.
+The stability_step bench applies a 20 mV differential step at code 15 in a
+2 us amplify phase, with the rest of the stage as in the other transient
+benches. Its figures are listed in the next table. The final value is the
+output at the end of the 2 us phase.
 
-The phase margin of the differential loop at tt is 87.8 degrees, as the loop
-probe gives. The other runs agree with it. The probe at the amplifier's
-inputs gives the same figures, the step's time constant gives 88.0 degrees,
-and the closed-loop phase lies within 2 degrees of that of an 88-degree
-loop. The step row (at least 60 degrees) still judges correctly, because a
-margin below 76.3 degrees would overshoot and be converted.
+==============  ===========================================================  =============
+Figure          Definition                                                   Judged
+==============  ===========================================================  =============
+overshoot_pct   highest output in the 250 ns after the phase starts, over    at most 8.77%
+                the final value, less one (zero or negative without
+                overshoot)
+floor_pct       largest distance of the output from the final value after    no
+                those 250 ns, over the final value
+pm_deg          margin of a loop with an integrator and one further pole     no
+                that overshoots by overshoot_pct, printed only when
+                overshoot_pct is three floors or more
+==============  ===========================================================  =============
+
+Such a loop overshoots by 8.77% at 60 degrees of margin, less at higher
+margins and not at all from 76.3 degrees up, so the row phase_margin_step
+(overshoot_pct at most 8.77%) holds the margin to 60 degrees or more
+whether the step overshoots or not. At the 6.6 MHz crossover a loop of 60
+degrees peaks about 70 ns after the step, well inside the window. The
+bench refuses a run whose output is not within 1% of the final value at
+the end of the window, because the window would then miss the loop's
+response. The floor takes in what the run cannot tell from an overshoot:
+slow settling after the window and the simulator's error. A margin is
+derived only from an overshoot above three floors, and a run without one
+gives no pm_deg, which no row reads.
+
+The runs of the present bench on the stage of revision f5cbefb at tt gave
+the figures in the next table (``signoff sim signoff/finegain.toml
+stability_step --corner tt``, and the same with ``--schematic``).
+
+====================  ================  ===========  ========
+Array                 overshoot_pct     floor_pct    pm_deg
+====================  ================  ===========  ========
+Extracted             +0.0025           0.0193       none
+Schematic             -0.0036           0.0035       none
+====================  ================  ===========  ========
+
+On the extracted array the output rises as a single exponential with a
+time constant of 29.4 ns between 10% and 1% of error, and reaches its
+final value 255 ns after the phase starts. It then rises further by
+3.8 uV (0.019%) to a peak 330 ns after the start and falls back with a
+time constant of 242 ns. The former bench sought its peak up to 800 ns
+after the start and read this tail as an overshoot of 0.019% (74.7
+degrees). The tail is not the loop's. A copy of the bench with an 80 mV
+step read a tail of 3.4 uV, so it does not scale with the step, a copy at
+reltol=1e-5 read the same 0.019%, and the output common mode carries a
+tail of about 150 uV with the same time constant. It is five times
+smaller on the schematic array. The copies were run on the extracted
+array at tt outside the sign-off set.
+
+The phase margin of the differential loop at tt is 88.7 degrees on the
+extracted array, as the loop probe gives, and the step bench shows no
+overshoot above its floor, which agrees with any margin from 76.3 degrees
+up.
