@@ -5,19 +5,33 @@
 * ----------------------------------------------------------------------
 * Supplies, bias current and references
 * ----------------------------------------------------------------------
-* The bench current is taken from vdd, so it is counted in i(vdd).
-vdd   vdd   0     {vdd}
-vss   vss   0     0
-ibias vdd   ibias 5u
-vvocm vocms 0     0.9
-rvocm vocms vocm  500
+* The supply holds {vdd} unless a deck sets these levels and times
+* after its include (supply_step.sp), and 1 Ohm stands for its source
+* and wiring. The bench current is taken from vdd, so it is counted in
+* i(vdd), and it is ideal, so that a supply step leaves it at 5 uA.
+.param supply_low  = {vdd}
+.param supply_high = {vdd}
+.param supply_up   = 1
+.param supply_down = 2
+.param supply_edge = 100n
+
+vdd      supply  0       pwl(0 {supply_low} {supply_up} {supply_low}
++ {supply_up + supply_edge} {supply_high} {supply_down} {supply_high}
++ {supply_down + supply_edge} {supply_low})
+rsupply  supply  vdd     1
+vss      vss     0       0
+ibias    vdd     ibias   5u
+vvocm    vocms   0       0.9
+rvocm    vocms   vocm    500
 
 * Clock source impedance, driven on clks by the deck's own clock
-rclk  clks  clk   50
+rclk     clks    clk     50
 
-* Reset of the gain register, released 100 ns after the start
-vreset resets 0   pwl(0 0 100n 0 101n {vdd})
-rreset resets reset_n 1k
+* Reset of the gain register, released 100 ns after the start, high at
+* the supply
+vrelease release 0       pwl(0 0 100n 0 101n 1)
+breset   resets  0       v = v(release)*v(supply)
+rreset   resets  reset_n 1k
 
 * ----------------------------------------------------------------------
 * Stage

@@ -1,11 +1,13 @@
 # ======================================================================
-# measure.py  Gain, linearity, settling, THD and start-up figures
+# measure.py  Gain, settling, THD, start-up and supply-step figures
 # ======================================================================
 
 import math
 from collections import namedtuple
 
 import numpy as np
+
+from .cycles import crossings
 
 # ----------------------------------------------------------------------
 # Targets and limits of the method
@@ -25,6 +27,11 @@ COHERENCE_LEAK   = 1e-6        # input power outside bin M over bin M
 HARMONICS        = range(2, 10)
 RAMP_WINDOW      = 1e-3        # V from the final supply
 STARTUP_PHASES   = 10
+STEP_CODE        = 15
+STEP_START       = 0.1         # of the supply step, where it begins
+COMMON_MODE_LIMIT = 30e-3      # V
+GAIN_LIMIT       = 0.1         # dB
+RECOVERED_TAIL   = 2           # samples within both bounds at the end of a window
 
 
 class MeasurementError(ValueError):
@@ -289,3 +296,82 @@ def startup_figures(record, cycles):
     figures += [("measure_time_us", tenth.end_time * 1e6),
                 ("vocm_error_mv", errors_mv[STARTUP_PHASES - 1])]
     return figures
+
+
+# ----------------------------------------------------------------------
+# Supply step
+# ----------------------------------------------------------------------
+# Sample n after a step is the n-th output read after the supply has
+# moved a tenth of the step. Its gain comes from the pair that it forms
+# with the sample before it, so that the output offset cancels.
+
+def supply_steps(record):
+    time, supply = record.time, record["vdd"]
+    low, high = float(np.min(supply)), float(np.max(supply))
+    if high - low < 0.1:
+        raise MeasurementError(f"the supply moves by {(high - low) * 1e3:.1f} mV, which is no step")
+
+    middle = 0.5 * (low + high)
+    rising = crossings(time, supply, middle, rising=True)
+    falling = crossings(time, supply, middle, rising=False)
+    if len(rising) != 1 or len(falling) != 1 or rising[0] > falling[0]:
+        raise MeasurementError(f"the supply crosses its middle {len(rising)} times up and "
+                               f"{len(falling)} times down, not once up and then once down")
+
+    starts = []
+    for crossing, level in ((rising[0], low + STEP_START * (high - low)),
+                            (falling[0], high - STEP_START * (high - low))):
+        edges = crossings(time, supply, level, rising=level < middle)
+        edges = edges[edges <= crossing]
+        if not len(edges):
+            raise MeasurementError(f"the supply step at {crossing * 1e6:.3f} us has no start")
+        starts.append(float(edges[-1]))
+    return starts
+
+
+def recovery(samples):
+    """Number of the last sample that misses a bound, and the worst errors."""
+    last_miss, common_mv, error_db = 0, 0.0, 0.0
+    for number, (previous, cycle) in enumerate(zip(samples, samples[1:]), start=1):
+        gain = pair_gain(STEP_CODE, previous, cycle)
+        if gain <= 0:
+            raise MeasurementError(f"the pair read at {cycle.sample_time * 1e6:.3f} us has a "
+                                   f"gain of the wrong sign")
+        gain_db = abs(20 * math.log10(gain / ideal_gain(STEP_CODE)))
+        common = abs(cycle.common_mode - COMMON_MODE)
+        if common > COMMON_MODE_LIMIT or gain_db > GAIN_LIMIT:
+            last_miss = number
+        common_mv, error_db = max(common_mv, common * 1e3), max(error_db, gain_db)
+    return last_miss, common_mv, error_db
+
+
+def supply_step_figures(record, cycles):
+    starts = supply_steps(record)
+    ends = [starts[1], record.end]
+
+    results = {}
+    for label, start, end in zip(("up", "down"), starts, ends):
+        before = [cycle for cycle in cycles if cycle.end_time <= start]
+        after = [cycle for cycle in cycles if start < cycle.end_time <= end]
+        if not before:
+            raise MeasurementError(f"the record reads no sample before the step {label}")
+        window = [before[-1]] + after
+        if any(cycle.code != STEP_CODE for cycle in window):
+            raise MeasurementError(f"a sample around the step {label} is not at code {STEP_CODE}")
+        if any(abs(cycle.input) < WARM_UP_INPUT for cycle in window):
+            raise MeasurementError(f"a sample around the step {label} has no input")
+
+        last_miss, common_mv, error_db = recovery(window)
+        if len(after) - last_miss < RECOVERED_TAIL:
+            raise MeasurementError(f"the stage is not back within {COMMON_MODE_LIMIT * 1e3:g} mV "
+                                   f"and {GAIN_LIMIT:g} dB for {RECOVERED_TAIL} samples before "
+                                   f"the record's {len(after)} samples after the step {label} end")
+        results[label] = (last_miss, common_mv, error_db)
+
+    up, down = results["up"], results["down"]
+    return [("recovery_cycles", max(up[0], down[0])),
+            ("vocm_error_mv", max(up[1], down[1])),
+            ("gain_error_db", max(up[2], down[2])),
+            ("recovery_up_cycles", up[0]), ("recovery_down_cycles", down[0]),
+            ("vocm_error_up_mv", up[1]), ("vocm_error_down_mv", down[1]),
+            ("gain_error_up_db", up[2]), ("gain_error_down_db", down[2])]

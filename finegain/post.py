@@ -31,9 +31,10 @@ COLUMNS = {
     "settling":    BASE + INPUTS + BITS + OUTPUTS,
     "thd":         BASE + INPUTS + OUTPUTS,
     "startup":     BASE + OUTPUTS + ("vdd",),
+    "supply_step": BASE + INPUTS + BITS + OUTPUTS + ("vdd",),
 }
 
-DECIMALS = {"db": 5, "dbc": 3, "mv": 3, "pct": 5, "vpp": 5, "us": 4}
+DECIMALS = {"db": 5, "dbc": 3, "mv": 3, "pct": 5, "vpp": 5, "us": 4, "cycles": 0}
 
 
 class Parser(argparse.ArgumentParser):
@@ -65,6 +66,8 @@ def figures_for(bench, record, options):
         return measure.settling_figures(cycles)
     if bench == "thd":
         return measure.thd_figures(cycles, options.cycles, options.samples, options.skip)
+    if bench == "supply_step":
+        return measure.supply_step_figures(record, cycles)
     return measure.startup_figures(record, cycles)
 
 

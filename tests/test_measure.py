@@ -9,7 +9,7 @@ import pytest
 
 from finegain.cycles import Cycle
 from finegain.measure import (MeasurementError, folded_bin, gain_per_code, ideal_gain,
-                              ideal_table, line_fit, settling_figures, thd_figures)
+                              ideal_table, line_fit, recovery, settling_figures, thd_figures)
 
 
 def cycle(input, output, code, start=0.0, amplify=400e-9, common=0.9):
@@ -85,6 +85,41 @@ def test_settling_ignores_other_codes():
     figures = dict(settling_figures(cycles))
     assert figures["error_pos_pct"] == pytest.approx(0.007 / 0.707 * 100)
     assert figures["error_neg_pct"] == pytest.approx(0.007 / 0.707 * 100)
+
+
+# ----------------------------------------------------------------------
+# Supply step
+# ----------------------------------------------------------------------
+
+def alternating(outputs, commons):
+    gain = ideal_gain(15)
+    return [cycle((-1) ** number * 0.2, (-1) ** number * 0.2 * gain * scale, 15,
+                  number * 1e-6, common=level)
+            for number, (scale, level) in enumerate(zip(outputs, commons))]
+
+
+def test_recovery_is_the_last_miss_not_the_first_pass():
+    # Sample 2 misses the common mode, sample 3 passes, sample 4 misses again
+    samples = alternating([1.0] * 6, [0.9, 0.9, 0.94, 0.9, 0.869, 0.9])
+    last_miss, common_mv, error_db = recovery(samples)
+    assert last_miss == 4
+    assert common_mv == pytest.approx(40.0)
+    assert error_db == pytest.approx(0.0, abs=1e-9)
+
+
+def test_recovery_gain_bound_is_a_tenth_of_a_db():
+    # A 2.2% high sample puts its two pairs 1.1% (0.095 dB) high, inside
+    # the bound; 2.4% gives 0.103 dB, outside it.
+    inside = recovery(alternating([1.0, 1.0, 1.022, 1.0, 1.0], [0.9] * 5))
+    outside = recovery(alternating([1.0, 1.0, 1.024, 1.0, 1.0], [0.9] * 5))
+    assert inside[0] == 0 and inside[2] == pytest.approx(20 * math.log10(1.011))
+    assert outside[0] == 3 and outside[2] == pytest.approx(20 * math.log10(1.012))
+
+
+def test_recovery_refuses_an_inverted_pair():
+    samples = alternating([1.0, -1.0, 1.0], [0.9] * 3)
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        recovery(samples)
 
 
 # ----------------------------------------------------------------------

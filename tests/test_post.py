@@ -130,6 +130,19 @@ def test_startup_counts_from_the_end_of_the_ramp(capsys):
     assert "phase_11_mv" in result and "phase_12_mv" not in result
 
 
+def test_supply_step_counts_to_the_last_miss(capsys):
+    result = figures(capsys, "supply_step", "supply_step.txt")
+    # Up: samples 1 and 2 are 50 and 35 mV off. Down: the 3% high output of
+    # sample 2 reads 1.5% of gain in the pairs of samples 2 and 3.
+    assert result["recovery_up_cycles"] == 2
+    assert result["recovery_down_cycles"] == 3
+    assert result["recovery_cycles"] == 3
+    assert result["vocm_error_mv"] == pytest.approx(50.0, abs=2e-3)
+    assert result["vocm_error_down_mv"] == pytest.approx(10.0, abs=2e-3)
+    assert result["gain_error_db"] == pytest.approx(db(1.015), abs=2e-5)
+    assert result["gain_error_up_db"] == pytest.approx(0.0, abs=2e-5)
+
+
 # ----------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------
@@ -150,6 +163,11 @@ def test_startup_counts_from_the_end_of_the_ramp(capsys):
     ("thd", "thd_incoherent.txt", "not a coherent sine"),
     ("thd", "function.txt", "needs 35"),
     ("startup", "function.txt", "lacks column vdd"),
+    ("supply_step", "function.txt", "lacks column vdd"),
+    ("supply_step", "supply_flat.txt", "no step"),
+    ("supply_step", "supply_step_late.txt", "not back within 30 mV and 0.1 dB"),
+    ("supply_step", "startup.txt", "1 times up and 0 times down"),
+    ("supply_step", "function_truncated.txt", "truncated"),
 ])
 def test_failures_print_no_figure(capsys, bench, case, words):
     status, out, err = run(capsys, bench, "--record", CASES / case)

@@ -22,6 +22,9 @@ the format of ngspice's wrdata, which has no comment line.
     thd.txt                  coherent sine with known harmonics
     thd_incoherent.txt       5.5 sine cycles in 32 samples
     startup.txt              supply ramp and a known common-mode decay
+    supply_step.txt          supply up and down at code 15, known misses after each step
+    supply_step_late.txt     the same with a miss too near the end of the record
+    supply_flat.txt          the same cycles with a supply that never steps
     back_in_time.txt         time that steps back at line 4
     short_row.txt            a row with one field at line 3
     column_twice.txt         a column name given twice
@@ -74,7 +77,8 @@ def pair_steps(code, gain, inputs, offset, common=(CM, CM)):
 # Record builder
 # ----------------------------------------------------------------------
 
-def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=False):
+def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=False,
+          times=()):
     """Return (names, table) for the steps, one clock cycle each."""
     knots = {name: [] for name in ("clk", "vip", "vin", "g3", "g2", "g1", "g0", "outp", "outn")}
     if hold_scale is not None:
@@ -127,7 +131,8 @@ def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=
     stop = start + TAIL if cut is None else cut
 
     # Time grid and columns
-    grid = sorted({time for column in knots.values() for time, _ in column if time < stop} | {stop})
+    grid = sorted({time for column in knots.values() for time, _ in column if time < stop}
+                  | {time for time in times if time < stop} | {stop})
     grid = np.array(grid)
     columns = {}
     for name, column in knots.items():
@@ -297,6 +302,47 @@ def startup_record():
 
 
 # ----------------------------------------------------------------------
+# Supply step
+# ----------------------------------------------------------------------
+# The supply rises in the amplify phase of cycle 3 and falls in that of
+# cycle 7. Cycles 3 and 4 miss the common-mode bound after the rise. The
+# output of cycle 8 is 3% high, so its pairs with cycles 7 and 9 both read
+# 1.5% of gain, and the stage is back from the fall with sample 4.
+
+SUPPLY_LOW     = 1.62
+SUPPLY_HIGH    = 1.98
+SUPPLY_EDGES   = ((3.61e-6, 3.71e-6), (7.61e-6, 7.71e-6))
+SUPPLY_CYCLES  = 12
+SUPPLY_OUTPUT  = 0.4       # V, differential
+SUPPLY_OFFSET  = 0.004
+SUPPLY_COMMON  = {3: 0.95, 4: 0.935, 5: 0.92, 7: 0.91}
+SUPPLY_SCALE   = {8: 1.03}
+
+
+def supply_step_record(late=False, flat=False):
+    gain = ideal_gain(15)
+    common = dict(SUPPLY_COMMON)
+    if late:
+        common[10] = 0.95
+    steps = []
+    for number in range(SUPPLY_CYCLES):
+        value = (1 if number % 2 == 0 else -1) * SUPPLY_OUTPUT / gain
+        output = gain * value * SUPPLY_SCALE.get(number, 1.0) + SUPPLY_OFFSET
+        steps.append(Step(value, 15, output, common.get(number, CM)))
+
+    (up_start, up_end), (down_start, down_end) = SUPPLY_EDGES
+    times = [up_start, up_end, down_start, down_end]
+    levels = [SUPPLY_LOW, SUPPLY_HIGH, SUPPLY_HIGH, SUPPLY_LOW]
+    if flat:
+        levels = [VDD] * 4
+
+    def supply(time):
+        return np.interp(time, times, levels)
+
+    return build(steps, supply=supply, times=times)
+
+
+# ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
 
@@ -341,6 +387,9 @@ def cases():
     yield "thd.txt", render(*thd_record(5))
     yield "thd_incoherent.txt", render(*thd_record(5.5))
     yield "startup.txt", render(*startup_record())
+    yield "supply_step.txt", render(*supply_step_record())
+    yield "supply_step_late.txt", render(*supply_step_record(late=True))
+    yield "supply_flat.txt", render(*supply_step_record(flat=True))
     yield "back_in_time.txt", " time clk\n 0.0 0.0\n 2e-9 1.8\n 1e-9 1.8\n"
     yield "short_row.txt", " time clk\n 0.0 0.0\n 1e-9\n 2e-9 1.8\n"
     yield "column_twice.txt", " time clk clk\n 0.0 0.0 0.0\n 1e-9 1.8 1.8\n"
