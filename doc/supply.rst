@@ -81,3 +81,61 @@ rise, the output common mode rises by 32.7 mV at the end of the edge,
 next sample's common mode is within 0.15 mV of its final value. The bench
 was not run at ss_hot and ff_hot, with mismatch, or with the edges in the
 sampling phase.
+
+3 Supply rejection
+==================
+
+The psrr bench holds the amplify phase static as the stability and noise
+benches do (static phases, bench-only 10 GOhm holds from noiseless sources
+at the sampling-phase voltages), loads the outputs with the next stage's
+sampling input, and puts a 1 V AC source on vdd. The phase levels at vdd
+carry the ripple, because the phase generator and the code pins' drivers
+sit on the same supply, while the bench current, vocm and the input stay
+clean. The rejection is the ripple over the output in dB, positive being
+good, for the differential output and for the output common mode, at
+10 kHz and 1 MHz, worse of codes 0 and 15. The bench prints the operating
+point and withholds the rejection when an output lies more than 30 mV
+from 0.9 V, and the row psrr_operating_point then fails.
+
+The holds keep both summing nodes at vcmtop, which leaves the differential
+loop open at DC. With mismatch the amplifier's offset then drove the
+outputs 100 to 650 mV off 0.9 V, so the bench adds a servo of its own
+that moves the summing nodes against the differential output through a
+0.16 Hz low-pass, which keeps it out of the AC result. With it the
+outputs lie within 2.5 mV of 0.9 V in every sample.
+
+The figures of ``signoff sim signoff/finegain.toml psrr --corner
+tt,ss_cold,ss_hot,ff_hot`` on the stage of revision f5cbefb with the
+extracted array are listed in the next table, in dB.
+
+=========  ==================  ============  ============  ==========  ==========
+Corner     Operating point     Diff. 10 kHz  Diff. 1 MHz   CM 10 kHz   CM 1 MHz
+=========  ==================  ============  ============  ==========  ==========
+tt         1.39 mV             69.2          57.7          42.1        21.6
+ss_cold    1.41 mV             69.3          58.4          31.5        17.6
+ss_hot     1.99 mV             70.5          57.5          37.9        20.3
+ff_hot     1.93 mV             67.4          56.2          44.5        21.0
+=========  ==================  ============  ============  ==========  ==========
+
+The common-mode rejection of about 20 dB at 1 MHz agrees with the supply
+step of section 2, which moved the output common mode by 0.09 V per volt
+at the end of its edge. The differential rejection comes from the
+extracted array's asymmetry. On the schematic array the same run at tt
+reads 210 dB, the numerical floor. The spread of eight fixed-seed
+mismatch samples at tt (``--samples 8``) is listed in the next table, in
+dB.
+
+======================  ==============  ==============  ==============  ==============
+Array                   Diff. 10 kHz    Diff. 1 MHz     CM 10 kHz       CM 1 MHz
+======================  ==============  ==============  ==============  ==============
+Extracted, 8 samples    67.5 to 70.9    57.1 to 59.0    41.7 to 42.5    21.5 to 21.7
+Schematic, 8 samples    77.1 to 90.0    73.8 to 84.4    42.2 to 43.0    21.4 to 21.7
+======================  ==============  ==============  ==============  ==============
+
+Mismatch alone leaves more than 73 dB of differential rejection, and the
+extracted array's asymmetry sets the figure with or without it. The
+specification sets no limit on supply rejection, so no row judges these
+figures. The bench gives the rejection of the held amplify phase. The
+ripple's path through the sampling phase, in which the top plates sample
+vcmtop, is not in it, and at 10 kHz the holds pass part of vcmtop's ripple
+to the summing nodes as the sampling phase would.
