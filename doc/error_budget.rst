@@ -252,3 +252,101 @@ All together                                      +0.01168     +0.00847
 
 The total lies within 0.0003 dB of the difference that the transistors
 read, so no other mechanism of that size is left in the array.
+
+6 Settling on the extracted array
+=================================
+
+The settling bench reads 0.0114% at ss_hot with the extracted array and
+0.0023% with the schematic array, both well inside the 0.05% limit. The
+difference is the time constant of the linear settling, 37.8 ns against
+32.0 ns, which the drawn array's wiring sets through a lower feedback
+factor and a larger output load. It is no fault, and the circuit is not
+changed.
+
+6.1 Runs
+--------
+
+The figures below come from ``signoff sim signoff/finegain.toml settling
+--corner ss_hot`` on the stage of revision f5cbefb, with the extracted
+array and again with ``--schematic``. Copies of the bench that also saved
+the summing nodes and the amplifier's bias, tail and folding nodes gave the
+same errors (0.01135% and 0.00226%), and their waveforms are the source of
+the time constants. A copy of the extracted run at reltol=1e-5 read
+0.01140%, so the figure is not the simulator's error. The summing-node capacitance is the noise bench's
+total_ff at ss_hot on each array, the transconductance is the ota bench's
+at ss_hot (199.9 uS), and the wiring is the merged extraction's (``make
+extraction``). The waveform figures take each phase's output 397 ns after
+clk falls against the output at the end of the 5 us phase with the same
+input. The figures of the negative step, the worse of the two, are listed
+in the next table.
+
+=============================================  ==========  ==========
+Quantity                                       Schematic   Extracted
+=============================================  ==========  ==========
+Settling error, bench                          0.00226%    0.01135%
+Time constant, 2% to 0.05% of error            32.0 ns     37.8 ns
+Slew rate 20 to 40 ns into the phase, diff.    11.0 V/us   9.7 V/us
+Error 100 ns into the phase                    21.5%       28.1%
+Summing-node capacitance, differential         2268 fF     2497 fF
+Feedback capacitance                           881.5 fF    922.1 fF
+Feedback factor at code 15                     0.389       0.369
+Load, time constant x factor x gm              2.49 pF     2.79 pF
+Fitted exponential at the start of the phase   491%        399%
+Fitted exponential at the read                 0.0020%     0.0109%
+=============================================  ==========  ==========
+
+6.2 Feedback factor
+-------------------
+
+The extracted netlist adds 229 fF to each summing node for a differential
+step, which equals the growth of the noise bench's summing-node
+capacitance from one array to the other (229.1 fF). The largest parts are 64 to
+69 fF to vss, 24.3 fF to the other summing node (which counts twice for a
+differential step), 51 fF of plate-edge fringe to the node's own bottom
+plates, 42 fF to its own output, and 17 fF to the group lines, vcmtop, the
+middle nodes and the phase lines. The fringe to the own output also adds
+to the feedback capacitance. With 12.16 fF units at ss_hot the feedback
+factor at code 15 falls from 881.5/2268 = 0.389 to 922.1/2497 = 0.369,
+which lengthens the time constant by 5.3%. The coupling of each summing
+node to the other side's output (1.49 and 1.76 fF) takes 0.2% off the
+feedback factor, which matters for the gain (section 5) and not for the
+settling.
+
+6.3 Output load
+---------------
+
+For a differential step the extracted array adds about 300 fF to each
+output. The largest parts are 72 to 75 fF to the own bottom plates, 57 to
+60 fF to vss, 36.6 fF to the other output (counted twice), 60 to 70 fF
+to the group lines and the other side's bottom plates, and 25 to 35 fF to
+vdd and the phase lines, all of which sit at a fixed level for a
+differential step in the amplify phase. The feedback network's share of
+the load, C_F(1 - beta), grows by 43 fF, so the netlist adds 341 fF. The
+time constants with the feedback factors and the ota bench's
+transconductance imply 302 fF. Taken from the netlist, the 341 fF predict
+38.3 ns for the extracted array against the 37.8 ns measured, so the
+feedback factor (5.3%) and the load (12%) account for the whole change of
+the time constant.
+
+6.4 Slewing and the bench's own step
+------------------------------------
+
+Over the first 60 to 80 ns of the phase the amplifier slews (the output
+moves slower than the linear settling would move it), at 9.7 V/us on the
+extracted array and 11.0 V/us on the schematic, the same ratio as the
+loads. The extracted array is left with 1.3 times the error at 100 ns.
+From there to the read the error falls by exp(297/37.8) on the extracted
+array and by exp(297/32.0) on the schematic, a ratio of 4.2, and the two
+factors give 5.4 against the bench's 5.0. The exponential fitted between
+2% and 0.05% of error, taken back to the start of the phase and forward to
+the read, gives 0.0109% and 0.0020%, within 4% and 12% of the bench.
+
+The bench's normal step is larger than a full-scale step. As strobe rises,
+the next stage joins its 1 pF, which still holds the previous sample, to
+the output. The negative normal step follows the positive 5 us phase, so
+its fitted exponential starts at 399% against 121% for the 5 us phase
+that follows a sample of its own sign, and the 5 us phase reads 0.0039%
+at the same instant. vbp moves by 0.2 mV in the first 100 ns and by less
+than 0.01 mV after 150 ns, and the output of the 5 us phase lies within
+0.001% of its final value from 500 ns on, so no slow part of the settling
+reaches the read.
