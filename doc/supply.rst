@@ -50,18 +50,19 @@ both bounds for at least the last two samples after a step. The row
 supply_step_recovery allows 3 cycles, which is what the common-mode
 feedback's refresh, halving a stored error every cycle, needs to bring
 240 mV within 30 mV. The figures of ``signoff sim signoff/finegain.toml
-supply_step --corner tt,ss_cold`` on the stage of revision f5cbefb with the
-extracted array are listed in the next table.
+supply_step`` at the four corners on the stage of revision f5cbefb with
+the extracted array are listed in the next table. Each run took about
+170 s of CPU time.
 
-==========================  =========  =========
-Figure                      tt         ss_cold
-==========================  =========  =========
-recovery_cycles             0          0
-vocm_error_mv, rise         7.214      6.980
-vocm_error_mv, fall         5.285      5.172
-gain_error_db, rise         0.00485    0.00403
-gain_error_db, fall         0.00433    0.00382
-==========================  =========  =========
+==========================  =========  =========  =========  =========
+Figure                      tt         ss_cold    ss_hot     ff_hot
+==========================  =========  =========  =========  =========
+recovery_cycles             0          0          0          0
+vocm_error_mv, rise         7.214      6.980      7.677      8.579
+vocm_error_mv, fall         5.285      5.172      4.986      5.916
+gain_error_db, rise         0.00485    0.00403    0.00307    0.00563
+gain_error_db, fall         0.00433    0.00382    0.00241    0.00482
+==========================  =========  =========  =========  =========
 
 The stage is within both bounds from the first sample after each step.
 The worst gain error after a step is the stage's static error at the new
@@ -79,8 +80,7 @@ rise, the output common mode rises by 32.7 mV at the end of the edge,
 -6.6 mV at the read). vcmtop recovers with its own time constant of about
 250 ns (125 kOhm and 2 pF) and is still 2.1 mV off at the read, but the
 next sample's common mode is within 0.15 mV of its final value. The bench
-was not run at ss_hot and ff_hot, with mismatch, or with the edges in the
-sampling phase.
+was not run with mismatch or with the edges in the sampling phase.
 
 3 Supply rejection
 ==================
