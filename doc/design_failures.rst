@@ -404,3 +404,58 @@ clkbuf_1 cells (124 transistors). The flow still routes with no violation
 and 1.28 ns (slow) and 0.32 ns (fast) of slack, and the register bench
 reads 1.22 ns from p1 to the code at ss_cold with no code error (flow and
 register benches).
+
+30 Output common mode at four sigma set by two bias units
+=========================================================
+
+Twenty fixed-seed draws of the column bench at tt gave an output
+common-mode error of -11.7 to +21.1 mV, a sigma of 7.6 mV, and a mean
+plus four times the 95% upper bound of sigma of 41.6 mV against the 30 mV
+that a column array needs. The same draws with mismatch in one block at a
+time (``make contributors``) put 7.3 mV of it in the bias network, 1.1 mV
+in the OTA, 0.1 mV in the common-mode feedback and nothing in the array,
+and the four parts added up to every draw within 0.05 mV. The bias
+network's share is the single unit pair XN4 and XP1 that sets vbp, so
+every PMOS current of the OTA moves with their mismatch, and the CMFB must
+take the change up on the sinks on vcmfb, which carried half the sink
+current. The reference branch is now two units wide at 2 uA, and 26 of
+the 28 sink units a side sit on vcmfb. The bias network's share fell to
+2.8 mV (mismatch.rst, section 3).
+
+31 Stacked reference shifted the OTA's currents
+===============================================
+
+The first fix of note 30 built XN4 and XP1 each of four units, two in
+parallel in series with two, to halve their mismatch at the same current.
+The bias network's share of the common-mode spread fell to 1.9 mV, but
+the upper NMOS of the stack sat on its own source voltage with its body
+on vss, and the body effect cut the reference current. At ss_hot the
+OTA's transconductance fell from 199.9 to 193.6 uS and its time constant
+rose from 36.5 to 37.8 ns against a limit of 40 ns (ota bench). The
+branch is now two plain units wide at twice the current, the same density
+as the OTA's own units, which restores 199.8 uS and 36.5 ns and adds
+1 uA to the bias network (11.0 uA at tt against its 12 uA target).
+
+32 Step bench read a slow tail as overshoot
+===========================================
+
+The stability_step bench took the peak of the output over 800 ns after a
+small step and read the extracted array's slow tail (3.8 uV at 330 ns, a
+time constant of 242 ns) as 0.019% of overshoot, which it turned into a
+phase margin of 74.7 degrees. Without overshoot it printed its formula's
+bound of 76.3 degrees. The bench now takes the peak in the 250 ns after
+the step, prints the floor that the output strays by after that, and
+derives a margin only where the overshoot is three floors or more. The
+row judges the overshoot itself against the 8.77% of a 60-degree loop
+(stability.rst, section 5).
+
+33 Amplify-phase supply deck open at DC under mismatch
+======================================================
+
+The psrr deck holds both summing nodes at vcmtop through 10 GOhm, as the
+stability and noise decks do. With mismatch on (``signoff sim
+signoff/finegain.toml psrr --corner tt --samples 8``) the OTA's offset then
+has no differential feedback at DC, and the outputs sat 106 to 650 mV
+from 0.9 V. The deck now closes a differential servo through a 0.16 Hz
+low-pass, after which the outputs were within 2.5 mV. The stability and
+noise decks have the same holds and are never run with mismatch.

@@ -272,3 +272,131 @@ at its end, the startup bench at ss_cold reads 0.389 mV, as before. The
 slow Liberty corner (1.60 V) covers the stage's 1.62 V. The fast one is at
 1.95 V, 30 mV below the stage's 1.98 V, and the 5% derate of the flow is
 taken to cover that gap.
+
+5 Review beyond the specification
+=================================
+
+The plan for the work beyond the specification (power-down, matching
+across a column array, the drawn core and the hard macro) went to one
+reviewer with the specification, the plan and the built cells, before any
+of it was built. The signed-off stage was reviewed again at the same time.
+The findings are listed in the next table. Rows marked not built yet
+belong to parts that later work builds, and their tests stand on the
+pending list until then. The runs named are ``signoff sim
+signoff/finegain.toml BENCH --corner C`` on the extracted array unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - Eight draws gave 25.3 mV of output common-mode error at tt, which
+       points to a sigma near 10 to 15 mV. A column array needs the mean
+       plus four sigma within 30 mV, and the single reference units XN4
+       and XP1 were thought to explain only about 5.7 mV rms.
+     - The column-array target fails at tt and ss_hot.
+     - Mismatch in one block at a time found 7.3 of 7.6 mV of sigma in
+       the bias network, set by XN4 and XP1. The vbp branch is two units
+       wide, and 26 of 28 sink units a side are on vcmfb (mismatch runs,
+       section 3; design failure notes 30 and 31).
+     - ``make contributors`` and ``make column`` (mismatch runs, sections
+       3 and 4). Rows function_mismatch and output_common_mode_mismatch.
+   * - 20
+     - Waking from power-down, the outputs start near a rail and the
+       refresh charge also splits onto the sinks' gates on vcmfb, so each
+       cycle keeps about 0.84 of the common-mode error.
+     - wake_up fails at every corner.
+     - The first sampling phase after power-down presets the sense
+       capacitors as the settled loop holds them.
+     - Not built yet (power-down mode): the wake_up deck from the
+       power-down state.
+   * - 21
+     - An asynchronous pd cuts p2 and strobe, or gives p1 a runt pulse
+       that clocks gain_register while a gain pin changes.
+     - The kept code and the sample in flight are corrupted.
+     - A two-flop synchronizer on clk, entry at a rising clk edge after
+       strobe has fallen, every phase parked low.
+     - Not built yet (power-down mode): the logic bench with pd at every
+       point of the clock, and the wake_up deck at the worst point.
+   * - 22
+     - The extracted array and the register doubled the simulation rate to
+       about 8 CPU s per simulated us, and drawn phase and code blocks
+       could take continuous integration to 110 to 120 minutes.
+     - The 120-minute limit of continuous integration is at risk.
+     - Capacitance-only extraction with fingers merged and small coupling
+       lumped, and the function bench timed before and after each block
+       joins.
+     - Not built yet (drawn core): the recorded CPU time per simulated
+       microsecond of each block. The clean-clone time of each run stands
+       in the README.
+   * - 23
+     - Once the top cell holds the routes between blocks, only its own
+       row at tt would see their extraction.
+     - THD at ss_cold and the common-mode rows would be signed off
+       without the macro's parasitics.
+     - The route capacitances read from the top cell's extraction replace
+       the estimated wire loads, with the script that reads them.
+     - Not built yet (hard macro): the function bench at tt on the
+       whole-cell extraction against the leaves with the read-back routes.
+   * - 24
+     - THD at ss_cold read -69.85 dBc, short of the project's stretch of
+       -70 dBc, with H3 near -70.5 dBc at the stage's own outputs.
+     - The stretch row thd_stretch is missed at ss_cold.
+     - THD-FIX
+     - THD-RUN
+   * - 25
+     - The settling error at ss_hot was 0.0114% on the extracted array and
+       0.0023% on the schematic, with no account of the difference.
+     - None found, but the cause was not traced before the amplifier is
+       drawn.
+     - Traced to the array's wiring: a feedback factor of 0.369 against
+       0.389 and 341 fF more load a side, which predict 38.3 ns of time
+       constant against 37.8 ns measured. No circuit change.
+     - Settling at ss_hot on both arrays (error budget, section 6).
+   * - 26
+     - The step bench printed its formula's bound, 76.3 degrees, whenever
+       the step did not overshoot, and read the extracted array's slow
+       tail as 0.019% of overshoot.
+     - phase_margin_step judged a number that was not measured.
+     - The bench prints the overshoot within 250 ns of the step and its
+       floor, and a margin only above three floors. The row judges the
+       overshoot against the 8.77% of a 60-degree loop (design failure
+       note 32).
+     - Row phase_margin_step at tt (stability document, section 5).
+   * - 27
+     - The continuous-integration time on the pending list (59 min 31 s)
+       was measured with other simulations on the machine. A quiet clean
+       clone took 26.6 minutes.
+     - The pending list was not true.
+     - Continuous integration is timed only on a clean clone with nothing
+       else running.
+     - CI-TIME
+   * - 28
+     - The output common mode overshoots on a supply step (design failure
+       note 17), and no row covered it.
+     - A supply step while the stage runs could corrupt samples unseen.
+     - A supply step bench (1.62 to 1.98 V in 100 ns and back, the supply
+       behind 1 Ohm in every whole-stage bench) and an amplify-phase
+       supply-rejection deck.
+     - Rows supply_step_recovery and psrr_operating_point at every corner
+       (supply document).
+   * - 29
+     - The crossings of the ranges were run on the schematic array before
+       the register, without the settling and THD benches.
+     - A crossing that the signed-off stage misses would go unseen.
+     - ``make crossings`` runs the stage as the sign-off simulates it, with
+       the settling and THD benches added.
+     - CROSSINGS
+   * - 30
+     - gainmodel/netlist.py and layout/reduce_netlist.py each held a
+       reader of SPICE continuation lines and a device parser.
+     - Two readers can drift apart on the same netlist.
+     - One reader in the gain model's package, with each caller's
+       differences as options. The merged extraction is byte-identical.
+     - pytest (tests of the reader and of the merge).

@@ -46,7 +46,9 @@ instance with ``m=N mult=N``, which draws the spread of N units once.
 Finite OTA gain lowers every gain by 1/(beta A). The feedback factor beta
 falls from 0.47 at code 0 to 0.39 at code 15 with about 100 fF on each
 summing node, so the error grows with k, but almost linearly, and the line
-fit removes nearly all of it. The same holds for incomplete settling, whose
+fit removes nearly all of it. The drawn array puts about 370 fF on each
+summing node at ss_hot, amplifier input included, and beta at code 15 is
+then 0.369 (section 6), which leaves the line fit's argument unchanged. The same holds for incomplete settling, whose
 error shrinks as beta grows.
 
 Parasitic capacitance on the summing nodes changes beta only. Bottom-plate

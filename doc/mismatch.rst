@@ -8,81 +8,129 @@ Fine-gain stage: mismatch runs
 The gain of the stage is a ratio of MIM units, and its step linearity is
 held with eight fixed-seed mismatch samples at every corner by the
 specification's own row. Matching also sets the absolute gain, through the
-offsets of the summing nodes and the spread of the units, and the output
-common mode, through the offsets of the common-mode feedback. The function
-bench is therefore run with eight samples at tt and at ss_hot, the corner
-with the largest gain error without mismatch, by two project rows in the
-sign-off configuration (function_mismatch and
-output_common_mode_mismatch), so continuous integration holds them.
+spread of the units and the offsets of the summing nodes, and the output
+common mode, through the current balance of the OTA that the common-mode
+feedback takes up.
 
-Settling and THD depend on matching less, and a THD run takes about five
-minutes of CPU time at ss_hot, which is too long for continuous
-integration with eight samples. They are run by ``make mismatch`` from a
-configuration of its own in sweeps/, at ss_hot alone, because that corner
-has the least margin for both rows without mismatch.
+An image sensor holds one stage a column, thousands a chip, so a figure
+that mismatch sets must hold at four standard deviations, not in eight
+draws. The output common mode is therefore judged by the mean magnitude
+plus four times the 95% upper confidence bound of sigma, over 200
+fixed-seed draws at tt and at ss_hot (section 4). The differential output
+offset has no limit. It is stated as column fixed-pattern noise, which the
+readout's correlated double sampling removes.
 
-Every figure below comes from the kit's mismatch models switched on, with
-the netlist that each section names. Sample n uses the seed n, so each sample can be run again.
+Every figure below comes from the kit's mismatch models switched on. Sample
+n uses the seed n, so each sample can be run again, and sample n of one
+run draws the same devices as sample n of another run of the same stage.
 
 2 Runs
 ======
 
-The runs are listed in the next table. Both simulate the drawn array's
-extraction (parallel devices merged) with the schematics of the other
-blocks, and both ran on 2026-12-21 on this revision's circuits.
+The runs are listed in the next table. All of them simulate the drawn
+array's extraction (parallel devices merged), the gain register's cells
+from their extracted layouts and the schematics of the other blocks.
 
-=========================  ===========  ==========================================================================
-Run                        CPU time     Command
-=========================  ===========  ==========================================================================
-Function with mismatch     part of the  ``.ci/run`` on a clean clone, whose ``signoff run signoff/finegain.toml``
-                           whole run    holds the rows function_mismatch and output_common_mode_mismatch
-Settling and THD           5250 s       ``make mismatch SWEEP_JOBS=4``, which runs ``signoff run -j 4 sweeps/mismatch.toml``
-=========================  ===========  ==========================================================================
+==========================  ==============================================================================
+Run                         Command
+==========================  ==============================================================================
+Column                      ``make column SWEEP_JOBS=6``, which runs ``signoff run -j 6 sweeps/column.toml``
+                            and then ``python3 -m finegain.column`` on its records
+Contributors                ``make contributors SWEEP_JOBS=5``, the column bench at tt with 20 samples and
+                            mismatch in one block at a time (sweeps/quiet_blocks.py), then in all
+Eight samples in CI         ``.ci/run`` on a clean clone, whose ``signoff run signoff/finegain.toml`` holds
+                            the rows function_mismatch and output_common_mode_mismatch
+Settling and THD            ``make mismatch SWEEP_JOBS=4``, which runs ``signoff run -j 4 sweeps/mismatch.toml``
+==========================  ==============================================================================
 
-The nominal line of the next table is the same run's rows function and
-output_common_mode, without mismatch.
+The column bench (benches/column.sp) is the function bench cut to seven
+cycles: three warm-up cycles at code 0, a pair of samples at +x and -x at
+code 0, and a pair at code 15, each pair at 0.4 V differential output. It
+prints signed figures, so that the spread keeps its mean. The offset is
+the held output of the line through a pair at zero input, and the
+common-mode error is read in the last cycle. The common-mode feedback
+starts from the charge that it holds in the nominal stage, and a draw's
+own error decays from about twice its final value, halving every cycle.
+The reading of the seventh cycle therefore lies about 3% beyond the
+settled value, on the same side.
 
-3 Gain error and output common mode
-===================================
+3 Contributors to the common-mode error
+=======================================
 
-The figures of the function bench are listed in the next table. The gain
-error is the worst of codes 0, 5, 10 and 15 against G(k), with a limit of
-0.1 dB, and the common-mode error is the distance of the output common mode
-from 0.9 V, with a limit of 30 mV.
+The kit's mismatch is scaled by the global parameter mismatch_factor,
+which ngspice resolves from the innermost subcircuit that defines it.
+sweeps/quiet_blocks.py copies the blocks with mismatch_factor = 0 inside
+every block but one, and the column bench runs the same 20 draws with
+mismatch in that block alone. Because a draw takes the same random numbers
+whichever blocks are quiet, the blocks' errors can be added draw by draw.
+Before the change below, the four blocks' errors added up to the error of
+the stage with mismatch everywhere within 0.05 mV in each of the 20 draws,
+so the spread is a linear sum of the blocks' own.
 
-=========  ===============  ===============  ===============  ===============
-Sample     Gain error, tt   Common mode, tt  Gain error,      Common mode,
-                                             ss_hot           ss_hot
-=========  ===============  ===============  ===============  ===============
-Nominal    0.01238 dB       1.19 mV          0.01057 dB       0.69 mV
-1          0.01256 dB       2.85 mV          0.01064 dB       3.27 mV
-2          0.01063 dB       0.29 mV          0.00887 dB       0.37 mV
-3          0.01303 dB       6.48 mV          0.01123 dB       5.57 mV
-4          0.01199 dB       8.23 mV          0.01011 dB       7.29 mV
-5          0.01647 dB       10.52 mV         0.01478 dB       9.62 mV
-6          0.01080 dB       0.98 mV          0.00868 dB       1.79 mV
-7          0.01201 dB       10.42 mV         0.01024 dB       10.89 mV
-8          0.00936 dB       7.70 mV          0.00778 dB       6.91 mV
-Worst      0.01647 dB       10.52 mV         0.01478 dB       10.89 mV
-=========  ===============  ===============  ===============  ===============
+The sigma of the common-mode error over the 20 draws at tt is listed in
+the next table for each block, before and after the change.
 
-Both rows are met in every sample. Mismatch moves the gain error by less
-than 0.005 dB, well inside the limit. The common-mode error rises from
-about 1 mV to at most 10.9 mV (ss_hot, sample 7), which leaves 19 mV of
-margin. The first run of these rows, with PMOS current-source units of
-2/1 um, reached 26.4 mV at tt (design failure note 22).
+========================  ===============  ===============
+Mismatch in               Before           After
+========================  ===============  ===============
+bias                      7.26 mV          2.85 mV
+ota                       1.12 mV          0.56 mV
+cmfb                      0.11 mV          not run
+capacitor_array           0.002 mV         not run
+every block               7.56 mV          section 4
+========================  ===============  ===============
 
-4 Settling and THD at ss_hot
+The bias network dominates. In steady state the switched-capacitor
+feedback makes the output common-mode error equal to vcmfb - vbncm, which
+is the sink current's error divided by the transconductance of the sinks
+on vcmfb. XN4 and XP1 set vbp, single units, so their mismatch moves
+every PMOS current of the OTA at once. The draws with
+mismatch in the bias network alone reached 19.9 mV in one draw (sample 3),
+and the mean plus four times the upper bound of sigma was 39.9 mV before
+any other block was counted.
+
+Two changes cut it at its cause:
+
+* The vbp reference branch (XN3, XN4, XP1, XP2) is two units wide at 2 uA,
+  the density of the OTA's own units, which divides its mismatch by the
+  square root of 2. A branch of four units, two in parallel in series with
+  two, kept 1 uA but cut the reference current through the body effect of
+  the stacked NMOS (design failure note 31).
+* 26 of the 28 sink units a side are on vcmfb, against 14 before, which
+  nearly doubles the transconductance that takes up a current error. Two
+  units stay on vbn, so that the folding nodes have a floor of current
+  while vcmfb comes up from 0 V at start-up. The common-mode loop gain is
+  unchanged, because the gate capacitance on vcmfb grows with the
+  transconductance: the stability bench reads 87.9 degrees of
+  common-mode phase margin at tt, against 87.6 before.
+
+The bias network then draws 11.0 uA with the bench current at tt (at most
+12 uA). Its own share of the spread fell from 7.26 to 2.85 mV, close to
+the factor of 2.6 that the wider branch (the square root of 2) and the
+sinks (26 against 14 units) give together. The mismatch of the OTA, which sets the differential offset, now
+gives 0.56 mV of common-mode spread.
+
+4 Spread across a column array
+==============================
+
+.. COLUMN-RESULTS
+
+5 Eight samples in continuous integration
+=========================================
+
+.. CI-RESULTS
+
+6 Settling and THD at ss_hot
 ============================
 
-The figures of the settling and thd benches at ss_hot are listed in the
-next table. Settling is the worse of the two step directions at the end of
-the 400 ns amplify phase, with a limit of 0.05%, and THD is taken at 1 Vpp
-differential output and code 15, with a limit of -66 dBc. They come from
-``make mismatch SWEEP_JOBS=4`` on 2026-12-21, which simulates the drawn
-array's extraction (parallel devices merged) and the schematic of every
-other block. The run took 87.5 minutes of CPU time, 22 min 24 s on four
-cores beside other jobs, and its verdict was SIGNOFF PASS.
+The figures of the settling and thd benches at ss_hot with eight samples
+are listed in the next table. Settling is the worse of the two step
+directions at the end of the 400 ns amplify phase, with a limit of 0.05%,
+and THD is taken at 1 Vpp differential output and code 15, with a limit of
+-66 dBc. They come from ``make mismatch SWEEP_JOBS=4`` on 2026-12-21, on
+the revision before the gain register and before the changes of section
+3, and were not run again on this revision. The run took 87.5 minutes of
+CPU time, and its verdict was SIGNOFF PASS.
 
 =========  ================  ============
 Sample     Settling error    THD
@@ -98,17 +146,12 @@ Sample     Settling error    THD
 Worst      0.01578%          -79.83 dBc
 =========  ================  ============
 
-Both rows are met in every sample. THD lies between -80.34 and -79.83 dBc,
-about 14 dB inside the limit, because the next stage's bottom-plate switch
-that set it at ss_hot is now 1 um wide (design failure note 18). The
-settling error is at most 0.016%, a third of its limit.
+Both rows were met in every sample.
 
-An earlier run of the same target, on the schematic array with the first
-next stage and the first OTA, gave THD between -68.39 and -66.65 dBc and
-settling errors between 0.00089% and 0.00231%.
-
-5 Not run
+7 Not run
 =========
 
 Mismatch was not run on the noise, stability, startup and power benches,
-nor on settling and THD at tt, ss_cold and ff_hot.
+nor on settling and THD at tt, ss_cold and ff_hot. The contributors of the
+common-mode feedback and the array were not run again after the change
+of section 3, which touched neither block.
