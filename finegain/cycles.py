@@ -56,7 +56,7 @@ def read_code(record, times, level):
     return code
 
 
-def find_cycles(record):
+def find_cycles(record, read_hold=True):
     level = clock_level(record)
     falling = crossings(record.time, record["clk"], level, rising=False)
     rising = crossings(record.time, record["clk"], level, rising=True)
@@ -70,6 +70,7 @@ def find_cycles(record):
     hold = "holdp" in record and "holdn" in record
     if ("holdp" in record) != ("holdn" in record):
         raise RecordError(f"record {record.path} holds only one of holdp and holdn")
+    hold = hold and read_hold
     if hold and not np.all(np.isfinite(record["holdp"]) & np.isfinite(record["holdn"])):
         raise RecordError(f"record {record.path} holds a value that is not finite in holdp or holdn")
     read_time = end_time + HOLD_DELAY if hold else end_time - OUTPUT_LEAD

@@ -23,6 +23,7 @@ LONG_AMPLIFY     = 4e-6        # s, shortest long phase
 SAME_INPUT       = 1e-3        # relative, normal against long step
 COHERENCE_LEAK   = 1e-6        # input power outside bin M over bin M
 HARMONICS        = range(2, 10)
+LISTED_HARMONICS = range(2, 6)  # printed one by one
 RAMP_WINDOW      = 1e-3        # V from the final supply
 STARTUP_PHASES   = 10
 
@@ -257,7 +258,15 @@ def thd_figures(cycles, cycles_in_record=5, samples=32, skip=3):
 
     thd_dbc = 10 * math.log10(harmonic_power / power[cycles_in_record])
     vpp = 2 * math.sqrt(2 * power[cycles_in_record])
-    return [("thd_dbc", thd_dbc), ("fundamental_vpp", vpp)]
+    figures = [("thd_dbc", thd_dbc), ("fundamental_vpp", vpp)]
+
+    # Single harmonics
+    for harmonic in LISTED_HARMONICS:
+        level = power[folded_bin(harmonic, cycles_in_record, samples)]
+        if level <= 0:
+            raise MeasurementError(f"the output spectrum has no power at harmonic {harmonic}")
+        figures.append((f"hd{harmonic}_dbc", 10 * math.log10(level / power[cycles_in_record])))
+    return figures
 
 
 # ----------------------------------------------------------------------

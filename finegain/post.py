@@ -64,7 +64,16 @@ def figures_for(bench, record, options):
     if bench == "settling":
         return measure.settling_figures(cycles)
     if bench == "thd":
-        return measure.thd_figures(cycles, options.cycles, options.samples, options.skip)
+        figures = measure.thd_figures(cycles, options.cycles, options.samples, options.skip)
+
+        # The stage's own outputs, 2 ns before the end of the amplify phase,
+        # beside the next stage's held samples
+        if "holdp" in record:
+            outputs = measure.thd_figures(find_cycles(record, read_hold=False), options.cycles,
+                                          options.samples, options.skip)
+            figures += [("output_" + name, value) for name, value in outputs
+                        if name != "fundamental_vpp"]
+        return figures
     return measure.startup_figures(record, cycles)
 
 

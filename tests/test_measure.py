@@ -111,6 +111,15 @@ def test_thd_counts_a_folded_harmonic():
     assert figures["fundamental_vpp"] == pytest.approx(0.8)
 
 
+def test_thd_lists_each_harmonic_in_its_folded_bin():
+    cycles = sine_cycles(5, 32, {2: 0.004, 3: 0.0004, 4: 0.002, 5: 0.001})
+    figures = dict(thd_figures(cycles, 5, 32, 0))
+    assert figures["hd2_dbc"] == pytest.approx(20 * math.log10(0.004 / 0.4), abs=1e-6)
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(0.0004 / 0.4), abs=1e-6)
+    assert figures["hd4_dbc"] == pytest.approx(20 * math.log10(0.002 / 0.4), abs=1e-6)
+    assert figures["hd5_dbc"] == pytest.approx(20 * math.log10(0.001 / 0.4), abs=1e-6)
+
+
 def test_thd_refuses_a_harmonic_on_the_fundamental():
     with pytest.raises(MeasurementError, match="folds onto"):
         thd_figures(sine_cycles(3, 8, {}), 3, 8, 0)

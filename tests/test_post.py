@@ -104,6 +104,23 @@ def test_thd_of_a_coherent_record(capsys):
     assert result["fundamental_vpp"] == pytest.approx(1.0, abs=1e-4)
 
 
+def test_thd_lists_held_and_output_harmonics(capsys):
+    plain = figures(capsys, "thd", "thd.txt")
+    result = figures(capsys, "thd", "thd_hold.txt")
+    assert not any(name.startswith("output_") for name in plain)
+    assert result["thd_dbc"] == pytest.approx(plain["thd_dbc"], abs=1e-3)
+    assert result["hd2_dbc"] == pytest.approx(-70.0, abs=0.01)
+    assert result["hd3_dbc"] == pytest.approx(-74.0, abs=0.01)
+    assert result["hd5_dbc"] < -150
+    assert result["output_hd2_dbc"] == pytest.approx(-100.0, abs=0.01)
+    assert result["output_hd3_dbc"] == pytest.approx(-90.0, abs=0.01)
+    assert result["output_hd4_dbc"] == pytest.approx(-110.0, abs=0.05)
+    assert result["output_hd5_dbc"] == pytest.approx(-84.0, abs=0.01)
+    expected = 10 * math.log10(10 ** -10.0 + 10 ** -9.0 + 10 ** -11.0 + 10 ** -8.4)
+    assert result["output_thd_dbc"] == pytest.approx(expected, abs=0.01)
+    assert "output_fundamental_vpp" not in result
+
+
 def test_thd_defaults_are_the_bench_settings(capsys):
     assert figures(capsys, "thd", "thd.txt") == figures(
         capsys, "thd", "thd.txt", "--cycles", 5, "--samples", 32, "--skip", 3)
@@ -149,6 +166,7 @@ def test_startup_counts_from_the_end_of_the_ramp(capsys):
     ("settling", "function.txt", "no long amplify phase"),
     ("thd", "thd_incoherent.txt", "not a coherent sine"),
     ("thd", "function.txt", "needs 35"),
+    ("thd", "function_one_hold.txt", "holds only one of holdp and holdn"),
     ("startup", "function.txt", "lacks column vdd"),
 ])
 def test_failures_print_no_figure(capsys, bench, case, words):

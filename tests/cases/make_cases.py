@@ -20,6 +20,7 @@ the format of ngspice's wrdata, which has no comment line.
     settling_pos.txt         positive step settles worse, positive first
     settling_neg.txt         negative step settles worse, negative first
     thd.txt                  coherent sine with known harmonics
+    thd_hold.txt             thd.txt's harmonics in the hold columns, others in the outputs
     thd_incoherent.txt       5.5 sine cycles in 32 samples
     startup.txt              supply ramp and a known common-mode decay
     back_in_time.txt         time that steps back at line 4
@@ -64,6 +65,7 @@ class Step:
     output:  float
     common:  float = CM
     amplify: float = AMPLIFY
+    held:    float = None     # next stage's sample, when it differs from the output
 
 
 def pair_steps(code, gain, inputs, offset, common=(CM, CM)):
@@ -111,8 +113,8 @@ def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=
         # The hold copy is scaled at the closing edge, so that a read before
         # the edge gives a wrong gain.
         if hold_scale is not None:
-            held = (step.common + hold_scale * step.output / 2,
-                    step.common - hold_scale * step.output / 2)
+            sample = hold_scale * step.output if step.held is None else step.held
+            held = (step.common + sample / 2, step.common - sample / 2)
             for name, value, old, new in zip(("holdp", "holdn"), final, previous_held, held):
                 if number == 0:
                     knots[name].append((0.0, old))
@@ -245,32 +247,45 @@ def settling_steps(errors, negative_first):
 THD_AMPLITUDE  = 0.5       # V, differential output
 THD_OFFSET     = 0.004
 THD_HARMONICS  = {2: (-70, 0.3), 3: (-74, -0.7), 7: (-80, 1.1), 10: (-60, 0.0)}
+OWN_HARMONICS  = {2: (-100, 0.9), 3: (-90, 0.2), 4: (-110, 0.4), 5: (-84, -1.3)}
 THD_SKIP       = 3
 THD_SAMPLES    = 32
 THD_EXTRA      = 2
 PHASE          = 0.4
 
 
-def thd_record(cycles_in_record):
+def thd_record(cycles_in_record, output_harmonics=None):
+    """With output_harmonics, the hold columns carry THD_HARMONICS and the
+    outputs carry output_harmonics."""
     frequency = cycles_in_record / (THD_SAMPLES * (SAMPLE + AMPLIFY))
     amplitude = THD_AMPLITUDE / ideal_gain(15)
 
     def wave(time):
         return amplitude * np.sin(2 * math.pi * frequency * time + PHASE)
 
+    def distorted(angle, harmonics):
+        value = THD_OFFSET + THD_AMPLITUDE * math.sin(angle)
+        for harmonic, (level, phase) in harmonics.items():
+            value += THD_AMPLITUDE * 10 ** (level / 20) * math.sin(harmonic * angle + phase)
+        return value
+
     steps = []
     for number in range(THD_SKIP + THD_SAMPLES + THD_EXTRA):
         sample_time = number * (SAMPLE + AMPLIFY) + SAMPLE + EDGE / 2
         angle = 2 * math.pi * frequency * sample_time + PHASE
-        output = THD_OFFSET + THD_AMPLITUDE * math.sin(angle)
-        for harmonic, (level, phase) in THD_HARMONICS.items():
-            output += THD_AMPLITUDE * 10 ** (level / 20) * math.sin(harmonic * angle + phase)
+        output = distorted(angle, THD_HARMONICS)
         if number < THD_SKIP:
             output += 0.05 * (THD_SKIP - number) / THD_SKIP
         if number >= THD_SKIP + THD_SAMPLES:
             output = 0.3
-        steps.append(Step(float(wave(sample_time)), 15, output))
-    return build(steps, input_wave=wave)
+        step = Step(float(wave(sample_time)), 15, output)
+        if output_harmonics is not None:
+            step.held = output
+            step.output = distorted(angle, output_harmonics)
+        steps.append(step)
+    if output_harmonics is None:
+        return build(steps, input_wave=wave)
+    return build(steps, hold_scale=1.0, input_wave=wave)
 
 
 # ----------------------------------------------------------------------
@@ -339,6 +354,7 @@ def cases():
     yield "settling_neg.txt", render(*build(settling_steps(
         {"positive": 2e-4, "negative": 3e-4}, negative_first=True)))
     yield "thd.txt", render(*thd_record(5))
+    yield "thd_hold.txt", render(*thd_record(5, OWN_HARMONICS))
     yield "thd_incoherent.txt", render(*thd_record(5.5))
     yield "startup.txt", render(*startup_record())
     yield "back_in_time.txt", " time clk\n 0.0 0.0\n 2e-9 1.8\n 1e-9 1.8\n"
