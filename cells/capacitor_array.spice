@@ -15,6 +15,16 @@
 * 10 fF. At one unit, the level-dependent lag of the bottom plates
 * behind the input set HD3 at ss and -20 C.
 
+* The PMOS of the input gates sit in wells of their own (wellp, welln),
+* which follow the input they pass in the sampling phase and return to
+* vdd in the amplify phase. With their body on vdd, both devices were
+* near threshold around 0.93 V at ss and -20 C, and the lag's peak there
+* (1.2 ns) set HD3 near -71 dBc. Without body effect the least
+* conductance of a gate three units wide rises from 17 to 57 uS there.
+* A well tied to the input for good would forward-bias the PMOS drains
+* on the floating bottom plates in the amplify phase (8 nA in the fixed
+* gate at ss_hot and full scale), which doubled the settling error there.
+
 * ----------------------------------------------------------------------
 * Fixed sampling units, side P
 * ----------------------------------------------------------------------
@@ -25,7 +35,7 @@ XCSHP2   middlesp    sump        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 * input switch, three unit gates per 10 fF
 XMINPN   bottomp     p1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=88 mult=88
-XMINPP   bottomp     p1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=88 mult=88
+XMINPP   bottomp     p1b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=88 mult=88
 
 * ----------------------------------------------------------------------
 * Fixed sampling units, side N
@@ -36,7 +46,7 @@ XCSHN1   middlesn    bottomn     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCSHN2   middlesn    sumn        sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 XMINNN   bottomn     p1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=88 mult=88
-XMINNP   bottomn     p1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=88 mult=88
+XMINNP   bottomn     p1b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=88 mult=88
 
 * ----------------------------------------------------------------------
 * Fixed share switch, P to N
@@ -67,9 +77,9 @@ XCG0N    sumn        group0n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=1 mu
 
 * sample, three unit gates per 10 fF
 XMS0PN   group0p     s0          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=1 mult=1
-XMS0PP   group0p     s0b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
+XMS0PP   group0p     s0b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
 XMS0NN   group0n     s0          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=1 mult=1
-XMS0NP   group0n     s0b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
+XMS0NP   group0n     s0b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
 
 * share, kept at one unit gate
 XMH0N    group0p     h0          group0n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
@@ -89,9 +99,9 @@ XCG1P    sump        group1p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mu
 XCG1N    sumn        group1n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
 
 XMS1PN   group1p     s1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=2 mult=2
-XMS1PP   group1p     s1b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
+XMS1PP   group1p     s1b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
 XMS1NN   group1n     s1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=2 mult=2
-XMS1NP   group1n     s1b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
+XMS1NP   group1n     s1b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
 
 XMH1N    group1p     h1          group1n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
 XMH1P    group1p     h1b         group1n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
@@ -109,9 +119,9 @@ XCG2P    sump        group2p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mu
 XCG2N    sumn        group2n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
 
 XMS2PN   group2p     s2          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=4 mult=4
-XMS2PP   group2p     s2b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
+XMS2PP   group2p     s2b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
 XMS2NN   group2n     s2          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=4 mult=4
-XMS2NP   group2n     s2b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
+XMS2NP   group2n     s2b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
 
 XMH2N    group2p     h2          group2n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
 XMH2P    group2p     h2b         group2n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
@@ -129,9 +139,9 @@ XCG3P    sump        group3p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mu
 XCG3N    sumn        group3n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
 
 XMS3PN   group3p     s3          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=8 mult=8
-XMS3PP   group3p     s3b         inp         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
+XMS3PP   group3p     s3b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
 XMS3NN   group3n     s3          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=8 mult=8
-XMS3NP   group3n     s3b         inn         vdd  sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
+XMS3NP   group3n     s3b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
 
 XMH3N    group3p     h3          group3n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
 XMH3P    group3p     h3b         group3n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
@@ -140,6 +150,23 @@ XMF3PN   group3p     f3          outp        vss  sky130_fd_pr__nfet_01v8_lvt   
 XMF3PP   group3p     f3b         outp        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
 XMF3NN   group3n     f3          outn        vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=8 mult=8
 XMF3NP   group3n     f3b         outn        vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=8 mult=8
+
+* ----------------------------------------------------------------------
+* Input-gate wells
+* ----------------------------------------------------------------------
+
+* to the input in the sampling phase, one unit gate, which charges the
+* well and its junctions (about 0.3 pF) well inside p1
+XMWSPN   wellp       p1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMWSPP   wellp       p1b         inp         wellp sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMWSNN   welln       p1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMWSNP   welln       p1b         inn         welln sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+
+* to vdd in the amplify phase
+XMWVPN   wellp       p1b         vdd         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMWVPP   wellp       p1          vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMWVNN   welln       p1b         vdd         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMWVNP   welln       p1          vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * ----------------------------------------------------------------------
 * Top-plate and middle-node resets

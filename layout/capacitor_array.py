@@ -205,6 +205,7 @@ CHANNEL_NETS += ["group%d%s" % (k, side) for k in range(4) for side in "pn"]
 CHANNEL_NETS += ["inp", "inn", "p1", "p1b", "p2", "p2b", "p1d", "p1db"]
 CHANNEL_NETS += ["%s%d%s" % (kind, k, suffix) for k in range(4)
                  for kind in "shf" for suffix in ("", "b")]
+CHANNEL_NETS += ["wellp", "welln"]
 LINE_PITCH = 0.7
 FIRST_LINE = row_y(-1) - 1.6
 LINE_Y = {net: FIRST_LINE - LINE_PITCH * i for i, net in enumerate(CHANNEL_NETS)}
@@ -430,8 +431,9 @@ def draw_mos(x0, y0, fingers, width, kind, lvt=False, gate_side="left", joined=F
             "gate": bar + 0.165, "pad": pad, "gate_range": gate_range}
 
 
-def tap_strip(kind, x0, x1, y):
-    """Substrate or well tap under a met1 rail, tap centred on y."""
+def tap_strip(kind, x0, x1, y, rail=True):
+    """Substrate or well tap, tap centred on y, on the met1 rail above it
+    unless rail is False."""
     box("tap", x0, y - 0.17, x1, y + 0.17)
     box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.295, x1 + 0.125, y + 0.295)
     box("li", x0, y - 0.17, x1, y + 0.17)
@@ -440,7 +442,7 @@ def tap_strip(kind, x0, x1, y):
         square("licon", x, y, 0.17)
         x += 0.34
     x = x0 + 0.3
-    while x + 0.3 <= x1:
+    while rail and x + 0.3 <= x1:
         square("mcon", x, y, 0.17)
         x += 0.4
 
@@ -521,9 +523,19 @@ for k in (3, 2, 1, 0):
         ("group%dp" % k, "group%dn" % k, "h%d" % k, "h%db" % k, max(1, units // 2), 1.0, 1.5),
     ]
 
+# input-gate wells to the input in p1, to vdd in p2
+GATES += [
+    ("wellp", "inp", "p1", "p1b", 1, 1.0, 1.5),
+    ("welln", "inn", "p1", "p1b", 1, 1.0, 1.5),
+    ("wellp", "vdd", "p1b", "p1", 1, 1.0, 1.5),
+    ("welln", "vdd", "p1b", "p1", 1, 1.0, 1.5),
+]
+
 # Rows are filled left to right, small gates first. The top rows are
 # nearest the channel, and the wide gates below have room for their stubs.
-GATES.sort(key=lambda gate: gate[4])
+# The well gates go last, into the bottom row, so that the rows above
+# keep the order they had before the wells were switched.
+GATES.sort(key=lambda gate: (gate[0].startswith("well"), gate[4]))
 ROW_LEFT = LINE_LEFT + 5.0
 ROW_RIGHT = LINE_RIGHT - 5.0
 rows = [[]]
@@ -542,6 +554,39 @@ for number, placed in enumerate(rows):
         end = placed[-1][0] + device_length(placed[-1][1][4])
         rows[number] = [(x + ROW_RIGHT - end, gate) for x, gate in placed]
 
+# The PMOS of every gate to inp or inn sits in an island of wellp or
+# welln, which the well gates switch between the input and vdd, because
+# with its body on vdd both devices of the gate were near threshold around
+# 0.93 V at ss and -20 C, and the bottom plates lagged the input by up to
+# 1.2 ns there (third harmonic near -71 dBc). The other PMOS share wells
+# on vdd, kept 1.27 um from the islands.
+INPUT_NETS = ("inp", "inn")
+WELLS = {"inp": "wellp", "inn": "welln"}
+WELL_SPACE = 1.27
+ISLAND_LEFT = 1.2     # room for the island's tap
+ISLAND_RIGHT = 0.5
+
+
+def input_wells(placed):
+    return [(x0 - ISLAND_LEFT, x0 + device_length(gate[4]) + ISLAND_RIGHT, x0, WELLS[gate[1]])
+            for x0, gate in placed if gate[1] in INPUT_NETS]
+
+
+def supply_wells(placed, islands):
+    edges = [LINE_LEFT]
+    for left, right, _, _ in islands:
+        edges += [left - WELL_SPACE, right + WELL_SPACE]
+    edges.append(LINE_RIGHT)
+    wells = []
+    for left, right in zip(edges[::2], edges[1::2]):
+        devices = [(x0, x0 + device_length(gate[4])) for x0, gate in placed
+                   if gate[1] not in INPUT_NETS and left < x0 < right]
+        if devices:
+            assert all(left + 0.18 <= start and end + 0.18 <= right for start, end in devices)
+            wells.append((left, right))
+    return wells
+
+
 row_top = LINE_Y[CHANNEL_NETS[-1]] - 1.2
 for placed in rows:
     n_width = max(gate[5] for _, gate in placed)
@@ -549,12 +594,32 @@ for placed in rows:
     p_diff = row_top - 2.12 - p_width
     well_bottom = p_diff - 1.0
     n_diff = well_bottom - 1.3 - n_width
+    tap_y = p_diff + p_width + 1.77
 
-    # wells, taps and rails
-    box("nwell", LINE_LEFT, well_bottom, LINE_RIGHT, row_top)
-    tap_strip("n", LINE_LEFT + 0.5, LINE_RIGHT - 0.5, p_diff + p_width + 1.77)
+    # supply wells under the vdd rail
+    islands = input_wells(placed)
+    for left, right in supply_wells(placed, islands):
+        box("nwell", left, well_bottom, right, row_top)
+        tap_strip("n", left + 0.5, right - 0.5, tap_y)
     box("met1", LINE_LEFT + 0.5, p_diff + p_width + 1.52, VDD_SPINE + 0.3, p_diff + p_width + 2.02)
-    square("via1", VDD_SPINE, p_diff + p_width + 1.77, 0.15)
+    square("via1", VDD_SPINE, tap_y, 0.15)
+
+    # Islands, their tap passing under the vdd rail without a contact and
+    # down on li to a met1 pad across the PMOS, whose stub goes up to the
+    # well's line. The stub stays over the device, because the gaps carry
+    # the gate stubs.
+    for left, right, x0, net in islands:
+        box("nwell", left, well_bottom, right, row_top)
+        tap_strip("n", x0 - 0.9, right - 0.3, tap_y, rail=False)
+        pad_y = p_diff + 1.0
+        reach = min(right - ISLAND_RIGHT - x0, 3.0)
+        box("li", x0 - 0.9, pad_y - 0.165, x0 - 0.56, tap_y)
+        square("mcon", x0 - 0.73, pad_y, 0.17)
+        box("met1", x0 - 0.95, pad_y - 0.2, x0 + reach, pad_y + 0.2)
+        stub(pad_y - 0.16, LINE_Y[net] + 0.185, (x0, x0 + reach - 0.13),
+             [(pad_y, 1), (LINE_Y[net], 2)])
+
+    # substrate taps and rail
     tap_strip("p", LINE_LEFT + 0.5, LINE_RIGHT - 0.5, n_diff - 1.35)
     box("met1", VSS_SPINE - 0.3, n_diff - 1.6, LINE_RIGHT - 0.5, n_diff - 1.1)
     square("via1", VSS_SPINE, n_diff - 1.35, 0.15)
@@ -571,8 +636,12 @@ for placed in rows:
                 max(x, pins["pad"]) + 0.165, pins["gate"] + 0.2)
         stub(n_pins["a"] - 0.16, LINE_Y[net_a] + 0.185, n_pins["span"],
              [(n_pins["a"], 1), (p_pins["a"], 1), (LINE_Y[net_a], 2)])
-        stub(n_pins["b"] - 0.16, LINE_Y[net_b] + 0.185, n_pins["span"],
-             [(n_pins["b"], 1), (p_pins["b"], 1), (LINE_Y[net_b], 2)])
+        if net_b == "vdd":
+            stub(n_pins["b"] - 0.16, tap_y + 0.185, n_pins["span"],
+                 [(n_pins["b"], 1), (p_pins["b"], 1), (tap_y, 1)])
+        else:
+            stub(n_pins["b"] - 0.16, LINE_Y[net_b] + 0.185, n_pins["span"],
+                 [(n_pins["b"], 1), (p_pins["b"], 1), (LINE_Y[net_b], 2)])
 
     row_bottom = n_diff - 1.645
     row_top = row_bottom - 1.5
