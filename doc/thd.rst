@@ -217,6 +217,7 @@ switches, worst gate RC                tt          no row       not run         
 switches, worst gate RC                ss_cold     2.5 ns       2.197 ns (copy)         2.197 ns
 array, merged groups, worst of three   ff_hot      1%           0.53% (datasheet)       0.522%
 power, supply power                    tt, 1.8 V   250 uW       132.2 uW (datasheet)    133.95 uW
+model, against transistors per code    tt          0.01 dB      0.0004 dB (datasheet)   0.00035 dB
 =====================================  ==========  ===========  ======================  ===========
 
 The worst gate of the switches bench is a group feedback gate, which the
@@ -239,9 +240,10 @@ within 5 mV of its input 30 to 95 ns into the sampling phase and lay within
 7 Runs not made
 ===============
 
-The mismatch rows, the linearity, code_change, noise, stability, startup
-and block benches of the other blocks were not run on the changed array,
-and neither was a whole ``signoff run`` of the stage. The step from the
+The mismatch rows, the linearity, code_change, noise, stability and
+startup benches and the block benches of the other blocks were not run on
+the changed array, and neither was a whole ``signoff run`` of the stage.
+The model bench at tt ran the whole stage at every code. The step from the
 input to vdd on the wells in the amplify phase couples into the floating
 bottom plates of each side, which the P-to-N share gates then join, so it
 moves only their common level. A group in feedback holds its plates at
