@@ -218,6 +218,8 @@ switches, worst gate RC                ss_cold     2.5 ns       2.197 ns (copy) 
 array, merged groups, worst of three   ff_hot      1%           0.53% (datasheet)       0.522%
 power, supply power                    tt, 1.8 V   250 uW       132.2 uW (datasheet)    133.95 uW
 model, against transistors per code    tt          0.01 dB      0.0004 dB (datasheet)   0.00035 dB
+code_change, first sample              tt          0.01 dB      not run                 0.00001 dB
+code_change, first sample              ss_hot      0.01 dB      0.0002 dB (datasheet)   0.00018 dB
 =====================================  ==========  ===========  ======================  ===========
 
 The worst gate of the switches bench is a group feedback gate, which the
@@ -240,8 +242,7 @@ within 5 mV of its input 30 to 95 ns into the sampling phase and lay within
 7 Runs not made
 ===============
 
-The mismatch rows, the linearity, code_change, noise, stability and
-startup benches and the block benches of the other blocks were not run on
+The mismatch rows, the linearity, noise, stability and startup benches and the block benches of the other blocks were not run on
 the changed array, and neither was a whole ``signoff run`` of the stage.
 The model bench at tt ran the whole stage at every code. The step from the
 input to vdd on the wells in the amplify phase couples into the floating
