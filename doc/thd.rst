@@ -242,14 +242,14 @@ within 5 mV of its input 30 to 95 ns into the sampling phase and lay within
 7 Runs not made
 ===============
 
-The mismatch rows, the linearity, noise, stability and startup benches and the block benches of the other blocks were not run on
-the changed array, and neither was a whole ``signoff run`` of the stage.
-The model bench at tt ran the whole stage at every code. The step from the
-input to vdd on the wells in the amplify phase couples into the floating
-bottom plates of each side, which the P-to-N share gates then join, so it
-moves only their common level. A group in feedback holds its plates at
-the shorted outputs in the sampling phase while its sample gate's well
-follows the input, which forward-biases that PMOS's drain when the input
-lies below the outputs. The function bench reaches 0.2 V of it at code 0,
-and its gain of code 0 stays at 0.0125 dB at tt. Larger inputs at code 0
-were not simulated.
+The mismatch rows, the linearity, noise, stability and startup benches and
+the block benches of the other blocks were not run on the changed array,
+and neither was a whole ``signoff run`` of the stage. The model bench at tt
+ran the whole stage at every code. The step from the input to vdd on the
+wells in the amplify phase couples into the floating bottom plates of each
+side, which the P-to-N share gates then join, so it moves only their common
+level. A group in feedback holds its plates at the shorted outputs in the
+sampling phase while its sample gate's well follows the input, which
+forward-biases that PMOS's drain when the input lies below the outputs. The
+function bench reaches 0.2 V of it at code 0, and its gain of code 0 stays
+at 0.0125 dB at tt. Larger inputs at code 0 were not simulated.
