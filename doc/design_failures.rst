@@ -459,3 +459,30 @@ has no differential feedback at DC, and the outputs sat 106 to 650 mV
 from 0.9 V. The deck now closes a differential servo through a 0.16 Hz
 low-pass, after which the outputs were within 2.5 mV. The stability and
 noise decks have the same holds and are never run with mismatch.
+
+34 THD at ss_cold from the input gates' body effect
+===================================================
+
+THD at ss_cold read -69.85 dBc, short of the project's stretch of
+-70 dBc, with H3 at -70.8 dBc at the stage's own outputs. A copy of the
+thd deck that saved the bottom plates found H3 at -72.2 dBc on them while
+they tracked, before any switch opened, and with the input gates replaced
+by linear switches the outputs read -106.9 dBc. The PMOS of each input
+gate had its body on vdd, so near 0.93 V at ss, 1.62 V and -20 C neither
+device conducted well, and the gate's conductance fell to 16.7 uS, 38
+times below its best over the swing. The bottom plates lagged the input
+by up to 1.23 ns there, a lag even in the input level. The input gates'
+PMOS now sit in wells that join the input in p1 and vdd in p2, and THD at
+ss_cold reads -76.92 dBc (thd bench, harmonic distortion record).
+
+35 Settling doubled with the wells tied to the input
+====================================================
+
+The first fix of note 34 tied the input gates' wells to the input for
+good. In the amplify phase the bottom plates rest near the input common
+mode while the input keeps its level, so the drains of the side with the
+lower input were forward-biased by up to 0.18 V. One fixed input gate
+then drew 8 nA from the floating bottom plates at ss_hot, and the
+settling error there rose from 0.0114% to 0.0236% (settling bench). The
+wells are now switched back to vdd in the amplify phase, and settling at
+ss_hot reads 0.0112%.
