@@ -308,7 +308,7 @@ from the same run is plotted below (model).
 ========
 
 The capacitor array with its switches is the drawn core, 112.0 by
-170.0 um (0.019 mm2), with 356 units and 84 dummies in a common-centroid
+181.5 um (0.020 mm2), with 356 units and 84 dummies in a common-centroid
 grid (foyer-gain: fine-gain switched-capacitor amplifier, section 6). It
 passes KLayout and Magic DRC and matches its schematic in netgen
 (signoff/capacitor_array.toml), and every whole-stage
@@ -341,7 +341,37 @@ Clock to code               0.70 ns (tt), 1.22 ns (ss_cold),    netlist, cells'
                             1.13 ns (ss_hot), 0.49 ns (ff_hot)  layouts extracted
 ==========================  ==================================  ======================
 
-11 Known limits
+11 Matching across a column array
+=================================
+
+A sensor holds one stage a column, so the figures that mismatch sets are
+given at four standard deviations. The next table gives them from the
+column run of 200 fixed-seed draws at each corner (``make column`` on
+revision e4a9f7f, extracted array, mismatch runs, section 4), as the mean's
+magnitude plus four times the 95% upper confidence bound of sigma.
+
+===============================  ==========  ==========  ==========
+Figure                           tt          ss_hot      Limit
+===============================  ==========  ==========  ==========
+Output common-mode error         15.6 mV     15.6 mV     30 mV
+Gain error, code 0               0.021 dB    0.019 dB    0.1 dB
+Gain error, code 15              0.017 dB    0.015 dB    0.1 dB
+===============================  ==========  ==========  ==========
+
+The differential offset is column fixed-pattern noise. Its sigma is listed
+in the next table from the same run. It is removed by the readout's
+correlated double sampling, so no limit is set on it.
+
+===============================  ==========  ==========
+Offset sigma                     tt          ss_hot
+===============================  ==========  ==========
+Output, code 0                   3.93 mV     3.89 mV
+Output, code 15                  4.73 mV     4.68 mV
+Input-referred, code 0           3.92 mV     3.88 mV
+Input-referred, code 15          3.35 mV     3.31 mV
+===============================  ==========  ==========
+
+12 Known limits
 ===============
 
 The limits known at this revision are listed below.

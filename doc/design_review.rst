@@ -243,7 +243,7 @@ extracted array.
        and the clean-clone time is recorded with the CI time item on the
        pending list.
      - Clean-clone ``.ci/run`` (foyer-gain: fine-gain switched-capacitor
-       amplifier IP, section 11).
+       amplifier IP, section 12).
    * - 17
      - A gain pin that changes as p1 rises, 4.1 to 7.3 ns after clk, can be
        taken by some flip-flops and missed by others, so one sample has a
@@ -346,10 +346,15 @@ row says otherwise.
        whole-cell extraction against the leaves with the read-back routes.
    * - 24
      - THD at ss_cold read -69.85 dBc, short of the project's stretch of
-       -70 dBc, with H3 near -70.5 dBc at the stage's own outputs.
+       -70 dBc, with H3 at -70.8 dBc at the stage's own outputs.
      - The stretch row thd_stretch is missed at ss_cold.
-     - THD-FIX
-     - THD-RUN
+     - Traced to the input gates, whose PMOS had their body on vdd, so
+       that near 0.93 V neither device conducted well and the bottom
+       plates lagged the input by up to 1.23 ns. The PMOS wells now join
+       the input in p1 and vdd in p2 (design failure notes 34 and 35).
+     - Rows thd and thd_stretch at every corner, and thd_high_common_mode
+       at ss_cold (harmonic distortion record, with the harmonics before
+       and after).
    * - 25
      - The settling error at ss_hot was 0.0114% on the extracted array and
        0.0023% on the schematic, with no account of the difference.

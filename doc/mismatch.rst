@@ -113,7 +113,59 @@ gives 0.56 mV of common-mode spread.
 4 Spread across a column array
 ==============================
 
-.. COLUMN-RESULTS
+The column run of revision e4a9f7f gave the figures in the next two
+tables, 200 draws at each corner (``make column SWEEP_JOBS=6``, verdict
+SIGNOFF PASS, with every draw within 30 mV and 0.1 dB). That revision holds
+the changes of section 3 and not the input gates' switched wells of the
+harmonic distortion record, which came later. The wells touch the array
+alone, whose mismatch gave 0.002 mV of common-mode spread (section 3), so
+the common-mode figures stand for the present stage, and its gain and
+offset figures were not run again. Sigma is the sample sigma, its upper
+bound the one-sided 95% confidence bound from the chi-square distribution
+with 199 degrees of freedom (finegain/statistics.py), and the fourth
+column is the mean's magnitude plus four times that bound. The worst draw
+is the one of largest magnitude, with its sample number.
+
+The figures at tt are listed in the next table.
+
+==================================  =========  =========  ===========  ==========  ================
+Figure                              Mean       Sigma      Sigma, 95%   Mean plus   Worst draw
+                                                          bound        4 sigma
+==================================  =========  =========  ===========  ==========  ================
+Output common-mode error            0.38 mV    3.48 mV    3.80 mV      15.6 mV     11.21 mV (49)
+Gain error, code 0                  0.0125 dB  0.0019 dB  0.0020 dB    0.0207 dB   0.0174 dB (187)
+Gain error, code 15                 0.0089 dB  0.0018 dB  0.0020 dB    0.0168 dB   0.0132 dB (1)
+Output offset, code 0               -0.04 mV   3.93 mV    4.28 mV      17.2 mV     10.75 mV (100)
+Output offset, code 15              -0.12 mV   4.73 mV    5.16 mV      20.8 mV     12.91 mV (100)
+Input-referred offset, code 0       -0.04 mV   3.92 mV    4.28 mV      17.1 mV     10.74 mV (100)
+Input-referred offset, code 15      -0.09 mV   3.35 mV    3.65 mV      14.7 mV     9.12 mV (100)
+==================================  =========  =========  ===========  ==========  ================
+
+The figures at ss_hot are listed in the next table.
+
+==================================  =========  =========  ===========  ==========  ================
+Figure                              Mean       Sigma      Sigma, 95%   Mean plus   Worst draw
+                                                          bound        4 sigma
+==================================  =========  =========  ===========  ==========  ================
+Output common-mode error            0.35 mV    3.50 mV    3.81 mV      15.6 mV     11.27 mV (49)
+Gain error, code 0                  0.0106 dB  0.0018 dB  0.0020 dB    0.0186 dB   0.0154 dB (187)
+Gain error, code 15                 0.0074 dB  0.0017 dB  0.0019 dB    0.0150 dB   0.0113 dB (1)
+Output offset, code 0               0.05 mV    3.89 mV    4.24 mV      17.0 mV     10.77 mV (100)
+Output offset, code 15              0.03 mV    4.68 mV    5.10 mV      20.4 mV     12.94 mV (100)
+Input-referred offset, code 0       0.05 mV    3.88 mV    4.23 mV      17.0 mV     10.76 mV (100)
+Input-referred offset, code 15      0.02 mV    3.31 mV    3.61 mV      14.4 mV     9.15 mV (100)
+==================================  =========  =========  ===========  ==========  ================
+
+The output common-mode error holds 15.6 mV at four sigma on the upper
+bound of sigma at both corners, against the 30 mV that a column array
+needs. Before the changes of section 3, 20 draws at tt gave 41.6 mV on the
+same measure. The gain error stays within 0.021 dB at four sigma, against
+0.1 dB.
+
+The differential offset is almost all the OTA's (section 3). Referred to
+the input it has a sigma of 3.9 mV at code 0 and 3.3 mV at code 15, and
+it appears as column fixed-pattern noise, which the readout's correlated
+double sampling removes. No limit is set on it.
 
 5 Eight samples in continuous integration
 =========================================

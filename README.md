@@ -107,7 +107,7 @@ dummy unit on a summing node (LVS of the array).
 
 The clean-clone run took 59 min 31 s on 8 cores, against the 30 minutes
 that continuous integration aims at, and this stands on the pending list
-with the three attempts recorded in the datasheet, section 11. The 32
+with the three attempts recorded in the datasheet, section 12. The 32
 step-linearity runs with mismatch take most of it.
 
 ## 4 Set-up
@@ -173,22 +173,24 @@ between the array and those buses. Bottom plates reach met2 tracks beside
 each column and run down to a met3 channel that also carries the inputs,
 outputs and phase and code lines. The tracks of the merged groups run
 under a vss met4 shield. The transmission
-gates stand in three rows below the channel. The half units join top plate
-to top plate, and their middle nodes rise on met5 to their resets.
+gates stand in three rows below the channel, the PMOS of each input gate
+in an n-well island of its own side, and the four gates that switch those
+wells between the input and vdd fill a fourth row. The half units join top
+plate to top plate, and their middle nodes rise on met5 to their resets.
 
 The figures of the drawn array are listed in the next table. They come from
 `signoff run signoff/capacitor_array.toml` on the extracted array.
 
 | Figure | Value |
 |:-------|------:|
-| Size | 112.0 x 170.0 um |
+| Size | 112.0 x 181.5 um |
 | Units, dummies included | 440 (84 dummies) |
-| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.53%, ff_hot |
+| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.52%, ff_hot |
 | Extracted unit with its plate-edge fringe, tt | 10.63 fF |
 | Summing node to vss, extracted | 64 fF (sumn) and 69 fF (sump) |
 
 The stage benches simulate Magic's extraction with parallel devices merged
-(56 MOSFET and 21 MIM instances in place of 772 MOSFETs and 440 units),
+(64 MOSFET and 21 MIM instances in place of 780 MOSFETs and 440 units),
 which `make extraction` builds, and signoff matches that netlist to the
 schematic before it simulates it. On a revision before the present OTA and
 next stage, one `signoff sim signoff/finegain.toml function --corner tt
