@@ -141,7 +141,8 @@ wiring from the extracted netlist, with finite OTA gain, settling and the
 next stage's read, and agrees with the transistors within 0.0011 dB at
 every code and corner. The gain curve and its deviation from the fitted
 line are plotted below for the nominal run and the eight mismatch samples
-at tt of the same sign-off run (extracted array), with the model.
+at tt of the clean-clone sign-off run of revision 39b2c6e (extracted
+array), with the model of that run.
 
 .. image:: datasheet_gain.png
 
@@ -150,7 +151,7 @@ at tt of the same sign-off run (extracted array), with the model.
 
 The figures of the specification's rows are listed in the next table,
 with the limit, the typical figure, the worst corner and the margin. They
-come from the clean-clone sign-off run (``.ci/run``) of revision 7058db2.
+come from the clean-clone sign-off run (``.ci/run``) of revision 39b2c6e.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
 85 C) and ff_hot (1.98 V, 85 C), with the kit's
 high or low capacitor and resistor corners beside the slow and fast
@@ -160,21 +161,21 @@ array and the schematics of the other blocks.
 =====================================  ===============  ==========  ===================  =========  ===============
 Row                                    Limit            tt          Worst, corner        Margin     Source
 =====================================  ===============  ==========  ===================  =========  ===============
-Gain error, codes 0, 5, 10 and 15      0.1 dB           0.0124 dB   0.0150 dB, ff_hot    0.085 dB   extracted array
-Output common-mode error               30 mV            1.2 mV      1.8 mV, ff_hot       28 mV      extracted array
-Step linearity, 16 codes, before       0.04 dB          0.0087 dB   0.0088 dB, ss_cold   0.031 dB   extracted array
+Gain error, codes 0, 5, 10 and 15      0.1 dB           0.0126 dB   0.0147 dB, ff_hot    0.085 dB   extracted array
+Output common-mode error               30 mV            0.4 mV      0.6 mV, ss_cold      29 mV      extracted array
+Step linearity, 16 codes, before       0.04 dB          0.0084 dB   0.0085 dB, ss_hot    0.031 dB   extracted array
 trim, 8 mismatch samples a corner      (stretch 0.02)
-Settling error at 400 ns, code 15      0.05%            0.0010%     0.0114%, ss_hot      0.039%     extracted array
-THD, 1 Vpp differential, code 15,      -66 dBc          -81.2 dBc   -69.8 dBc, ss_cold   3.8 dB     extracted array
+Settling error at 400 ns, code 15      0.05%            0.0011%     0.0114%, ss_hot      0.039%     extracted array
+THD, 1 Vpp differential, code 15,      -66 dBc          -82.5 dBc   -77.0 dBc, ss_cold   11.0 dB    extracted array
 156 kHz                                (stretch -70)
 Input-referred noise, code 0, 85 C     300 uV rms       234 uV      257 uV, ff_hot       43 uV      extracted array,
                                        (stretch 270)                                                estimate
 Phase margin, differential loop        60 deg           88.7 deg    88.3 deg, ff_hot     28 deg     extracted array
-Phase margin, common-mode loop         55 deg           87.6 deg    87.6 deg, ff_hot     33 deg     extracted array
-Common-mode error after start-up       30 mV            1.2 mV      1.5 mV, ff_hot       28 mV      extracted array
-Supply power, 1.8 V, 27 C              250 uW           132.2 uW    tt only              118 uW     extracted array
+Phase margin, common-mode loop         55 deg           88.1 deg    88.1 deg, tt         33 deg     extracted array
+Common-mode error after start-up       30 mV            0.5 mV      0.5 mV, tt           29 mV      extracted array
+Supply power, 1.8 V, 27 C              250 uW           134.6 uW    tt only              115 uW     extracted array
                                        (stretch 150)
-Model against transistors, per code    0.01 dB          0.0004 dB   0.0010 dB, ss_hot    0.009 dB   model
+Model against transistors, per code    0.01 dB          0.0003 dB   0.0009 dB, ss_hot    0.009 dB   model
 Register bench mismatches              0                0           no corner            0          RTL, Icarus
 Unknown outputs after reset            0                0           no corner            0          RTL, Icarus
 Flow violations                        0                0           one run              0          routed layout
@@ -188,13 +189,16 @@ figures in the next table, from the same run.
 ================================================  ===========  =========================  ===============
 Row                                               Limit        Worst, corner              Source
 ================================================  ===========  =========================  ===============
-Gain error, 8 mismatch samples at tt, ss_hot      0.1 dB       0.0154 dB, tt sample 1     extracted array
-Output common-mode error, 8 mismatch samples      30 mV        25.3 mV, tt sample 3       extracted array
+Gain error, 8 mismatch samples at tt, ss_hot      0.1 dB       0.0143 dB, tt sample 6     extracted array
+Output common-mode error, 8 mismatch samples      30 mV        11.8 mV, tt sample 3       extracted array
 at tt and ss_hot
-Gain error at ff_hot, supply at 1.62 V            0.1 dB       0.0137 dB                  extracted array
-THD at ss_cold, input common mode 1.0 V           -66 dBc      -72.6 dBc                  extracted array
+Gain error at ff_hot, supply at 1.62 V            0.1 dB       0.0135 dB                  extracted array
+THD at ss_cold, input common mode 1.0 V           -66 dBc      -85.7 dBc                  extracted array
 First sample after a code change, against         0.01 dB      0.0002 dB, ss_hot          extracted array
 the next pair
+Cycles to recover from a supply step of           3            0 at every corner          extracted array
+1.62 to 1.98 V in 100 ns, and back
+Step overshoot, code 15 (60 deg or more)          8.77%        -0.004%, tt                extracted array
 Register, clock to code                           5 ns         1.22 ns, ss_cold           cells' layouts
                                                                                           extracted
 Register, wrong codes                             0            0 at every corner          cells' layouts
@@ -214,14 +218,15 @@ the held samples at tt are plotted below, from the records of the same run
 6 Power and noise
 =================
 
-The stage draws 132.2 uW from 1.8 V at 27 C at the typical corner
-(power bench, four cycles at 1 MS/s, the 5 uA bias current included),
-against the specification's 250 uW and its stretch of 150 uW.
+The stage draws 134.6 uW from 1.8 V at 27 C at the typical corner
+(power bench, four cycles at 1 MS/s, the 5 uA bias current included, the
+clean-clone sign-off run of revision 39b2c6e), against the
+specification's 250 uW and its stretch of 150 uW.
 
 The input-referred noise at code 0 and 85 C is an estimate from .noise
 plus kT/C, because ngspice has no periodic noise analysis. It is split as
 the next table gives, from the noise bench in the clean-clone sign-off run
-of revision 7058db2.
+of revision 39b2c6e.
 
 =========  ================  ===========  ===========  ===========
 Corner     Summing node,     kT/C         Amplifier    Total
@@ -230,7 +235,7 @@ Corner     Summing node,     kT/C         Amplifier    Total
 tt         2108 fF           164.4 uV     167.0 uV     234.4 uV
 ss_cold    2497 fF           147.7 uV     157.3 uV     215.8 uV
 ss_hot     2497 fF           147.7 uV     157.3 uV     215.8 uV
-ff_hot     1783 fF           185.3 uV     178.6 uV     257.3 uV
+ff_hot     1783 fF           185.3 uV     178.5 uV     257.3 uV
 =========  ================  ===========  ===========  ===========
 
 The noise row is taken at 85 C at every corner, so ss_cold and ss_hot give
@@ -241,6 +246,27 @@ capacitance as p1e opens, which the deck reads in the extracted array. The
 amplifier term integrates the amplifier's, the switches' and the bias
 network's noise at the output over the amplify phase, referred to the
 input by the gain.
+
+The supply rejection of the held amplify phase (psrr bench, 1 V of ripple
+on vdd, worse of codes 0 and 15) and the response to a supply step
+(supply_step bench, 1.62 to 1.98 V in 100 ns and back, code 15) are
+listed in the next table, from the same run. The rejection is the ripple
+over the output, so a larger figure is better. The differential rejection
+comes from the extracted array's asymmetry, and the supply document
+(Fine-gain stage: supply steps and supply rejection) gives its spread
+with mismatch.
+
+==========================================  =========  =========  =========  =========
+Figure                                      tt         ss_cold    ss_hot     ff_hot
+==========================================  =========  =========  =========  =========
+Differential rejection, 10 kHz              69.1 dB    69.6 dB    70.5 dB    67.2 dB
+Differential rejection, 1 MHz               58.0 dB    58.8 dB    57.5 dB    56.4 dB
+Common-mode rejection, 10 kHz               44.2 dB    33.4 dB    40.0 dB    46.8 dB
+Common-mode rejection, 1 MHz                23.1 dB    19.6 dB    21.5 dB    22.1 dB
+Cycles to recover from a supply step        0          0          0          0
+Common-mode error after a step              3.3 mV     3.6 mV     3.5 mV     3.7 mV
+Gain error after a step                     0.0050 dB  0.0042 dB  0.0032 dB  0.0052 dB
+==========================================  =========  =========  =========  =========
 
 7 Input capacitance
 ===================
@@ -290,9 +316,10 @@ ff_hot     100%        100%         100%        0.0181 dB    0.0092 dB    61.5 d
 The yields are judged against 0.1 dB of gain error, 0.04 dB of step
 linearity and its stretch of 0.02 dB. The project rows judge each yield's
 one-sided 95% lower confidence bound from its count of passing draws
-(Clopper-Pearson), against 99%. In the model_yield run at tt of revision
-f2bbc3c (``signoff sim signoff/finegain.toml model_yield --corner tt``),
-all 10,000 draws pass each limit and each bound is 99.97% (model). The
+(Clopper-Pearson), against 99%. In the clean-clone sign-off run of
+revision 39b2c6e every bound is 99.97% at every corner, with every draw
+within each limit, and the SNDR is 63.15, 64.50, 63.07 and 61.53 dB at tt,
+ss_cold, ss_hot and ff_hot (model). The
 SNDR is set by noise, and the amplifier's transfer curve gives -91.6 to
 -94.6 dBc of distortion in it.
 
@@ -300,7 +327,8 @@ The merged stage's step linearity over the draws is that of the
 approximated-log gain function itself (0.0082 dB for an ideal array)
 with little spread from mismatch, while the segment stage's is set by
 rounding its segments to whole units. The histogram of the draws at tt
-from the same run is plotted below (model).
+from the clean-clone sign-off run of revision 39b2c6e is plotted below
+(model).
 
 .. image:: datasheet_yield.png
 
@@ -376,8 +404,9 @@ Input-referred, code 15          3.35 mV     3.31 mV
 
 The limits known at this revision are listed below.
 
-* Continuous integration took 59 min 31 s on 8 cores, against the 30 minutes
-  it aims at. Each whole-stage run simulates the extracted array and the
+* Continuous integration took 62 min 15 s on 8 cores with nothing else
+  running (clean clone of revision 39b2c6e), against the 30 minutes it
+  aims at. Each whole-stage run simulates the extracted array and the
   register's 124 transistors beside the stage's 319. On 4 us of the
   function bench at tt, ngspice accepted about 520 time points a
   microsecond, mostly at the phase edges, and spent 64% of its time in
@@ -390,15 +419,17 @@ The limits known at this revision are listed below.
   bench at tt, none of which was taken: KLU 24.2 s against 25.5 s, gear
   28.3 s, trtol of 10 16% faster with the held sample 2e-5 off, device
   bypass no change, and maximum steps of 20 and 50 ns 3 and 7% faster.
-* THD at ss_cold is -69.8 dBc at 156 kHz, 3.8 dB inside the
-  specification's limit and short of the project's stretch of -70 dBc. The
-  previous record, 7 cycles in 64 samples at 109 kHz, read -72.7 dBc there
-  before the register was added. The two records were not run on the
-  same stage, so the cause of the difference is not separated. Start-up
-  is not the cause: a longer run of the new record at ss_cold read
-  -69.85 dBc with 3, 6 or 9 start cycles.
-* The output common mode reached 25.3 mV from 0.9 V in one of the eight
-  mismatch samples at tt (sample 3), 4.7 mV inside the limit.
+* The PMOS wells of the input gates swing from vdd to the input at the
+  start of every sampling phase, about 0.3 pF a side that the input
+  driver charges. The input capacitance of section 7 does not count it.
+  While a group sits in feedback, its sample gate's well follows the
+  input and its drain the shorted outputs, so that junction is
+  forward-biased when the input lies below 0.9 V. The function bench
+  reaches 0.2 V of it at code 0 with no change of gain, and larger inputs
+  at code 0 were not simulated.
+* The p1e lead is 1.589 ns at the crossing ff_cold_high (fast, 1.98 V,
+  -20 C) against the 1.5 ns of its row, 0.09 ns of margin (crossings
+  record).
 * The amplifier, common-mode feedback, bias, phase generator and code
   drivers are schematics with estimated wire loads. Only the capacitor
   array is drawn and extracted.
@@ -409,4 +440,6 @@ The limits known at this revision are listed below.
 * The fast Liberty corner of the register's flow is at 1.95 V, 30 mV
   below the stage's 1.98 V, which the 5% derate is taken to cover.
 * The output common mode overshoots on an instant supply step (Fine-gain
-  stage: design failures and fixes, note 17), which no row covers.
+  stage: design failures and fixes, note 17). The row supply_step_recovery
+  covers a step of 1.62 to 1.98 V in 100 ns while the stage runs, and no
+  row covers an instant step.

@@ -381,7 +381,9 @@ row says otherwise.
      - The pending list was not true.
      - Continuous integration is timed only on a clean clone with nothing
        else running.
-     - CI-TIME
+     - The clean-clone ``.ci/run`` of revision 39b2c6e with nothing else
+       running took 62 min 15 s on 8 cores, which stands on the pending
+       list as ci_time.
    * - 28
      - The output common mode overshoots on a supply step (design failure
        note 17), and no row covered it.
@@ -397,7 +399,8 @@ row says otherwise.
      - A crossing that the signed-off stage misses would go unseen.
      - ``make crossings`` runs the stage as the sign-off simulates it, with
        the settling and THD benches added.
-     - CROSSINGS
+     - ``make crossings`` on revision aba8fd0, SIGNOFF PASS at all five
+       crossings, THD -77.7 dBc at worst (crossings record).
    * - 30
      - gainmodel/netlist.py and layout/reduce_netlist.py each held a
        reader of SPICE continuation lines and a device parser.

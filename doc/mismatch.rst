@@ -170,7 +170,34 @@ double sampling removes. No limit is set on it.
 5 Eight samples in continuous integration
 =========================================
 
-.. CI-RESULTS
+The rows function_mismatch and output_common_mode_mismatch run the
+function bench with eight samples at tt and ss_hot in every sign-off. The
+clean-clone run of revision 39b2c6e gave the figures in the next table.
+The nominal line is the same run's rows function and output_common_mode,
+without mismatch.
+
+=========  ===============  ===============  ===============  ===============
+Sample     Gain error, tt   Common mode, tt  Gain error,      Common mode,
+                                             ss_hot           ss_hot
+=========  ===============  ===============  ===============  ===============
+Nominal    0.01256 dB       0.38 mV          0.01083 dB       0.11 mV
+1          0.01356 dB       5.23 mV          0.01192 dB       5.42 mV
+2          0.01172 dB       4.69 mV          0.00980 dB       4.79 mV
+3          0.01394 dB       11.81 mV         0.01208 dB       10.96 mV
+4          0.01218 dB       3.50 mV          0.01038 dB       3.64 mV
+5          0.01094 dB       5.10 mV          0.00892 dB       4.64 mV
+6          0.01431 dB       4.17 mV          0.01243 dB       3.59 mV
+7          0.01036 dB       0.81 mV          0.00845 dB       0.98 mV
+8          0.01025 dB       6.87 mV          0.00834 dB       6.69 mV
+Worst      0.01431 dB       11.81 mV         0.01243 dB       10.96 mV
+=========  ===============  ===============  ===============  ===============
+
+Both rows are met in every sample. The common-mode error of the eight
+draws reaches 11.8 mV, against 25.3 mV in the eight draws of the run of
+revision 7058db2 before the changes of section 3. The function bench
+reads the common mode as the largest distance over its measured cycles,
+and the column bench in its last cycle, so the two differ by the part of a
+draw's own error that is still settling.
 
 6 Settling and THD at ss_hot
 ============================

@@ -4,7 +4,7 @@ foyer-gain is a fully differential switched-capacitor gain stage with an
 intrinsic sample-and-hold, for the column readout of a low-power image
 sensor on SKY130 with 1.8 V devices. It gives 0 to +3 dB in 0.2 dB steps
 on a static 4-bit code k, with the approximated-log gain
-G = (87.5 + k)/(87.5 - k), at 1 MS/s and about 130 uW.
+G = (87.5 + k)/(87.5 - k), at 1 MS/s and about 135 uW.
 
 The gain is a ratio of 10 fF MIM units. Each side holds 87.5 fixed sampling
 units, 72.5 fixed feedback units and 15 merged units in groups of 1, 2, 4
@@ -78,24 +78,26 @@ specification table with typical, worst corner and margin, noise and its
 split, the input capacitance against a capacitor-segment stage, the
 model's yields and SNDR, the register, the plots and the known limits. The
 main rows are summarised in the next table, from the clean-clone sign-off
-run (`.ci/run`, `make test`) of revision 7058db2 on 2026-12-21 at the four
+run (`.ci/run`, `make test`) of revision 39b2c6e on 2026-12-21 at the four
 corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ss_hot at
 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Every whole-stage figure
-comes from the stage with the drawn capacitor array's extraction and the
-gain register's cells in transistors.
+comes from the stage with the drawn capacitor array's extraction, the
+gain register's cells in transistors and the schematics of the other
+blocks.
 
 | Row | Limit | tt | Worst, corner | Source | Bench |
 |:----|:------|---:|:--------------|:-------|:------|
-| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0124 dB | 0.0150 dB, ff_hot | extracted array | function |
-| Step linearity, 16 codes, before trim, 8 samples a corner | 0.04 dB (stretch 0.02) | 0.0087 dB | 0.0088 dB, ss_cold | extracted array | linearity |
-| Settling error at 400 ns, code 15 | 0.05% | 0.0010% | 0.0114%, ss_hot | extracted array | settling |
-| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -81.2 dBc | -69.8 dBc, ss_cold | extracted array | thd |
+| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0126 dB | 0.0147 dB, ff_hot | extracted array | function |
+| Step linearity, 16 codes, before trim, 8 samples a corner | 0.04 dB (stretch 0.02) | 0.0084 dB | 0.0085 dB, ss_hot | extracted array | linearity |
+| Settling error at 400 ns, code 15 | 0.05% | 0.0011% | 0.0114%, ss_hot | extracted array | settling |
+| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -82.5 dBc | -77.0 dBc, ss_cold | extracted array | thd |
 | Input-referred noise, code 0, 85 C (estimate) | 300 uV rms (stretch 270) | 234 uV | 257 uV, ff_hot | extracted array | noise |
-| Phase margin, differential and common-mode loop | 60 and 55 deg | 88.7 and 87.6 deg | 88.3 and 87.6 deg, ff_hot | extracted array | stability |
-| Output common-mode error, mismatch included | 30 mV | 1.2 mV | 25.3 mV, tt sample 3 | extracted array | function |
-| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 132.2 uW | tt only | extracted array | power |
-| Model against transistors, per code | 0.01 dB | 0.0004 dB | 0.0010 dB, ss_hot | model | model |
-| Gain-error and step-linearity yield, 10,000 draws | 99% (project) | 100% | 100% | model | model_yield |
+| Phase margin, differential and common-mode loop | 60 and 55 deg | 88.7 and 88.1 deg | 88.3 deg, ff_hot, and 88.1 deg, tt | extracted array | stability |
+| Output common-mode error, mismatch included | 30 mV | 0.4 mV | 11.8 mV, tt sample 3 | extracted array | function |
+| Cycles to recover from a 1.62 to 1.98 V supply step (project) | 3 | 0 | 0 | extracted array | supply_step |
+| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 134.6 uW | tt only | extracted array | power |
+| Model against transistors, per code | 0.01 dB | 0.0003 dB | 0.0009 dB, ss_hot | model | model |
+| Gain-error and step-linearity yield, 10,000 draws, 95% lower bound | 99% (project) | 99.97% | 99.97% | model | model_yield |
 | Register bench and reset test | 0 | 0 and 0 | no corner | RTL in Icarus | logic |
 | Register flow: violations, slow and fast slack | 0, 0 ns, 0 ns | 0, 1.28 ns, 0.32 ns | one run | routed layout | flow |
 
@@ -104,11 +106,22 @@ fault was caught: the early top-plate phase taken from the sampling chain
 (phase_early_lead), the OTA's NMOS cascodes on the sinks' bias (the
 model's gain yield), the register clearing to code 15 (logic_bench), and a
 dummy unit on a summing node (LVS of the array).
+`signoff run signoff/capacitor_array.toml` read SIGNOFF PASS in the same
+run.
 
-The clean-clone run took 59 min 31 s on 8 cores, against the 30 minutes
-that continuous integration aims at, and this stands on the pending list
-with the three attempts recorded in the datasheet, section 12. The 32
-step-linearity runs with mismatch take most of it.
+Across a column array, 200 fixed-seed draws of a short whole-stage bench
+at tt and at ss_hot (`make column`, revision e4a9f7f) hold the output
+common-mode error within 15.6 mV at its mean plus four times the 95%
+upper bound of sigma, against 30 mV, and give an input-referred offset
+with a sigma of 3.9 mV at code 0 and 3.3 mV at code 15 (mismatch runs,
+sections 3 and 4). The offset is column fixed-pattern noise, which the
+readout's correlated double sampling removes.
+
+The clean-clone run took 62 min 15 s on 8 cores with nothing else
+running, against the 30 minutes that continuous integration aims at, and
+this stands on the pending list with the three attempts recorded in the
+datasheet, section 12. The 32 step-linearity runs with mismatch take most
+of it.
 
 ## 4 Set-up
 
@@ -153,8 +166,8 @@ prints the pending list at its end.
 | tests/ | pytest tests of the measurement code, the netlist merge and the model, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | logic/ | the gain register in SystemVerilog, its Icarus testbenches, its OpenROAD flow and the converter of its netlist to SPICE |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
-| sweeps/ | configurations of the longer runs, which continuous integration does not make |
-| doc/ | the datasheet with its plots and their script, error budget, stability, the model, design review, notes on design failures, and the mismatch and crossing runs |
+| sweeps/ | configurations of the longer runs, which continuous integration does not make, and the script that quiets all blocks' mismatch but one |
+| doc/ | the datasheet with its plots and their script, error budget, stability, harmonic distortion, supply steps and rejection, the model, design review, notes on design failures, and the mismatch and crossing runs |
 
 ## 6 Capacitor array layout
 
