@@ -9,7 +9,7 @@
 + gain3 gain2 gain1 gain0 p1 p1b p1e p1eb p1d p1db p2 p2b
 
 xcore vdd vss inp inn otap otan outp outn gain3 gain2 gain1 gain0 ibias vocm
-+ p1 p1b p1e p1eb p1d p1db p2 p2b finegain_core
++ p1 p1b p1e p1eb p1d p1db p2 p2b vss vss finegain_core
 
 * ----------------------------------------------------------------------
 * DC paths for the nodes that float in the amplify phase

@@ -10,7 +10,7 @@ finegain bias: bias current, vcmtop and start-up
 * the supply ramps over 2 us in the start-up run and is flat otherwise
 Vdd     vdd      0        dc {vdd} pwl(0 0 2u {vdd})
 Ibias   vdd      ibias    5u
-Xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop bias
+Xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop 0 bias
 
 Vota    vdd      vddota   0
 Xota    vddota 0 vcmtop vcmtop outp outn vbp vbpc vbnc vbn vbncm ota

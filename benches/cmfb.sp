@@ -11,9 +11,9 @@ finegain cmfb: common-mode settling from discharged capacitors
 * half unit's middle node gets 10 GOhm to ground for a DC path.
 .subckt stage vdd p1 p1b p2 p2b inp inn vocm outp outn unitsf=72 unitss=102
 Ibias   vdd      ibias    5u
-Xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop bias
+Xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop 0 bias
 Xota    vdd 0 sump sumn outp outn vbp vbpc vbnc vbn vcmfb ota
-Xcmfb   vdd 0 outp outn vocm vbncm vcmfb p1 p1b p2 p2b cmfb
+Xcmfb   vdd 0 outp outn vocm vbncm vcmfb p1 p1b p2 p2b 0 cmfb
 
 XCfp    sump     outp     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m={unitsf} mult={unitsf}
 XCfn    sumn     outn     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m={unitsf} mult={unitsf}

@@ -3,7 +3,7 @@ finegain code_change: codes taken between cycles through the gain register
 * code_change.sp  Whole stage, first samples after a code change
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

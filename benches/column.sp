@@ -3,7 +3,7 @@ finegain column: common mode, gain and offset at codes 0 and 15, short
 * column.sp  Whole stage, short run for many mismatch draws
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

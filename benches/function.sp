@@ -3,7 +3,7 @@ finegain function: gain of codes 0, 5, 10 and 15 from the next stage's held samp
 * function.sp  Whole stage, gain per code and output common mode
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

@@ -3,7 +3,7 @@ finegain linearity: gain of all 16 codes from the next stage's held samples
 * linearity.sp  Whole stage, gain of every code for the line fit
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

@@ -9,7 +9,7 @@ finegain ota: OTA gain, bandwidth and tail headroom
 
 Vdd     vdd      0        {vdd}
 Ibias   vdd      ibias    5u
-Xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop bias
+Xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop 0 bias
 
 * ----------------------------------------------------------------------
 * Open-loop OTA

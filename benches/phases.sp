@@ -27,7 +27,7 @@ Rbit3    codesrc   bit3  1k
 * Blocks under test
 * ----------------------------------------------------------------------
 
-XPHASES  vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe phase_generator
+XPHASES  vdd vss clk vss vss p1 p1b p1e p1eb p1d p1db p2 p2b strobe phase_generator
 
 XDRIVER0 vdd vss bit0 p1 p2 s0 s0b h0 h0b f0 f0b code_driver n=1
 XDRIVER1 vdd vss bit1 p1 p2 s1 s1b h1 h1b f1 f1b code_driver n=2

@@ -3,7 +3,7 @@ finegain power: supply power over four cycles in steady state
 * power.sp  Whole stage, average supply power at 1 MS/s
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

@@ -3,7 +3,7 @@ finegain settling: full-scale step at code 15 against a 5 us amplify phase
 * settling.sp  Whole stage, settling at the end of the amplify phase
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

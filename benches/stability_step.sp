@@ -3,7 +3,7 @@ finegain stability_step: overshoot of a small step in the amplify phase
 * stability_step.sp  Whole stage, small-step overshoot at code 15
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

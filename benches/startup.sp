@@ -3,7 +3,7 @@ finegain startup: output common mode after a supply ramp from 0 V
 * startup.sp  Whole stage, start-up from discharged capacitors
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 
 * ----------------------------------------------------------------------
@@ -39,6 +39,8 @@ rg1   gs    gain1 1k
 rg2   gs    gain2 1k
 rg3   gs    gain3 1k
 
+vpd   pd    0     0
+
 * Reset held through the supply ramp, as a power-on reset would
 vreset resets 0   pwl(0 0 10u 0 10.001u {vdd})
 rreset resets reset_n 1k
@@ -46,7 +48,7 @@ rreset resets reset_n 1k
 * ----------------------------------------------------------------------
 * Stage and next stage
 * ----------------------------------------------------------------------
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 reset_n ibias vocm
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 reset_n pd ibias vocm
 + strobe finegain
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 

@@ -3,7 +3,7 @@ finegain supply_step: recovery from a supply step of 1.62 to 1.98 V and back at 
 * supply_step.sp  Whole stage, supply step up and down at code 15
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

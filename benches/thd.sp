@@ -3,7 +3,7 @@ finegain thd: coherent sine at code 15, 1 Vpp differential output
 * thd.sp  Whole stage, distortion of the held output samples
 * ======================================================================
 .include ../cells/finegain.spice
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 .include next_stage.spice
 .include whole_stage.spice
 

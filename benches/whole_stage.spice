@@ -9,6 +9,7 @@
 * after its include (supply_step.sp), and 1 Ohm stands for its source
 * and wiring. The bench current is taken from vdd, so it is counted in
 * i(vdd), and it is ideal, so that a supply step leaves it at 5 uA.
+* vbench meters it on its own.
 .param supply_low  = {vdd}
 .param supply_high = {vdd}
 .param supply_up   = 1
@@ -20,7 +21,8 @@ vdd      supply  0       pwl(0 {supply_low} {supply_up} {supply_low}
 + {supply_down + supply_edge} {supply_low})
 rsupply  supply  vdd     1
 vss      vss     0       0
-ibias    vdd     ibias   5u
+vbench   vdd     bench   0
+ibias    bench   ibias   5u
 vvocm    vocms   0       0.9
 rvocm    vocms   vocm    500
 
@@ -33,10 +35,18 @@ vrelease release 0       pwl(0 0 100n 0 101n 1)
 breset   resets  0       v = v(release)*v(supply)
 rreset   resets  reset_n 1k
 
+* Power-down, low unless a deck sets pd_high = 1 after its include. It
+* then falls at pd_fall.
+.param pd_high = 0
+.param pd_fall = 1
+vpdstep  pdstep  0       pwl(0 {pd_high} {pd_fall} {pd_high} {pd_fall + 1n} 0)
+bpd      pds     0       v = v(pdstep)*v(supply)
+rpd      pds     pd      1k
+
 * ----------------------------------------------------------------------
 * Stage
 * ----------------------------------------------------------------------
-xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 reset_n ibias vocm
+xdut  vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0 reset_n pd ibias vocm
 + strobe finegain
 
 * ----------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * bias.spice  Wide-swing cascode biases and summing-node reference
 * ======================================================================
 
-.subckt bias vdd vss ibias vbp vbpc vbnc vbn vbncm vcmtop
+.subckt bias vdd vss ibias vbp vbpc vbnc vbn vbncm vcmtop standby
 
 * ----------------------------------------------------------------------
 * NMOS reference
@@ -56,6 +56,22 @@ XN7  ntri   vbnc   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=9           
 * current then lifts ibias, and this device pulls vbp down. Its source
 * at vcmtop holds it below threshold in normal operation.
 XN8  vbp    ibias  vcmtop vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4              ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+
+* In standby the bench current is led to vss, which takes vbn, vbncm and
+* the NMOS reference to about 30 mV, and vbp is pulled to vdd, which
+* turns off every PMOS branch here and in the OTA. vcmtop then falls
+* through its resistor. The start-up device has its gate on the clamped
+* ibias, so it cannot fight the pull-up on vbp.
+* L = 0.5 um keeps the clamp's leakage from the bench current in normal
+* operation under 1 pA at ff_hot, and leaves 25 mV on ibias in standby.
+XN9  ibias  standby vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5            ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP9  vbp    awake   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15           ad=0.29   as=0.29   pd=2.58 ps=2.58
+XN10 awake  standby vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15           ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP10 awake  standby vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15           ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------
 * Summing-node reference

@@ -6,34 +6,44 @@
 * the phases static and break the loop between the amplifier's outputs
 * (otap, otan) and the output nets. finegain joins them.
 *
-* gain_register takes the code as p1 rises, after the next stage has held
+* stage_control holds the gain register and the power-down synchronizer.
+* The register takes the code as p1 rises, after the next stage has held
 * its sample, so a code that changes while clk is low never reaches the
-* amplify phase in progress. Its netlist is in gain_register.spice, which
-* every deck includes beside this file.
+* amplify phase in progress. pd is taken on falling clk edges, and the
+* phases, bias and holds act only on the edges that the synchronizer
+* allows. Its netlist is in stage_control.spice, which every deck
+* includes beside this file.
 .subckt finegain vdd vss inp inn outp outn clk gain3 gain2 gain1 gain0
-+ reset_n ibias vocm strobe
-xphase    vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe      phase_generator
-xregister vdd vss p1 reset_n gain3 gain2 gain1 gain0
-+ code3 code2 code1 code0 gain_register
++ reset_n pd ibias vocm strobe
+xphase    vdd vss clk park_sample park_amplify p1 p1b p1e p1eb p1d p1db p2 p2b strobe
++ phase_generator
+xcontrol  vdd vss clk p1 reset_n pd gain3 gain2 gain1 gain0 code3 code2 code1 code0
++ park_sample park_amplify standby hold stage_control
 xcore     vdd vss inp inn outp outn outp outn code3 code2 code1 code0 ibias vocm
-+ p1 p1b p1e p1eb p1d p1db p2 p2b finegain_core
++ p1 p1b p1e p1eb p1d p1db p2 p2b standby hold finegain_core
 
 * register to the code drivers
 cw_code3  code3  vss   5f
 cw_code2  code2  vss   5f
 cw_code1  code1  vss   5f
 cw_code0  code0  vss   5f
+
+* control to the phase generator, bias and common-mode feedback
+cw_park_sample  park_sample  vss  5f
+cw_park_amplify park_amplify vss  5f
+cw_standby      standby      vss 10f
+cw_hold         hold         vss 10f
 .ends finegain
 
 .subckt finegain_core vdd vss inp inn otap otan outp outn gain3 gain2 gain1 gain0
-+ ibias vocm p1 p1b p1e p1eb p1d p1db p2 p2b
++ ibias vocm p1 p1b p1e p1eb p1d p1db p2 p2b standby hold
 
 * ----------------------------------------------------------------------
 * Bias, amplifier and common-mode feedback
 * ----------------------------------------------------------------------
-xbias  vdd vss ibias vbp vbpc vbnc vbn vbncm vcmtop                bias
+xbias  vdd vss ibias vbp vbpc vbnc vbn vbncm vcmtop standby        bias
 xota   vdd vss sump sumn otap otan vbp vbpc vbnc vbn vcmfb         ota
-xcmfb  vdd vss outp outn vocm vbncm vcmfb p1 p1b p2 p2b            cmfb
+xcmfb  vdd vss outp outn vocm vbncm vcmfb p1 p1b p2 p2b hold       cmfb
 
 * ----------------------------------------------------------------------
 * Code drivers

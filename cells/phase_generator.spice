@@ -2,7 +2,7 @@
 * phase_generator.spice  Non-overlapping sample and amplify phases
 * ======================================================================
 
-.subckt phase_generator vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe
+.subckt phase_generator vdd vss clk park_sample park_amplify p1 p1b p1e p1eb p1d p1db p2 p2b strobe
 
 * ----------------------------------------------------------------------
 * Clock input
@@ -20,14 +20,24 @@ XMP2     clock               clock_bar           vdd                 vdd  sky130
 * Each request waits for the other phase as seen on its driven line.
 * A slow edge on a heavily loaded line then widens the gap instead
 * of closing it.
-XMP3     request1_mid        clock_bar           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+*
+* park_sample and park_amplify hold a request low in power-down. Each
+* changes only while its own request is held low by the clock, so a
+* phase is never cut short. Their series PMOS are three times wider
+* than the clock's, because they stay on in normal operation and slow
+* the rise of the request.
+XMP50    request1_top        park_sample         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMP3     request1_mid        clock_bar           request1_top        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP4     request1            return2             request1_mid        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMN3     request1            clock_bar           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMN4     request1            return2             vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
-XMP5     request2_mid        clock               vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMN50    request1            park_sample         vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMP51    request2_top        park_amplify        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMP5     request2_mid        clock               request2_top        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP6     request2            return1             request2_mid        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMN5     request2            clock               vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMN6     request2            return1             vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
+XMN51    request2            park_amplify        vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 
 * Return delays, eight stages of L = 1 um, about 0.45 ns a stage at ff_hot
 * and 0.3 ns at ff, -20 C and 1.98 V, where six stages left 1.96 ns of gap.

@@ -17,7 +17,7 @@ vss   vss   0     0
 
 vclk  clks  0     pulse({vdd} 0 600n 1n 1n 399n 1u)
 rclk  clks  clk   50
-xphase vdd vss clk p1 p1b p1e p1eb p1d p1db p2 p2b strobe phase_generator
+xphase vdd vss clk vss vss p1 p1b p1e p1eb p1d p1db p2 p2b strobe phase_generator
 
 * estimated wire loads of the stage's top level
 cw_p1   p1   vss 15f

@@ -9,7 +9,7 @@ finegain model ota: transfer curve, transconductance, slew current, capacitances
 
 vdd     vdd      0        {vdd}
 ibias   vdd      ibias    5u
-xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop bias
+xbias   vdd 0 ibias vbp vbpc vbnc vbn vbncm vcmtop 0 bias
 
 * ----------------------------------------------------------------------
 * Transfer curve and output capacitance
