@@ -26,6 +26,7 @@ class Cycle:
     output:      float
     common_mode: float
     code:        int
+    read_time:   float
 
     @property
     def amplify_time(self):
@@ -99,4 +100,5 @@ def find_cycles(record, read_hold=True):
 
     return [Cycle(*values) for values in zip(sample_time.tolist(), end_time.tolist(),
                                              inputs.tolist(), outputs.tolist(),
-                                             common.tolist(), codes.tolist())]
+                                             common.tolist(), codes.tolist(),
+                                             read_time.tolist())]

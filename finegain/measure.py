@@ -1,5 +1,5 @@
 # ======================================================================
-# measure.py  Gain, settling, THD, start-up and supply-step figures
+# measure.py  Gain, settling, THD, start-up, supply and wake-up figures
 # ======================================================================
 
 import math
@@ -7,7 +7,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from .cycles import crossings
+from .cycles import clock_level, crossings
 
 # ----------------------------------------------------------------------
 # Targets and limits of the method
@@ -34,6 +34,8 @@ STEP_START       = 0.1         # of the supply step, where it begins
 COMMON_MODE_LIMIT = 30e-3      # V
 GAIN_LIMIT       = 0.1         # dB
 RECOVERED_TAIL   = 2           # samples within both bounds at the end of a window
+WAKE_CODE        = 15
+WAKE_TAIL        = 2           # samples within both bounds after the counted one
 
 
 class MeasurementError(ValueError):
@@ -382,20 +384,32 @@ def supply_steps(record):
     return starts
 
 
-def recovery(samples):
-    """Number of the last sample that misses a bound, and the worst errors."""
-    last_miss, common_mv, error_db = 0, 0.0, 0.0
-    for number, (previous, cycle) in enumerate(zip(samples, samples[1:]), start=1):
-        gain = pair_gain(STEP_CODE, previous, cycle)
+def pair_errors(samples, code):
+    """Common-mode error (V) and gain error (dB) of every sample after the first."""
+    errors = []
+    for previous, cycle in zip(samples, samples[1:]):
+        gain = pair_gain(code, previous, cycle)
         if gain <= 0:
             raise MeasurementError(f"the pair read at {cycle.sample_time * 1e6:.3f} us has a "
                                    f"gain of the wrong sign")
-        gain_db = abs(20 * math.log10(gain / ideal_gain(STEP_CODE)))
-        common = abs(cycle.common_mode - COMMON_MODE)
-        if common > COMMON_MODE_LIMIT or gain_db > GAIN_LIMIT:
-            last_miss = number
-        common_mv, error_db = max(common_mv, common * 1e3), max(error_db, gain_db)
-    return last_miss, common_mv, error_db
+        errors.append((abs(cycle.common_mode - COMMON_MODE),
+                       abs(20 * math.log10(gain / ideal_gain(code)))))
+    return errors
+
+
+def last_miss(errors):
+    """Number of the last pair that misses a bound, counted from 1, or 0."""
+    misses = [number for number, (common, error_db) in enumerate(errors, start=1)
+              if common > COMMON_MODE_LIMIT or error_db > GAIN_LIMIT]
+    return misses[-1] if misses else 0
+
+
+def recovery(samples):
+    """Number of the last sample that misses a bound, and the worst errors."""
+    errors = pair_errors(samples, STEP_CODE)
+    common_mv = max((common * 1e3 for common, _ in errors), default=0.0)
+    error_db = max((error_db for _, error_db in errors), default=0.0)
+    return last_miss(errors), common_mv, error_db
 
 
 def supply_step_figures(record, cycles):
@@ -428,3 +442,62 @@ def supply_step_figures(record, cycles):
             ("recovery_up_cycles", up[0]), ("recovery_down_cycles", down[0]),
             ("vocm_error_up_mv", up[1]), ("vocm_error_down_mv", down[1]),
             ("gain_error_up_db", up[2]), ("gain_error_down_db", down[2])]
+
+
+# ----------------------------------------------------------------------
+# Wake-up from power-down
+# ----------------------------------------------------------------------
+# Sample 1 is the first output read after pd falls. It has no gain of its
+# own, because its pair would hold a sample read in power-down, so it
+# always counts as a miss. The count is in rising clock edges from the
+# fall of pd to the edge that ends the counted sample's amplify phase.
+
+def power_down_fall(record):
+    high = float(np.max(record["pd"]))
+    if high <= 0:
+        raise MeasurementError("pd is never high")
+    falls = crossings(record.time, record["pd"], 0.5 * high, rising=False)
+    if len(falls) != 1:
+        raise MeasurementError(f"pd falls {len(falls)} times in the record, not once")
+    return float(falls[0])
+
+
+def wake_up_figures(record, cycles):
+    fall = power_down_fall(record)
+    if "vdd" in record and ramp_end(record) > fall:
+        raise MeasurementError(f"the supply is still ramping when pd falls at "
+                               f"{fall * 1e6:.3f} us")
+    edges = crossings(record.time, record["clk"], clock_level(record), rising=True)
+    if not np.any(edges <= fall):
+        raise MeasurementError(f"the clock has no rising edge before pd falls at "
+                               f"{fall * 1e6:.3f} us")
+
+    # Samples read after the fall
+    samples = [cycle for cycle in cycles if cycle.read_time > fall]
+    if any(cycle.code != WAKE_CODE for cycle in samples):
+        raise MeasurementError(f"a sample after pd falls is not at code {WAKE_CODE}")
+    if any(abs(cycle.input) < WARM_UP_INPUT for cycle in samples):
+        raise MeasurementError("a sample after pd falls has no input")
+    errors = pair_errors(samples, WAKE_CODE)
+
+    # Counted sample and the settled ones after it
+    counted = last_miss(errors) + 1
+    if len(samples) - counted - 1 < WAKE_TAIL:
+        raise MeasurementError(f"the stage does not stay within {COMMON_MODE_LIMIT * 1e3:g} mV "
+                               f"and {GAIN_LIMIT:g} dB for {WAKE_TAIL} samples after the "
+                               f"counted one in the record's {len(samples)} samples after "
+                               f"pd falls")
+    common, error_db = errors[counted - 1]
+    cycles_to_wake = int(np.count_nonzero((edges > fall) & (edges <= samples[counted].end_time)))
+    clock_ns = (fall - float(edges[edges <= fall][-1])) * 1e9
+
+    figures = [("wake_up_cycles", cycles_to_wake),
+               ("vocm_error_mv", common * 1e3),
+               ("gain_error_db", error_db),
+               ("pd_fall_us", fall * 1e6),
+               ("pd_clock_ns", clock_ns),
+               ("sample_01_mv", abs(samples[0].common_mode - COMMON_MODE) * 1e3)]
+    for number, (common, error_db) in enumerate(errors, start=2):
+        figures += [(f"sample_{number:02d}_mv", common * 1e3),
+                    (f"sample_{number:02d}_db", error_db)]
+    return figures

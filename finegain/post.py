@@ -33,9 +33,15 @@ COLUMNS = {
     "thd":         BASE + INPUTS + OUTPUTS,
     "startup":     BASE + OUTPUTS + ("vdd",),
     "supply_step": BASE + INPUTS + BITS + OUTPUTS + ("vdd",),
+    "wake_up":     BASE + INPUTS + BITS + OUTPUTS + ("pd",),
 }
 
-DECIMALS = {"db": 5, "dbc": 3, "mv": 3, "pct": 5, "vpp": 5, "us": 4, "cycles": 0}
+# Optional columns, checked when present
+OPTIONAL = {
+    "wake_up":     ("vdd", "holdp", "holdn"),
+}
+
+DECIMALS = {"db": 5, "dbc": 3, "mv": 3, "pct": 5, "vpp": 5, "us": 4, "ns": 3, "cycles": 0}
 
 
 class Parser(argparse.ArgumentParser):
@@ -80,6 +86,8 @@ def figures_for(bench, record, options):
         return figures
     if bench == "supply_step":
         return measure.supply_step_figures(record, cycles)
+    if bench == "wake_up":
+        return measure.wake_up_figures(record, cycles)
     return measure.startup_figures(record, cycles)
 
 
@@ -107,7 +115,7 @@ def main(argv=None):
         with warnings.catch_warnings(), np.errstate(divide="raise", invalid="raise",
                                                      over="raise", under="ignore"):
             warnings.simplefilter("error")
-            record = read_record(path, COLUMNS[options.bench])
+            record = read_record(path, COLUMNS[options.bench], OPTIONAL.get(options.bench, ()))
             figures = figures_for(options.bench, record, options)
             if not all(np.isfinite(value) for _, value in figures):
                 raise MeasurementError("a figure is not a finite number")

@@ -35,7 +35,7 @@ class Record:
         return np.interp(times, self.time, self.columns[name])
 
 
-def read_record(path, required=()):
+def read_record(path, required=(), optional=()):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"record {path} does not exist")
@@ -77,7 +77,8 @@ def read_record(path, required=()):
     columns = {name: table[:, index] for index, name in enumerate(names)}
 
     # Values
-    for name in ["time", *required]:
+    present = [name for name in optional if name in columns]
+    for name in ["time", *required, *present]:
         bad = np.flatnonzero(~np.isfinite(columns[name]))
         if bad.size:
             raise RecordError(f"record {path} holds a value that is not finite in column "

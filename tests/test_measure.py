@@ -1,19 +1,23 @@
 # ======================================================================
-# test_measure.py  Gain, line, settling, THD and start-up arithmetic
+# test_measure.py  Gain, line, settling, THD, recovery and wake-up arithmetic
 # ======================================================================
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from finegain.cycles import Cycle
+from finegain.cycles import Cycle, crossings
 from finegain.measure import (MeasurementError, folded_bin, gain_per_code, ideal_gain,
-                              ideal_table, line_fit, recovery, settling_figures, thd_figures)
+                              ideal_table, line_fit, recovery, settling_figures, thd_figures,
+                              wake_up_figures)
+from finegain.records import Record
 
 
 def cycle(input, output, code, start=0.0, amplify=400e-9, common=0.9):
-    return Cycle(start + 600e-9, start + 600e-9 + amplify, input, output, common, code)
+    end = start + 600e-9 + amplify
+    return Cycle(start + 600e-9, end, input, output, common, code, end - 2e-9)
 
 
 # ----------------------------------------------------------------------
@@ -120,6 +124,88 @@ def test_recovery_refuses_an_inverted_pair():
     samples = alternating([1.0, -1.0, 1.0], [0.9] * 3)
     with pytest.raises(MeasurementError, match="wrong sign"):
         recovery(samples)
+
+
+# ----------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------
+# Cycle n samples at n + 0.6 us and ends at n + 1 us. Cycles 0 to 2 rest in
+# power-down, cycle 5 misses the common mode and the pair of cycles 5 and 6
+# is the last to miss the gain, so cycle 7 is counted. Every cycle n but
+# cycle 5 has its common mode n mV below 0.9 V.
+
+WAKE_SCALES = (0.0, 0.0, 0.0, 0.5, 0.8, 0.95, 1.0, 1.002, 1.0, 1.0)
+
+
+def wake_up(fall, hold=False, count=len(WAKE_SCALES)):
+    starts = np.arange(len(WAKE_SCALES) + 1) * 1e-6
+    knots = np.column_stack([starts, starts + 1e-9, starts + 600e-9, starts + 601e-9])
+    levels = np.tile([0.0, 1.8, 1.8, 0.0], len(starts))
+    time = np.union1d(knots.ravel(), [fall - 0.5e-9, fall + 0.5e-9, starts[-1] + 50e-9])
+    clock = np.interp(time, knots.ravel(), levels)
+    power_down = np.interp(time, [fall - 0.5e-9, fall + 0.5e-9], [1.8, 0.0])
+    record = Record("wake_up", {"time": time, "clk": clock, "pd": power_down})
+
+    edges = crossings(time, clock, 0.9, rising=True)
+    cycles = []
+    for number, (scale, end) in enumerate(zip(WAKE_SCALES[:count], edges[1:])):
+        sign = (-1) ** number
+        common = 0.95 if number == 5 else 0.9 - number * 1e-3
+        read = end + 20e-9 if hold else end - 2e-9
+        cycles.append(Cycle(end - 400e-9, end, sign * 0.4 / ideal_gain(15),
+                            sign * 0.4 * scale + 0.003, common, 15, read))
+    return record, cycles
+
+
+@pytest.mark.parametrize("fall, hold, count, clock_ns, first", [
+    (2.3e-6, False, 6, 299.5, 2),
+    (3.3e-6, False, 5, 299.5, 3),
+    (3.8e-6, False, 5, 799.5, 3),
+    (3.9995e-6, False, 5, 999.0, 4),
+    (3.01e-6, True, 5, 9.5, 2),
+])
+def test_wake_up_counts_clock_edges_from_the_fall(fall, hold, count, clock_ns, first):
+    # Between the read of cycle 3 and its closing edge, cycle 3 is no sample
+    # but its edge counts. The held sample of cycle 2 is read 20 ns after its
+    # edge, so a fall 10 ns after that edge leaves it a sample.
+    figures = dict(wake_up_figures(*wake_up(fall, hold)))
+    assert figures["wake_up_cycles"] == count
+    assert figures["pd_fall_us"] == pytest.approx(fall * 1e6, abs=1e-9)
+    assert figures["pd_clock_ns"] == pytest.approx(clock_ns, abs=1e-6)
+    assert figures["vocm_error_mv"] == pytest.approx(7.0)
+    assert figures["gain_error_db"] == pytest.approx(20 * math.log10(1.001))
+    assert figures["sample_01_mv"] == pytest.approx(first)
+    assert "sample_01_db" not in figures
+    assert figures[f"sample_{6 - first:02d}_mv"] == pytest.approx(50.0)
+    assert f"sample_{10 - first:02d}_db" in figures and f"sample_{11 - first:02d}_mv" not in figures
+
+
+def test_wake_up_needs_two_settled_samples_after_the_counted_one():
+    record, cycles = wake_up(3.3e-6, count=9)
+    with pytest.raises(MeasurementError, match="does not stay within 30 mV and 0.1 dB"):
+        wake_up_figures(record, cycles)
+
+
+def test_wake_up_refuses_a_pair_of_one_sign():
+    record, cycles = wake_up(3.3e-6)
+    cycles[8] = replace(cycles[8], input=-cycles[8].input, output=-cycles[8].output)
+    with pytest.raises(MeasurementError, match="positive and a negative"):
+        wake_up_figures(record, cycles)
+
+
+def test_wake_up_refuses_an_inverted_stage():
+    record, cycles = wake_up(3.3e-6)
+    cycles = [replace(cycle, output=-cycle.output) for cycle in cycles]
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        wake_up_figures(record, cycles)
+
+
+@pytest.mark.parametrize("code", [14, -1])
+def test_wake_up_refuses_another_code(code):
+    record, cycles = wake_up(3.3e-6)
+    cycles[9] = replace(cycles[9], code=code)
+    with pytest.raises(MeasurementError, match="not at code 15"):
+        wake_up_figures(record, cycles)
 
 
 # ----------------------------------------------------------------------

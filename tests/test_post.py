@@ -161,6 +161,56 @@ def test_supply_step_counts_to_the_last_miss(capsys):
 
 
 # ----------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, count, common_mv, gain, samples", [
+    # Gain misses up to sample 4, common mode up to sample 3
+    ("wake_up.txt", 5, 10.0, 0.995, 7),
+    # Common mode misses up to sample 5, gain up to sample 3
+    ("wake_up_common.txt", 6, 12.0, 1.002, 8),
+])
+def test_wake_up_counts_to_the_last_miss(capsys, case, count, common_mv, gain, samples):
+    result = figures(capsys, "wake_up", case)
+    assert result["wake_up_cycles"] == count
+    assert result["vocm_error_mv"] == pytest.approx(common_mv, abs=2e-3)
+    assert result["gain_error_db"] == pytest.approx(abs(db(gain)), abs=2e-5)
+    assert result["pd_fall_us"] == pytest.approx(3.3005, abs=1e-4)
+    assert result["pd_clock_ns"] == pytest.approx(300.0, abs=2e-3)
+    assert result[f"sample_{count:02d}_mv"] == result["vocm_error_mv"]
+    assert result[f"sample_{count:02d}_db"] == result["gain_error_db"]
+    assert f"sample_{samples:02d}_db" in result and f"sample_{samples + 1:02d}_mv" not in result
+    assert "sample_01_db" not in result
+    assert len(result) == 5 + 2 * samples - 1
+
+
+def test_wake_up_samples_of_the_gain_case(capsys):
+    # The first pair holds the output scales 0.5 and 0.8
+    result = figures(capsys, "wake_up", "wake_up.txt")
+    assert result["sample_01_mv"] == pytest.approx(120.0, abs=2e-3)
+    assert result["sample_02_db"] == pytest.approx(-db(0.65), abs=2e-5)
+    assert result["sample_04_mv"] == pytest.approx(15.0, abs=2e-3)
+    assert result["sample_04_db"] == pytest.approx(-db(0.97), abs=2e-5)
+
+
+def test_wake_up_counts_clock_edges_not_samples(capsys):
+    # pd falls after cycle 3 is read but before its closing edge, which
+    # counts. The samples are those of wake_up.txt one cycle later.
+    early = figures(capsys, "wake_up", "wake_up.txt")
+    late = figures(capsys, "wake_up", "wake_up_late.txt")
+    assert late["wake_up_cycles"] == early["wake_up_cycles"] + 1 == 6
+    assert late["pd_fall_us"] == pytest.approx(3.9995, abs=1e-4)
+    assert late["pd_clock_ns"] == pytest.approx(999.0, abs=2e-3)
+    samples = {name: value for name, value in early.items() if name.startswith("sample_")}
+    assert {name: late[name] for name in samples} == samples
+
+
+def test_wake_up_after_a_supply_ramp(capsys):
+    assert figures(capsys, "wake_up", "wake_up_ramp.txt") == figures(capsys, "wake_up",
+                                                                     "wake_up.txt")
+
+
+# ----------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------
 
@@ -186,6 +236,15 @@ def test_supply_step_counts_to_the_last_miss(capsys):
     ("supply_step", "supply_step_late.txt", "not back within 30 mV and 0.1 dB"),
     ("supply_step", "startup.txt", "1 times up and 0 times down"),
     ("supply_step", "function_truncated.txt", "truncated"),
+    ("wake_up", "function.txt", "lacks column pd"),
+    ("wake_up", "wake_up_no_pd.txt", "lacks column pd"),
+    ("wake_up", "wake_up_truncated.txt", "truncated"),
+    ("wake_up", "wake_up_garbled.txt", "garbled at line 41"),
+    ("wake_up", "wake_up_vdd_nan.txt", "not finite in column vdd"),
+    ("wake_up", "wake_up_no_fall.txt", "pd falls 0 times"),
+    ("wake_up", "wake_up_twice.txt", "pd falls 2 times"),
+    ("wake_up", "wake_up_unsettled.txt", "does not stay within 30 mV and 0.1 dB"),
+    ("wake_up", "wake_up_ramping.txt", "still ramping"),
 ])
 def test_failures_print_no_figure(capsys, bench, case, words):
     status, out, err = run(capsys, bench, "--record", CASES / case)

@@ -54,6 +54,11 @@ def test_nan_in_an_unused_column_is_ignored():
     assert read_record(CASES / "spare_nan.txt", ("time", "clk"))["clk"][1] == 1.8
 
 
+def test_nan_in_an_optional_column_fails():
+    with pytest.raises(RecordError, match="not finite in column spare at line 2"):
+        read_record(CASES / "spare_nan.txt", ("time", "clk"), ("spare", "vdd"))
+
+
 # ----------------------------------------------------------------------
 # Cycles
 # ----------------------------------------------------------------------

@@ -29,6 +29,18 @@ the format of ngspice's wrdata, which has no comment line.
     supply_step.txt          supply up and down at code 15, known misses after each step
     supply_step_late.txt     the same with a miss too near the end of the record
     supply_flat.txt          the same cycles with a supply that never steps
+    wake_up.txt              wake-up at code 15, pd falling while clk is high, gain missing last
+    wake_up_common.txt       the same with the common mode missing last
+    wake_up_late.txt         wake_up.txt's samples, pd falling between a read and its closing edge
+    wake_up_unsettled.txt    a miss with one sample left after the counted one
+    wake_up_ramp.txt         wake_up.txt after a supply ramp from 0 V
+    wake_up_ramping.txt      pd falling while the supply still ramps
+    wake_up_vdd_nan.txt      wake_up_ramp.txt with a NaN in vdd
+    wake_up_no_fall.txt      pd that never falls
+    wake_up_twice.txt        pd that falls, rises and falls again
+    wake_up_truncated.txt    wake_up.txt cut inside its last row
+    wake_up_garbled.txt      wake_up.txt with a value that is not a number
+    wake_up_no_pd.txt        wake_up.txt without the pd column
     back_in_time.txt         time that steps back at line 4
     short_row.txt            a row with one field at line 3
     column_twice.txt         a column name given twice
@@ -83,7 +95,7 @@ def pair_steps(code, gain, inputs, offset, common=(CM, CM)):
 # ----------------------------------------------------------------------
 
 def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=False,
-          times=()):
+          times=(), power_down=None):
     """Return (names, table) for the steps, one clock cycle each."""
     knots = {name: [] for name in ("clk", "vip", "vin", "g3", "g2", "g1", "g0", "outp", "outn")}
     if hold_scale is not None:
@@ -148,6 +160,8 @@ def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=
         columns["vip"], columns["vin"] = CM + wave / 2, CM - wave / 2
     if supply is not None:
         columns["vdd"] = supply(grid)
+    if power_down is not None:
+        columns["pd"] = power_down(grid)
     if extra:
         columns["vcmfb"] = 0.75 + 0.01 * np.sin(grid / 3e-6)
     return ["time", *columns], np.column_stack([grid, *columns.values()])
@@ -378,6 +392,72 @@ def supply_step_record(late=False, flat=False):
 
 
 # ----------------------------------------------------------------------
+# Wake-up from power-down
+# ----------------------------------------------------------------------
+# The stage rests at the common mode with no output until pd falls. Sample
+# n is the n-th output read after the fall, and WAKE_SAMPLES gives its
+# common mode and the scale of its output against the settled 0.4 V. Its
+# pair with sample n - 1 reads the mean of the two scales as gain.
+
+WAKE_OUTPUT   = 0.4        # V, differential
+WAKE_OFFSET   = 0.003
+WAKE_SLEEP    = 3          # cycles in power-down
+WAKE_FALL     = 3.3e-6     # 300 ns into the sampling phase of cycle 3
+WAKE_LATE     = 3.999e-6   # after cycle 3 is read, before its closing edge
+WAKE_AGAIN    = (5.3e-6, 6.3e-6)
+WAKE_TAU      = 0.3e-6     # supply ramp, settled before the fall
+WAKE_SLOW_TAU = 1.0e-6     # supply ramp, still moving at the fall
+
+WAKE_SAMPLES = {
+    # Common mode misses up to sample 3, gain up to sample 4
+    "gain":      {"common": (0.78, 0.84, 0.865, 0.885, 0.91, 0.905, 0.9),
+                  "scale":  (0.5, 0.8, 0.95, 0.99, 1.0, 1.0, 1.0)},
+    # Common mode misses up to sample 5, gain up to sample 3
+    "common":    {"common": (1.05, 0.99, 0.95, 0.94, 0.932, 0.912, 0.904, 0.9),
+                  "scale":  (0.6, 0.9, 0.99, 1.0, 1.0, 1.004, 1.0, 1.0)},
+    # Sample 5 misses, and the record ends one sample after the next
+    "unsettled": {"common": (0.78, 0.84, 0.865, 0.885, 0.935, 0.905, 0.9),
+                  "scale":  (0.5, 0.8, 0.95, 0.99, 1.0, 1.0, 1.0)},
+}
+
+
+def wake_up_record(samples="gain", sleep=WAKE_SLEEP, fall=WAKE_FALL, again=None, tau=None,
+                   sleeping=False):
+    gain = ideal_gain(15)
+    table = WAKE_SAMPLES[samples]
+    steps = []
+    for number in range(sleep + len(table["scale"])):
+        sign = 1 if number % 2 == 0 else -1
+        value = sign * WAKE_OUTPUT / gain
+        if number < sleep:
+            steps.append(Step(value, 15, 0.0))
+            continue
+        scale = table["scale"][number - sleep]
+        steps.append(Step(value, 15, sign * WAKE_OUTPUT * scale + WAKE_OFFSET,
+                          table["common"][number - sleep]))
+
+    # pd follows the supply while it is high
+    knots = [(0.0, 1.0)]
+    if not sleeping:
+        knots += [(fall, 1.0), (fall + EDGE, 0.0)]
+    if again is not None:
+        knots += [(again[0], 0.0), (again[0] + EDGE, 1.0), (again[1], 1.0),
+                  (again[1] + EDGE, 0.0)]
+    times, fractions = zip(*knots)
+
+    def supply(time):
+        if tau is None:
+            return np.full(len(time), VDD)
+        return VDD * (1 - np.exp(-time / tau))
+
+    def power_down(time):
+        return supply(time) * np.interp(time, times, fractions)
+
+    return build(steps, supply=None if tau is None else supply, times=times,
+                 power_down=power_down)
+
+
+# ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
 
@@ -430,6 +510,30 @@ def cases():
     yield "supply_step.txt", render(*supply_step_record())
     yield "supply_step_late.txt", render(*supply_step_record(late=True))
     yield "supply_flat.txt", render(*supply_step_record(flat=True))
+    # Damaged copies of the wake-up record
+    wake_up = render(*wake_up_record())
+    garbled = wake_up.split("\n")
+    fields = garbled[40].split()
+    fields[8] = fields[8].replace("e", "x")
+    garbled[40] = "  ".join(fields)
+    ramp = render(*wake_up_record(tau=WAKE_TAU)).split("\n")
+    fields = ramp[2].split()
+    fields[ramp[0].split().index("vdd")] = "nan"
+    ramp[2] = "  ".join(fields)
+    names, table = wake_up_record()
+
+    yield "wake_up.txt", wake_up
+    yield "wake_up_common.txt", render(*wake_up_record("common"))
+    yield "wake_up_late.txt", render(*wake_up_record(sleep=WAKE_SLEEP + 1, fall=WAKE_LATE))
+    yield "wake_up_unsettled.txt", render(*wake_up_record("unsettled"))
+    yield "wake_up_ramp.txt", render(*wake_up_record(tau=WAKE_TAU))
+    yield "wake_up_ramping.txt", render(*wake_up_record(tau=WAKE_SLOW_TAU))
+    yield "wake_up_vdd_nan.txt", "\n".join(ramp)
+    yield "wake_up_no_fall.txt", render(*wake_up_record(sleeping=True))
+    yield "wake_up_twice.txt", render(*wake_up_record(again=WAKE_AGAIN))
+    yield "wake_up_truncated.txt", wake_up[:-20]
+    yield "wake_up_garbled.txt", "\n".join(garbled)
+    yield "wake_up_no_pd.txt", render(names, table, [name for name in names if name != "pd"])
     yield "back_in_time.txt", " time clk\n 0.0 0.0\n 2e-9 1.8\n 1e-9 1.8\n"
     yield "short_row.txt", " time clk\n 0.0 0.0\n 1e-9\n 2e-9 1.8\n"
     yield "column_twice.txt", " time clk clk\n 0.0 0.0 0.0\n 1e-9 1.8 1.8\n"
