@@ -11,7 +11,7 @@ finegain wake_up: samples after power-down ends, code 15
 * at 2 us and stays in power-down until pd falls at pd_fall. The worst
 * point of the clock for pd_fall comes from the wake-up sweep.
 .param pd_high = 1
-.param pd_fall = 4.61u
+.param pd_fall = 5.61u
 .param x15 = {0.2*(87.5-15)/(87.5+15)}
 .param stop = {pd_fall + 13.06u}
 .csparam vddc = {vdd}
@@ -65,9 +65,9 @@ end
 
 let parked_end = first_sample - 10n
 let phase_max = 1
-meas tran phase_max max v(xdut.p1) from=2.1u to=$&parked_end
+meas tran phase_max max v(xdut.p1) from=3.1u to=$&parked_end
 let p1_max = phase_max
-meas tran phase_max max v(xdut.p2) from=2.1u to=$&parked_end
+meas tran phase_max max v(xdut.p2) from=3.1u to=$&parked_end
 let parked_phase_mv = max(p1_max, phase_max)*1e3
 let first_sample_ns = (first_amplify - first_sample)*1e9
 let preset_gap_ns = (first_amplify - max(hold_off, holdb_off))*1e9

@@ -8,8 +8,9 @@
 * The supply holds {vdd} unless a deck sets these levels and times
 * after its include (supply_step.sp), and 1 Ohm stands for its source
 * and wiring. The bench current is taken from vdd, so it is counted in
-* i(vdd), and it is ideal, so that a supply step leaves it at 5 uA.
-* vbench meters it on its own.
+* i(vdd), and vbench meters it on its own. It holds 5 uA through a supply
+* step, and falls off within about 0.1 V of vdd as a mirror's output
+* would, which limits ibias while the bias network wakes up.
 .param supply_low  = {vdd}
 .param supply_high = {vdd}
 .param supply_up   = 1
@@ -22,7 +23,7 @@ vdd      supply  0       pwl(0 {supply_low} {supply_up} {supply_low}
 rsupply  supply  vdd     1
 vss      vss     0       0
 vbench   vdd     bench   0
-ibias    bench   ibias   5u
+bibias   bench   ibias   i = 5u*tanh(v(bench, ibias)/0.05)
 vvocm    vocms   0       0.9
 rvocm    vocms   vocm    500
 

@@ -8,10 +8,15 @@
 * Clock input
 * ----------------------------------------------------------------------
 
+* Every PMOS that is off in power-down is 0.18 um long and 25% wider than
+* a 0.15 um device of the same drive. At ff_hot a 0.15 um PMOS leaks about
+* 57 nA/um and a 0.18 um one 1.4 nA/um, and the drivers' leakage alone
+* would be eight times the standby limit.
+
 XMN1     clock_bar           clk                 vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
-XMP1     clock_bar           clk                 vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP1     clock_bar           clk                 vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1.25  l=0.18  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 XMN2     clock               clock_bar           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
-XMP2     clock               clock_bar           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP2     clock               clock_bar           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1.25  l=0.18  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 
 * ----------------------------------------------------------------------
 * NOR latch
@@ -26,13 +31,13 @@ XMP2     clock               clock_bar           vdd                 vdd  sky130
 * phase is never cut short. Their series PMOS are three times wider
 * than the clock's, because they stay on in normal operation and slow
 * the rise of the request.
-XMP50    request1_top        park_sample         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMP50    request1_top        park_sample         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=7.5   l=0.18  ad=2.175   as=2.175   pd=15.58  ps=15.58
 XMP3     request1_mid        clock_bar           request1_top        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP4     request1            return2             request1_mid        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMN3     request1            clock_bar           vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMN4     request1            return2             vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMN50    request1            park_sample         vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
-XMP51    request2_top        park_amplify        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMP51    request2_top        park_amplify        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=7.5   l=0.18  ad=2.175   as=2.175   pd=15.58  ps=15.58
 XMP5     request2_mid        clock               request2_top        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP6     request2            return1             request2_mid        vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMN5     request2            clock               vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
@@ -82,7 +87,7 @@ XMP18    return2             return2_7           vdd                 vdd  sky130
 XMN19    request1_bar        request1            vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMP19    request1_bar        request1            vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMN20    p1e                 request1_bar        vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMP20    p1e                 request1_bar        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMP20    p1e                 request1_bar        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.18  ad=0.725   as=0.725   pd=5.58   ps=5.58
 XMN21    p1eb                request1            vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMP21    p1eb                request1            vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
@@ -107,8 +112,8 @@ XMN27    lead6               lead5               vss                 vss  sky130
 XMP27    lead6               lead5               vdd                 vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=1     ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 XMN28    sample_request      request1_bar        sample_request_mid  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMN29    sample_request_mid  lead4               vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMP28    sample_request      request1_bar        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMP29    sample_request      lead4               vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP28    sample_request      request1_bar        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1.25  l=0.18  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+XMP29    sample_request      lead4               vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1.25  l=0.18  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 XMP30    short_request_mid   request1_bar        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP31    short_request       lead6               short_request_mid   vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMN30    short_request       request1_bar        vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -118,9 +123,9 @@ XMN31    short_request       lead6               vss                 vss  sky130
 XMN32    sample_bar          sample_request      vss                 vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
 XMP32    sample_bar          sample_request      vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
 XMN33    p1                  sample_bar          vss                 vss  sky130_fd_pr__nfet_01v8  w=18    l=0.15  ad=5.22    as=5.22    pd=36.58  ps=36.58
-XMP33    p1                  sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=36    l=0.15  ad=10.44   as=10.44   pd=72.58  ps=72.58
+XMP33    p1                  sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=45    l=0.18  ad=13.05   as=13.05   pd=90.58  ps=90.58
 XMN34    sample_true         sample_bar          vss                 vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-XMP34    sample_true         sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMP34    sample_true         sample_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=7.5   l=0.18  ad=2.175   as=2.175   pd=15.58  ps=15.58
 XMN35    p1b                 sample_true         vss                 vss  sky130_fd_pr__nfet_01v8  w=24    l=0.15  ad=6.96    as=6.96    pd=48.58  ps=48.58
 XMP35    p1b                 sample_true         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=48    l=0.15  ad=13.92   as=13.92   pd=96.58  ps=96.58
 
@@ -128,9 +133,9 @@ XMP35    p1b                 sample_true         vdd                 vdd  sky130
 XMN36    short_bar           short_request       vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMP36    short_bar           short_request       vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMN37    p1d                 short_bar           vss                 vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
-XMP37    p1d                 short_bar           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58
+XMP37    p1d                 short_bar           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.18  ad=2.9     as=2.9     pd=20.58  ps=20.58
 XMN38    short_true          short_bar           vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
-XMP38    short_true          short_bar           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+XMP38    short_true          short_bar           vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.18  ad=0.725   as=0.725   pd=5.58   ps=5.58
 XMN39    p1db                short_true          vss                 vss  sky130_fd_pr__nfet_01v8  w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58
 XMP39    p1db                short_true          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58
 
@@ -143,9 +148,9 @@ XMP39    p1db                short_true          vdd                 vdd  sky130
 XMN40    amplify_bar         request2            vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 XMP40    amplify_bar         request2            vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMN41    p2                  amplify_bar         vss                 vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-XMP41    p2                  amplify_bar         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMP41    p2                  amplify_bar         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=7.5   l=0.18  ad=2.175   as=2.175   pd=15.58  ps=15.58
 XMN42    amplify_true        amplify_bar         vss                 vss  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
-XMP42    amplify_true        amplify_bar         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP42    amplify_true        amplify_bar         vdd                 vdd  sky130_fd_pr__pfet_01v8  w=1.25  l=0.18  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 XMN43    p2b                 amplify_true        vss                 vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
 XMP43    p2b                 amplify_true        vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
 
@@ -154,6 +159,6 @@ XMP43    p2b                 amplify_true        vdd                 vdd  sky130
 XMN44    strobe_bar          request2            vss                 vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMP44    strobe_bar          request2            vdd                 vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMN45    strobe              strobe_bar          vss                 vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58
-XMP45    strobe              strobe_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58
+XMP45    strobe              strobe_bar          vdd                 vdd  sky130_fd_pr__pfet_01v8  w=7.5   l=0.18  ad=2.175   as=2.175   pd=15.58  ps=15.58
 
 .ends phase_generator

@@ -384,23 +384,29 @@ def supply_steps(record):
     return starts
 
 
-def pair_errors(samples, code):
-    """Common-mode error (V) and gain error (dB) of every sample after the first."""
+def pair_errors(samples, code, wrong_sign_misses=False):
+    """Common-mode error (V) and gain error (dB) of every sample after the first.
+
+    A pair with a gain of the wrong sign is an error, or with
+    wrong_sign_misses a miss whose gain error is None."""
     errors = []
     for previous, cycle in zip(samples, samples[1:]):
         gain = pair_gain(code, previous, cycle)
+        common = abs(cycle.common_mode - COMMON_MODE)
+        if gain <= 0 and wrong_sign_misses:
+            errors.append((common, None))
+            continue
         if gain <= 0:
             raise MeasurementError(f"the pair read at {cycle.sample_time * 1e6:.3f} us has a "
                                    f"gain of the wrong sign")
-        errors.append((abs(cycle.common_mode - COMMON_MODE),
-                       abs(20 * math.log10(gain / ideal_gain(code)))))
+        errors.append((common, abs(20 * math.log10(gain / ideal_gain(code)))))
     return errors
 
 
 def last_miss(errors):
     """Number of the last pair that misses a bound, counted from 1, or 0."""
     misses = [number for number, (common, error_db) in enumerate(errors, start=1)
-              if common > COMMON_MODE_LIMIT or error_db > GAIN_LIMIT]
+              if common > COMMON_MODE_LIMIT or error_db is None or error_db > GAIN_LIMIT]
     return misses[-1] if misses else 0
 
 
@@ -449,8 +455,11 @@ def supply_step_figures(record, cycles):
 # ----------------------------------------------------------------------
 # Sample 1 is the first output read after pd falls. It has no gain of its
 # own, because its pair would hold a sample read in power-down, so it
-# always counts as a miss. The count is in rising clock edges from the
-# fall of pd to the edge that ends the counted sample's amplify phase.
+# always counts as a miss. The samples read before the stage has left
+# power-down are held outputs near zero, so a pair of the wrong sign
+# after pd falls is a miss and not an error. The count is in rising clock
+# edges from the fall of pd to the edge that ends the counted sample's
+# amplify phase.
 
 def power_down_fall(record):
     high = float(np.max(record["pd"]))
@@ -478,7 +487,7 @@ def wake_up_figures(record, cycles):
         raise MeasurementError(f"a sample after pd falls is not at code {WAKE_CODE}")
     if any(abs(cycle.input) < WARM_UP_INPUT for cycle in samples):
         raise MeasurementError("a sample after pd falls has no input")
-    errors = pair_errors(samples, WAKE_CODE)
+    errors = pair_errors(samples, WAKE_CODE, wrong_sign_misses=True)
 
     # Counted sample and the settled ones after it
     counted = last_miss(errors) + 1
@@ -498,6 +507,7 @@ def wake_up_figures(record, cycles):
                ("pd_clock_ns", clock_ns),
                ("sample_01_mv", abs(samples[0].common_mode - COMMON_MODE) * 1e3)]
     for number, (common, error_db) in enumerate(errors, start=2):
-        figures += [(f"sample_{number:02d}_mv", common * 1e3),
-                    (f"sample_{number:02d}_db", error_db)]
+        figures.append((f"sample_{number:02d}_mv", common * 1e3))
+        if error_db is not None:
+            figures.append((f"sample_{number:02d}_db", error_db))
     return figures
