@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage layout extraction picture plots register logic test pytest signoff mismatch crossings column contributors lock pending clean
+.PHONY: all stage layout extraction picture plots register logic test pytest signoff mismatch crossings column contributors wake_up leakage lock pending clean
 
 all: stage
 
@@ -112,6 +112,17 @@ contributors: extraction
 		--corner tt --samples $(CONTRIBUTOR_SAMPLES)
 	$(PYTHON) -m finegain.column $(foreach block,$(CONTRIBUTOR_BLOCKS) all,build/contributors/$(block)/run/spec/column) \
 		| tee build/contributors.txt
+
+# Wake-up with pd falling at points across one clock period, at every
+# corner, to fix the clock point of the wake_up deck
+wake_up: extraction
+	@mkdir -p build
+	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/wake_up.toml | tee build/wake_up.log
+
+# Standby supply current of each block, with a meter on each block's supply
+leakage: extraction
+	$(PYTHON) sweeps/split_supplies.py build/leakage
+	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/leakage.toml | tee build/leakage.log
 
 lock:
 	$(SIGNOFF) lock

@@ -63,6 +63,8 @@ if first_sample = 0 or first_amplify = 0 or hold_off = 0 or holdb_off = 0
   quit 1
 end
 
+* A runt on p2 as the first sampling phase begins would come before the
+* first full p2, so it shortens first_sample_ns.
 let parked_end = first_sample - 10n
 let phase_max = 1
 meas tran phase_max max v(xdut.p1) from=3.1u to=$&parked_end

@@ -486,3 +486,43 @@ then drew 8 nA from the floating bottom plates at ss_hot, and the
 settling error there rose from 0.0114% to 0.0236% (settling bench). The
 wells are now switched back to vdd in the amplify phase, and settling at
 ss_hot reads 0.0112%.
+
+36 Common mode collapsed after the first wake-up
+================================================
+
+The first wake_up run at tt (pd falling at 4.61 us, the bias released at
+the same falling clock edge as p1) read the first amplified sample with
+its output common mode at 81 mV, and took ten more cycles to come back,
+at the 0.84 a cycle that the plan's review had foreseen for a start from a
+rail. The bias network took 1.4 us to restart. With vbp on vdd and vbnc
+low in power-down, the NMOS reference's cascode was off when the bench
+current returned, so ibias rose to 1.64 V and took vbncm with it, and only
+the start-up device brought vbp down. The preset of the common-mode
+feedback therefore put vcmfb at about 1.0 V, and the sinks overpowered the
+PMOS loads. The synchronizer now releases standby two falling clock edges
+before p1 is released, so the bias has 2.4 us to settle before the preset.
+wake_up then read 7 cycles at every corner with the first pair within
+2.2 mV and 0.01 dB.
+
+37 Standby current of 8.2 uA at ff_hot
+======================================
+
+The first standby run read 0.15 to 0.22 uA at tt, ss_cold and ss_hot and
+8.24 uA at ff_hot. A copy of the stage with a meter on each block's
+supply (make leakage) put 3.1 uA in the phase generator and 4.8 uA in the
+code drivers, and under 0.2 uA in every other block. Each driver whose
+output is low in power-down leaks through its PMOS, and a 0.15 um
+pfet_01v8 leaks 57 nA/um at ff_hot against 1.4 nA/um at 0.18 um. Every
+PMOS that is off in power-down is now 0.18 um long and 25% wider, which
+keeps its drive at ss_cold, and standby reads 0.46 uA at ff_hot. The
+phases bench still meets its rows at every corner.
+
+38 Bench check voided the planted standby fault
+===============================================
+
+The standby deck first quit when the bench current read under 4.9 uA. The
+planted fault that leaves out the bench-current clamp lifts ibias to
+within 0.1 V of vdd, where the bench source loses its compliance, so the
+deck quit at ff_hot and the fault's run gave no figure. The deck now
+prints the bench current, and the fault reads 12.9 uA of standby current
+at ff_hot.

@@ -194,9 +194,30 @@ def test_wake_up_refuses_a_pair_of_one_sign():
 
 
 def test_wake_up_refuses_an_inverted_stage():
+    # Every pair has a gain of the wrong sign, so every sample misses.
     record, cycles = wake_up(3.3e-6)
     cycles = [replace(cycle, output=-cycle.output) for cycle in cycles]
-    with pytest.raises(MeasurementError, match="wrong sign"):
+    with pytest.raises(MeasurementError, match="does not stay within 30 mV and 0.1 dB"):
+        wake_up_figures(record, cycles)
+
+
+def test_wake_up_counts_held_outputs_as_misses():
+    # Cycles 1 and 2 hold the same output, and the pair of cycles 2 and 3
+    # has a gain of the wrong sign. Both pairs miss, and cycle 7 is still
+    # the counted one, seven edges after the fall.
+    record, cycles = wake_up(1.3e-6)
+    cycles[3] = replace(cycles[3], output=-cycles[3].output)
+    figures = dict(wake_up_figures(record, cycles))
+    assert figures["wake_up_cycles"] == 7
+    assert "sample_02_db" not in figures
+    assert "sample_03_db" not in figures
+    assert figures["sample_04_db"] > 1
+
+
+def test_wake_up_wrong_sign_after_the_counted_sample_is_a_miss():
+    record, cycles = wake_up(3.3e-6)
+    cycles[9] = replace(cycles[9], output=-cycles[9].output)
+    with pytest.raises(MeasurementError, match="does not stay within 30 mV and 0.1 dB"):
         wake_up_figures(record, cycles)
 
 
