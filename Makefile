@@ -38,16 +38,18 @@ picture: build/layout/capacitor_array.gds
 plots:
 	$(PYTHON) doc/datasheet_plots.py build/signoff/finegain/spec doc
 
-# Gain register through the OpenROAD flow, and its gate-level netlist for
-# the stage decks
-REGISTER_PORTS := p1 reset_n gain3 gain2 gain1 gain0 code3 code2 code1 code0
+# Stage control logic through the OpenROAD flow, and its gate-level
+# netlist for the stage decks
+REGISTER_PORTS := clk p1 reset_n pd gain3 gain2 gain1 gain0 code3 code2 code1 code0 \
+                  park_sample park_amplify standby hold
+REGISTER_RTL   := logic/gain_register.sv logic/power_down.sv logic/stage_control.sv
 
 register:
 	$(PYTHON) logic/flow/run_flow.py build/flow
-	$(PYTHON) logic/netlist_to_spice.py build/flow/results/sky130hd/gain_register/base/6_final.v \
-		cells/gain_register.spice --ports "$(REGISTER_PORTS)"
+	$(PYTHON) logic/netlist_to_spice.py build/flow/results/sky130hd/stage_control/base/6_final.v \
+		cells/stage_control.spice --ports "$(REGISTER_PORTS)" --rtl $(REGISTER_RTL)
 
-# Icarus benches of the register
+# Icarus benches of the stage control logic
 logic:
 	$(PYTHON) logic/tests/run_benches.py build/logic
 

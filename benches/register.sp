@@ -1,8 +1,8 @@
-finegain register: gain register in kit standard cells, codes taken on p1
+finegain register: stage control in kit standard cells, codes taken on p1 and kept in power-down
 * ======================================================================
-* register.sp  Gain register alone, in transistors
+* register.sp  Stage control logic alone, in transistors
 * ======================================================================
-.include ../cells/gain_register.spice
+.include ../cells/stage_control.spice
 
 Vsupply  vdd     0       {vdd}
 Vground  vss     0       0
@@ -15,11 +15,15 @@ Vground  vss     0       0
 Vclock   clocksrc  0     pulse({vdd} 0 600n 1n 1n 398n 1000n)
 Rclock   clocksrc  clk   50
 
-* Inverter chain that ends in the phase generator's p1 driver and load
+* Chain that ends in the phase generator's p1 driver and load. Its
+* second stage is a NOR with park_sample, which holds p1 low in
+* power-down.
 XMN1     clock_bar    clk          vss  vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMP1     clock_bar    clk          vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMN2     request      clock_bar    vss  vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMP2     request      clock_bar    vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN2P    request      park_sample  vss  vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMP2     request_mid  clock_bar    vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMP2P    request      park_sample  request_mid  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMN3     sample_bar   request      vss  vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XMP3     sample_bar   request      vdd  vdd  sky130_fd_pr__pfet_01v8      w=6    l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XMN4     p1           sample_bar   vss  vss  sky130_fd_pr__nfet_01v8      w=18   l=0.15  ad=5.22   as=5.22   pd=36.58  ps=36.58
@@ -30,15 +34,20 @@ XMLOAD   vss          p1           vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4   
 Cp1      p1           0            15f
 
 * ----------------------------------------------------------------------
-* Reset and gain bits
+* Reset, power-down and gain bits
 * ----------------------------------------------------------------------
 
 Vreset   resetsrc  0     pwl(0 0 100n 0 101n {vdd})
 Rreset   resetsrc  reset_n  1k
 
+* pd is high from 18.3 to 21.3 us, so p1 is parked at the rises at 20,
+* 21 and 22 us
+Vpd      pdsrc     0     pwl(0 0 18300n 0 18301n {vdd} 21300n {vdd} 21301n 0)
+Rpd      pdsrc     pd    1k
+
 * Code 15 stands on the bits during reset. From 800 ns the bits count
 * 0, 1, 2 and on, one step 200 ns after each falling edge of the clock,
-* so the rise at k us takes code k - 1 (mod 16).
+* also in power-down, so the rise at k us takes code k - 1 (mod 16).
 Vgain0   gainsrc0  0     pulse({vdd} 0 800n 1n 1n 999n 2000n)
 Vgain1   gainsrc1  0     pulse({vdd} 0 800n 1n 1n 1999n 4000n)
 Vgain2   gainsrc2  0     pulse({vdd} 0 800n 1n 1n 3999n 8000n)
@@ -49,10 +58,11 @@ Rgain2   gainsrc2  gain2  1k
 Rgain3   gainsrc3  gain3  1k
 
 * ----------------------------------------------------------------------
-* Register and code-driver inputs
+* Stage control, code-driver inputs and analog-side loads
 * ----------------------------------------------------------------------
 
-XREGISTER vdd vss p1 reset_n gain3 gain2 gain1 gain0 code3 code2 code1 code0 gain_register
+XCONTROL vdd vss clk p1 reset_n pd gain3 gain2 gain1 gain0 code3 code2 code1 code0
++ park_sample park_amplify standby hold stage_control
 
 XMN10    load0        code0        vss  vss  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMP10    load0        code0        vdd  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -66,18 +76,24 @@ Ccode0   code0        0            10f
 Ccode1   code1        0            10f
 Ccode2   code2        0            10f
 Ccode3   code3        0            10f
+Cpark_sample   park_sample   0   20f
+Cpark_amplify  park_amplify  0   20f
+Cstandby       standby       0   20f
+Chold          hold          0   20f
 
 .csparam vddc={vdd}
 
 .control
 set num_threads=1
 save v(p1) v(code0) v(code1) v(code2) v(code3)
-tran 0.1n 19100n 0 2n
+tran 0.1n 26100n 0 2n
 
 let half = vddc / 2
 let low = vddc / 10
 let high = vddc * 9 / 10
-let cycles = 18
+let cycles = 25
+let first_parked = 20
+let last_parked = 22
 let errors = 0
 let missing = 0
 let slowest = 0
@@ -97,22 +113,53 @@ foreach moment 90n 990n
 end
 
 * ----------------------------------------------------------------------
-* Each rising edge of p1
+* Each rising edge of clk
 * ----------------------------------------------------------------------
-* The rise k takes code k - 1. It is read 20 ns after the edge and 5 ns
-* before the next clock edge, and each bit that moves is timed from p1.
-* A bit that does not move when it should fails its cycle, and the bench
-* lists the crossing measure under may_fail for that case.
+* The rise k takes code k - 1, unless p1 is parked. The code is read
+* 20 ns after the edge and 5 ns before the next clock edge, and each bit
+* that moves is timed from p1. A bit that does not move when it should
+* fails its cycle, and the bench lists the crossing measure under
+* may_fail for that case. A parked cycle fails if p1 leaves its low level
+* or the code moves, and a running cycle fails if its p1 edge is not
+* within 50 ns of the clock edge, which starts 1 ns before k us.
 let previous = 0
+let rise = 1
 let cycle = 1
 while cycle <= cycles
-  let edge = 0
-  meas tran edge when v(p1)=$&half rise=$&cycle
-  if edge = 0
-    let missing = missing + 1
+  let parked = 0
+  if cycle >= first_parked
+    if cycle <= last_parked
+      let parked = 1
+    end
   end
-  let code = cycle - 1 - 16 * floor((cycle - 1) / 16)
   let wrong = 0
+
+  if parked = 1
+    let code = previous
+    let edge = cycle * 1000n
+    let window_start = edge - 300n
+    let window_stop = edge + 995n
+    let p1_peak = 0
+    meas tran p1_peak max v(p1) from=$&window_start to=$&window_stop
+    if p1_peak > low
+      let wrong = 1
+      echo "register: p1 reaches $&p1_peak V in the parked cycle $&cycle"
+    end
+  else
+    let code = cycle - 1 - 16 * floor((cycle - 1) / 16)
+    let edge = 0
+    meas tran edge when v(p1)=$&half rise=$&rise
+    if edge = 0
+      let missing = missing + 1
+    end
+    if edge < cycle * 1000n - 1n
+      let wrong = 1
+    end
+    if edge > cycle * 1000n + 50n
+      let wrong = 1
+    end
+    let rise = rise + 1
+  end
 
   let bit = 0
   while bit < 4
@@ -153,7 +200,7 @@ while cycle <= cycles
 
   if wrong = 1
     let errors = errors + 1
-    echo "register: wrong code after rise $&cycle, code $&code expected"
+    echo "register: wrong code or p1 in cycle $&cycle, code $&code expected"
   end
   let previous = code
   let cycle = cycle + 1

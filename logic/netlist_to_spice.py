@@ -2,14 +2,15 @@
 # ======================================================================
 # netlist_to_spice.py  Gate-level Verilog to a SPICE subcircuit
 # ======================================================================
-"""Usage: python3 logic/netlist_to_spice.py NETLIST SPICE --ports "p1 gain3 ..."
-                 [--cells LIBRARY] [--rtl SOURCE]
+"""Usage: python3 logic/netlist_to_spice.py NETLIST SPICE --ports "clk p1 gain3 ..."
+                 [--cells LIBRARY] [--rtl SOURCE ...]
 
 NETLIST is the flow's final gate-level netlist, LIBRARY the SPICE of the
 standard cells (default: the kit's sky130_fd_sc_hd), and SOURCE the RTL
-whose digest goes into the header. The subcircuit takes the module's name
-and the ports vdd, vss and then --ports, which must name every bit of the
-module's ports once (gain[3] as gain3)."""
+files whose digests go into the header (default: those of the stage
+control logic). The subcircuit takes the module's name and the ports vdd,
+vss and then --ports, which must name every bit of the module's ports once
+(gain[3] as gain3)."""
 
 import argparse
 import hashlib
@@ -19,6 +20,7 @@ import sys
 from pathlib import Path
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+RTL       = ["logic/gain_register.sv", "logic/power_down.sv", "logic/stage_control.sv"]
 
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
 
@@ -33,12 +35,12 @@ TOKEN = re.compile(r"""
 
 GENERATED = """\
 * ======================================================================
-* {target}  Gate-level gain register of kit standard cells
+* {target}  Gate-level {module} of kit standard cells
 * ======================================================================
 * Generated file, do not edit. Written by logic/netlist_to_spice.py
 * (make register) from the final netlist of the OpenROAD flow
 * (6_final.v), physical-only cells left out.
-* RTL {rtl} sha256 {digest}
+{sources}
 * Cells: {cells}
 """
 
@@ -287,7 +289,7 @@ def convert(text, source, cells, order):
         raise NetlistError(f"{source}: a signal is named vdd or vss")
 
     body = [f".subckt {module} vdd vss {' '.join(order)}", *lines, f".ends {module}"]
-    return body, counts
+    return module, body, counts
 
 
 def main(arguments):
@@ -296,16 +298,15 @@ def main(arguments):
     parser.add_argument("spice")
     parser.add_argument("--ports", required=True)
     parser.add_argument("--cells", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS))
-    parser.add_argument("--rtl", default="logic/gain_register.sv")
+    parser.add_argument("--rtl", nargs="+", default=RTL)
     options = parser.parse_args(arguments)
     target = Path(options.spice)
 
     try:
-        rtl = Path(options.rtl)
-        digest = hashlib.sha256(rtl.read_bytes()).hexdigest()
+        digests = [(rtl, hashlib.sha256(Path(rtl).read_bytes()).hexdigest()) for rtl in options.rtl]
         cells = read_cells(options.cells)
-        body, counts = convert(Path(options.netlist).read_text(), options.netlist,
-                               cells, options.ports.split())
+        module, body, counts = convert(Path(options.netlist).read_text(), options.netlist,
+                                       cells, options.ports.split())
     except (OSError, NetlistError) as error:
         # An older netlist is removed, so that no bench simulates it.
         target.unlink(missing_ok=True)
@@ -313,7 +314,8 @@ def main(arguments):
         return 1
 
     summary = ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items()))
-    header = GENERATED.format(target=target.name, rtl=options.rtl, digest=digest, cells=summary)
+    sources = "\n".join(f"* RTL {rtl} sha256 {digest}" for rtl, digest in digests)
+    header = GENERATED.format(target=target.name, module=module, sources=sources, cells=summary)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(header + "\n" + "\n".join(body) + "\n")
     print(f"{target}: {sum(counts.values())} cells ({summary})")

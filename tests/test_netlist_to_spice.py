@@ -14,16 +14,17 @@ ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases"
 SCRIPT = ROOT / "logic" / "netlist_to_spice.py"
 PORTS  = "clock reset_n gain1 gain0 code1 code0"
+RTL    = [ROOT / "logic" / name for name in ("gain_register.sv", "power_down.sv", "stage_control.sv")]
 
-REGISTER_PORTS = ".subckt gain_register vdd vss p1 reset_n gain3 gain2 gain1 gain0 code3 code2 code1 code0"
+STAGE_CONTROL_PORTS = (".subckt stage_control vdd vss clk p1 reset_n pd gain3 gain2 gain1 gain0 "
+                       "code3 code2 code1 code0 park_sample park_amplify standby hold")
 
 
 def convert(case, tmp_path, ports=PORTS, netlist=None):
     target = tmp_path / "register.spice"
     source = netlist or CASES / case
     result = subprocess.run([sys.executable, SCRIPT, source, target, "--ports", ports,
-                             "--cells", CASES / "register_cells.spice",
-                             "--rtl", ROOT / "logic" / "gain_register.sv"],
+                             "--cells", CASES / "register_cells.spice", "--rtl", *RTL],
                             capture_output=True, text=True)
     return result, target
 
@@ -67,14 +68,28 @@ def test_physical_cells_left_out_and_logic_kept(tmp_path):
     assert "6 cells" in result.stdout
 
 
-def test_header_names_generator_and_source(tmp_path):
+def test_header_names_generator_module_and_every_source(tmp_path):
     _, target = convert("register_small.v", tmp_path)
     header = [line for line in target.read_text().splitlines() if line.startswith("*")]
     text = "\n".join(header)
     assert "Generated file" in text
     assert "logic/netlist_to_spice.py" in text
-    digest = hashlib.sha256((ROOT / "logic" / "gain_register.sv").read_bytes()).hexdigest()
-    assert digest in text
+    assert "Gate-level small_register" in header[1]
+    sources = [line for line in header if line.startswith("* RTL ")]
+    assert sources == [f"* RTL {rtl} sha256 {hashlib.sha256(rtl.read_bytes()).hexdigest()}"
+                       for rtl in RTL]
+
+
+def test_missing_source_fails(tmp_path):
+    (tmp_path / "register.spice").write_text("* older netlist\n")
+    target = tmp_path / "register.spice"
+    result = subprocess.run([sys.executable, SCRIPT, CASES / "register_small.v", target,
+                             "--ports", PORTS, "--cells", CASES / "register_cells.spice",
+                             "--rtl", RTL[0], tmp_path / "absent.sv"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "absent.sv" in result.stderr
+    assert not target.exists()
 
 
 # ----------------------------------------------------------------------
@@ -121,18 +136,20 @@ def test_unreadable_instance_fails(tmp_path, old, new, message):
 
 
 # ----------------------------------------------------------------------
-# Committed register netlist
+# Committed stage control netlist
 # ----------------------------------------------------------------------
 
 def test_committed_netlist_is_from_the_present_rtl():
-    text = (ROOT / "cells" / "gain_register.spice").read_text()
-    digest = hashlib.sha256((ROOT / "logic" / "gain_register.sv").read_bytes()).hexdigest()
-    assert f"sha256 {digest}" in text, "cells/gain_register.spice is older than the RTL: make register"
-    assert REGISTER_PORTS in text.splitlines()
+    lines = (ROOT / "cells" / "stage_control.spice").read_text().splitlines()
+    for rtl in RTL:
+        digest = hashlib.sha256(rtl.read_bytes()).hexdigest()
+        source = f"* RTL logic/{rtl.name} sha256 {digest}"
+        assert source in lines, f"cells/stage_control.spice is older than {rtl.name}: make register"
+    assert STAGE_CONTROL_PORTS in lines
 
 
-def test_every_register_cell_is_simulated_from_its_extracted_layout():
-    text = (ROOT / "cells" / "gain_register.spice").read_text()
+def test_every_stage_control_cell_is_simulated_from_its_extracted_layout():
+    text = (ROOT / "cells" / "stage_control.spice").read_text()
     used = {line.split()[-1] for line in text.splitlines() if line.startswith("X")}
     configuration = tomllib.loads((ROOT / "signoff" / "finegain.toml").read_text())
     listed = {cell["name"] for cell in configuration.get("cell", [])

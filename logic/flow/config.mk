@@ -1,12 +1,14 @@
 # ======================================================================
-# config.mk  OpenROAD flow settings of the gain register
+# config.mk  OpenROAD flow settings of the stage control logic
 # ======================================================================
 
-export DESIGN_NAME     = gain_register
-export DESIGN_NICKNAME = gain_register
+export DESIGN_NAME     = stage_control
+export DESIGN_NICKNAME = stage_control
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/logic/gain_register.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/logic/gain_register.sv \
+                       $(PROJECT_ROOT)/logic/power_down.sv \
+                       $(PROJECT_ROOT)/logic/stage_control.sv
 export SDC_FILE      = $(PROJECT_ROOT)/logic/flow/constraint.sdc
 
 # ----------------------------------------------------------------------
@@ -29,13 +31,19 @@ export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 10 10 50 50
 export PLACE_DENSITY = 0.6
 
-# The block sits inside the stage, between the gain pins and the code
-# drivers' first inverters, so its ports get no buffers. Every cell of the
-# routed netlist is simulated in transistors in each whole-stage run, and
-# port buffers and an 8x clock tree would add 114 transistors to the
-# register's 112.
+# The block sits inside the stage, between its pins and the gates of the
+# code drivers and phase generator, so its ports get no buffers. Every
+# cell of the routed netlist is simulated in transistors in each
+# whole-stage run, and port buffers and 8x clock trees would roughly
+# double its 270 transistors.
 export DONT_BUFFER_PORTS = 1
 export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_1
+
+# The stock arguments, and no dummy loads. To balance the two leaves of
+# clk, the tree would get a buffer with its output left unconnected,
+# which the netlist converter cannot take.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load
 
 # ----------------------------------------------------------------------
 # Timing repair

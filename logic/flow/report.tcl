@@ -1,5 +1,5 @@
 # ======================================================================
-# report.tcl  Slack and violations of the routed register
+# report.tcl  Slack and violations of the routed block
 # ======================================================================
 
 # One corner a session, so that no clock latency mixes the two corners

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ======================================================================
-# run_flow.py  OpenROAD flow of the gain register
+# run_flow.py  OpenROAD flow of the stage control logic
 # ======================================================================
 """Usage: python3 logic/flow/run_flow.py [WORK_FOLDER]
 
@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parents[2]
 FLOW   = ROOT / "logic" / "flow"
 CONFIG = FLOW / "config.mk"
-DESIGN = "sky130hd/gain_register/base"
+DESIGN = "sky130hd/stage_control/base"
 
 TOOLS   = ("make", "yosys", "openroad", "klayout")
 CORNERS = ("slow", "fast")

@@ -15,9 +15,13 @@ module gain_register_tb;
     int seed = 20261;
 
     logic       p1      = 1'b0;
-    logic       reset_n = 1'b0;
+    logic       reset_n;
     logic [3:0] gain    = 4'd0;
     logic [3:0] code;
+    logic       park_sample;
+    logic       park_amplify;
+    logic       standby;
+    logic       hold;
 
     logic [3:0] expected = 4'd0;
     int failures     = 0;
@@ -26,7 +30,9 @@ module gain_register_tb;
     int near_assert  = 0;
     int near_release = 0;
 
-    gain_register dut (.p1, .reset_n, .gain, .code);
+    // clk moves with p1, and pd stays low, so the stage never parks
+    stage_control dut (.clk(p1), .p1, .reset_n, .pd(1'b0), .gain, .code,
+                       .park_sample, .park_amplify, .standby, .hold);
 
     // ------------------------------------------------------------------
     // Random draws
@@ -60,6 +66,10 @@ module gain_register_tb;
     initial begin
         int gain_time, next_gain, assert_time, release_time, now, next_time;
         int moments [6];
+
+        // Asserted as an event, which the falling-edge flops need to clear
+        // before the first falling edge
+        reset_n = 1'b0;
 
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             gain_time    = event_time();
@@ -100,10 +110,11 @@ module gain_register_tb;
 
                 #0.5;
                 checks++;
-                if (code !== expected) begin
+                if (code !== expected || {park_sample, park_amplify, standby, hold} !== 4'b0) begin
                     failures++;
                     if (failures <= 10)
-                        $display("mismatch at %0t ns: code %b, expected %b", $time, code, expected);
+                        $display("mismatch at %0t ns: code %b, expected %b, park %b%b%b%b", $time,
+                                 code, expected, park_sample, park_amplify, standby, hold);
                 end
                 #0.5;
 
