@@ -40,6 +40,8 @@ module power_down_tb;
     // ------------------------------------------------------------------
 
     logic       pd_taken         = 1'b0;
+    logic       pd_synced        = 1'b0;
+    logic       bias_settling    = 1'b0;
     logic       expected_sample  = 1'b0;
     logic       expected_amplify = 1'b0;
     logic       expected_late    = 1'b0;
@@ -64,9 +66,11 @@ module power_down_tb;
     int runts       = 0;
     int glitches    = 0;
 
-    // The stage takes pd as clk falls, parks p1 from the second falling
-    // edge with pd high, and parks p2 one rising edge later. hold stays
-    // up until the falling edge after p2 is released.
+    // The stage takes pd as clk falls and parks p1 from the third falling
+    // edge with pd high, and p2 one rising edge later. With pd low again,
+    // standby ends at the second falling edge and p1 is released two
+    // falling edges after that. hold stays up until the falling edge after
+    // p2 is released.
     task automatic rising_edge();
         if (reset_n) begin
             if (expected_sample) begin
@@ -84,9 +88,11 @@ module power_down_tb;
 
     task automatic falling_edge();
         if (reset_n) begin
-            exits += expected_sample && expected_amplify && !pd_taken;
+            exits += expected_sample && expected_amplify && !pd_synced && !bias_settling;
             expected_late   = expected_amplify;
-            expected_sample = pd_taken;
+            expected_sample = pd_synced | bias_settling;
+            bias_settling   = pd_synced;
+            pd_synced       = pd_taken;
             pd_taken        = pd;
         end
         fall_time = $realtime;
@@ -97,6 +103,8 @@ module power_down_tb;
         resets++;
         resets_parked   += expected_sample || expected_amplify || expected_late;
         pd_taken         = 1'b0;
+        pd_synced        = 1'b0;
+        bias_settling    = 1'b0;
         expected_sample  = 1'b0;
         expected_amplify = 1'b0;
         expected_late    = 1'b0;
@@ -122,11 +130,11 @@ module power_down_tb;
         #0.5;
         checks++;
         if ({park_sample, park_amplify, standby, hold} !==
-            {expected_sample, expected_amplify, expected_sample & expected_amplify,
+            {expected_sample, expected_amplify, pd_synced & expected_amplify,
              expected_amplify | expected_late}) begin
             report($sformatf("state %b%b%b%b, expected %b%b%b%b", park_sample, park_amplify,
                              standby, hold, expected_sample, expected_amplify,
-                             expected_sample & expected_amplify, expected_amplify | expected_late));
+                             pd_synced & expected_amplify, expected_amplify | expected_late));
             mismatches++;
         end
         if (code !== expected_code) begin
