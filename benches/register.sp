@@ -40,8 +40,9 @@ Cp1      p1           0            15f
 Vreset   resetsrc  0     pwl(0 0 100n 0 101n {vdd})
 Rreset   resetsrc  reset_n  1k
 
-* pd is high from 18.3 to 21.3 us, so p1 is parked at the rises at 20,
-* 21 and 22 us
+* pd is high from 18.3 to 21.3 us, so p1 is parked at the rises at 21
+* to 24 us, from the third falling edge with pd high to the fourth with
+* pd low
 Vpd      pdsrc     0     pwl(0 0 18300n 0 18301n {vdd} 21300n {vdd} 21301n 0)
 Rpd      pdsrc     pd    1k
 
@@ -86,14 +87,14 @@ Chold          hold          0   20f
 .control
 set num_threads=1
 save v(p1) v(code0) v(code1) v(code2) v(code3)
-tran 0.1n 26100n 0 2n
+tran 0.1n 27100n 0 2n
 
 let half = vddc / 2
 let low = vddc / 10
 let high = vddc * 9 / 10
-let cycles = 25
-let first_parked = 20
-let last_parked = 22
+let cycles = 26
+let first_parked = 21
+let last_parked = 24
 let errors = 0
 let missing = 0
 let slowest = 0

@@ -42,7 +42,7 @@ xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
 .control
 save v(clks) v(vips) v(vins) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-+ v(outp) v(outn) v(holdp) v(holdn) v(bottomp) v(bottomn) v(pd)
++ v(outp) v(outn) v(holdp) v(holdn) v(bottomp) v(bottomn) v(pd) v(strobe)
 + v(xdut.p1) v(xdut.p2) v(xdut.hold) v(xdut.xcore.xcmfb.holdb)
 tran 1n $&stop 0 10n
 
@@ -92,9 +92,10 @@ let outn  = v(outn)
 let holdp = v(holdp) - v(bottomp)
 let holdn = v(holdn) - v(bottomn)
 let pd    = v(pd)
+let strobe = v(strobe)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata wake_up.txt clk vip vin g3 g2 g1 g0 outp outn holdp holdn pd
+wrdata wake_up.txt clk vip vin g3 g2 g1 g0 outp outn holdp holdn pd strobe
 .endc
 .end

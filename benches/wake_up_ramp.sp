@@ -38,7 +38,7 @@ xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 .control
 set num_threads=1
 save v(vdd) v(clks) v(vips) v(vins) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-+ v(outp) v(outn) v(holdp) v(holdn) v(bottomp) v(bottomn) v(pd)
++ v(outp) v(outn) v(holdp) v(holdn) v(bottomp) v(bottomn) v(pd) v(strobe)
 tran 1n $&stop 0 10n uic
 let vdd   = v(vdd)
 let clk   = v(clks)
@@ -53,9 +53,10 @@ let outn  = v(outn)
 let holdp = v(holdp) - v(bottomp)
 let holdn = v(holdn) - v(bottomn)
 let pd    = v(pd)
+let strobe = v(strobe)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata wake_up.txt vdd clk vip vin g3 g2 g1 g0 outp outn holdp holdn pd
+wrdata wake_up.txt vdd clk vip vin g3 g2 g1 g0 outp outn holdp holdn pd strobe
 .endc
 .end

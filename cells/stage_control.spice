@@ -10,9 +10,9 @@
 * Cells: 1 sky130_fd_sc_hd__and2_2, 6 sky130_fd_sc_hd__clkbuf_1, 5 sky130_fd_sc_hd__dfrtn_1, 5 sky130_fd_sc_hd__dfrtp_1, 2 sky130_fd_sc_hd__dlygate4sd3_1, 2 sky130_fd_sc_hd__or2_1
 
 .subckt stage_control vdd vss clk p1 reset_n pd gain3 gain2 gain1 gain0 code3 code2 code1 code0 park_sample park_amplify standby hold
-X1 control_pd_sync control_settling vss vss vdd vdd 0 sky130_fd_sc_hd__or2_1
-X2 park_amplify control_parked_late vss vss vdd vdd hold sky130_fd_sc_hd__or2_1
-X3 control_pd_sync park_amplify vss vss vdd vdd standby sky130_fd_sc_hd__and2_2
+Xn_1 control_pd_sync control_settling vss vss vdd vdd n_0 sky130_fd_sc_hd__or2_1
+Xn_2 park_amplify control_parked_late vss vss vdd vdd hold sky130_fd_sc_hd__or2_1
+Xn_3 control_pd_sync park_amplify vss vss vdd vdd standby sky130_fd_sc_hd__and2_2
 Xclkbuf_0_clk clk vss vss vdd vdd clknet_0_clk sky130_fd_sc_hd__clkbuf_1
 Xclkbuf_0_p1 p1 vss vss vdd vdd clknet_0_p1 sky130_fd_sc_hd__clkbuf_1
 Xclkbuf_1_0__f_clk clknet_0_clk vss vss vdd vdd clknet_1_0__leaf_clk sky130_fd_sc_hd__clkbuf_1
@@ -20,7 +20,7 @@ Xclkbuf_1_0__f_p1 clknet_0_p1 vss vss vdd vdd clknet_1_0__leaf_p1 sky130_fd_sc_h
 Xclkbuf_1_1__f_clk clknet_0_clk vss vss vdd vdd clknet_1_1__leaf_clk sky130_fd_sc_hd__clkbuf_1
 Xclkbuf_1_1__f_p1 clknet_0_p1 vss vss vdd vdd clknet_1_1__leaf_p1 sky130_fd_sc_hd__clkbuf_1
 Xcontrol_park_amplify__DFF_PN0 clknet_1_1__leaf_clk park_sample reset_n vss vss vdd vdd park_amplify sky130_fd_sc_hd__dfrtp_1
-Xcontrol_park_sample__DFF_NN0 clknet_1_0__leaf_clk 0 reset_n vss vss vdd vdd park_sample sky130_fd_sc_hd__dfrtn_1
+Xcontrol_park_sample__DFF_NN0 clknet_1_0__leaf_clk n_0 reset_n vss vss vdd vdd park_sample sky130_fd_sc_hd__dfrtn_1
 Xcontrol_parked_late__DFF_NN0 clknet_1_1__leaf_clk park_amplify reset_n vss vss vdd vdd control_parked_late sky130_fd_sc_hd__dfrtn_1
 Xcontrol_pd_meta__DFF_NN0 clknet_1_0__leaf_clk pd reset_n vss vss vdd vdd control_pd_meta sky130_fd_sc_hd__dfrtn_1
 Xcontrol_pd_sync__DFF_NN0 clknet_1_0__leaf_clk net1 reset_n vss vss vdd vdd control_pd_sync sky130_fd_sc_hd__dfrtn_1

@@ -455,11 +455,13 @@ def supply_step_figures(record, cycles):
 # ----------------------------------------------------------------------
 # Sample 1 is the first output read after pd falls. It has no gain of its
 # own, because its pair would hold a sample read in power-down, so it
-# always counts as a miss. The samples read before the stage has left
-# power-down are held outputs near zero, so a pair of the wrong sign
-# after pd falls is a miss and not an error. The count is in rising clock
-# edges from the fall of pd to the edge that ends the counted sample's
-# amplify phase.
+# always counts as a miss. Until the stage leaves power-down the next
+# stage keeps its last sample, which may even pair with the first new one
+# at the right gain, so a sample counts only where strobe rose in its
+# amplify phase, and a pair only of two such samples. A pair of the wrong
+# sign after pd falls is a miss and not an error. The count is in rising
+# clock edges from the fall of pd to the edge that ends the counted
+# sample's amplify phase.
 
 def power_down_fall(record):
     high = float(np.max(record["pd"]))
@@ -471,8 +473,16 @@ def power_down_fall(record):
     return float(falls[0])
 
 
+def fresh(record, cycle):
+    """Whether the next stage took a new sample in the cycle's amplify phase."""
+    inside = (record.time >= cycle.sample_time) & (record.time <= cycle.end_time)
+    return bool(np.any(record["strobe"][inside] > 0.5 * float(np.max(record["strobe"]))))
+
+
 def wake_up_figures(record, cycles):
     fall = power_down_fall(record)
+    if float(np.max(record["strobe"])) <= 0:
+        raise MeasurementError("strobe never rises")
     if "vdd" in record and ramp_end(record) > fall:
         raise MeasurementError(f"the supply is still ramping when pd falls at "
                                f"{fall * 1e6:.3f} us")
@@ -487,7 +497,14 @@ def wake_up_figures(record, cycles):
         raise MeasurementError(f"a sample after pd falls is not at code {WAKE_CODE}")
     if any(abs(cycle.input) < WARM_UP_INPUT for cycle in samples):
         raise MeasurementError("a sample after pd falls has no input")
-    errors = pair_errors(samples, WAKE_CODE, wrong_sign_misses=True)
+    # A sample whose amplify phase had no strobe is the next stage's old one.
+    taken = [fresh(record, cycle) for cycle in samples]
+    errors = []
+    for index, (previous, cycle) in enumerate(zip(samples, samples[1:]), start=1):
+        if taken[index - 1] and taken[index]:
+            errors += pair_errors([previous, cycle], WAKE_CODE, wrong_sign_misses=True)
+        else:
+            errors.append((abs(cycle.common_mode - COMMON_MODE), None))
 
     # Counted sample and the settled ones after it
     counted = last_miss(errors) + 1

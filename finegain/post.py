@@ -33,7 +33,7 @@ COLUMNS = {
     "thd":         BASE + INPUTS + OUTPUTS,
     "startup":     BASE + OUTPUTS + ("vdd",),
     "supply_step": BASE + INPUTS + BITS + OUTPUTS + ("vdd",),
-    "wake_up":     BASE + INPUTS + BITS + OUTPUTS + ("pd",),
+    "wake_up":     BASE + INPUTS + BITS + OUTPUTS + ("pd", "strobe"),
 }
 
 # Optional columns, checked when present

@@ -222,7 +222,10 @@ def read_cells(path):
 # ----------------------------------------------------------------------
 
 def spice_name(text):
-    return re.sub(r"[^A-Za-z0-9_]+", "_", text).strip("_")
+    # Yosys names its own nets _0_, _1_ and on. Stripped, they would read as
+    # node 0, the ground, so a name that starts with a digit is prefixed.
+    name = re.sub(r"[^A-Za-z0-9_]+", "_", text).strip("_")
+    return name if name and not name[0].isdigit() else f"n_{name}"
 
 
 def convert(text, source, cells, order):
@@ -238,7 +241,11 @@ def convert(text, source, cells, order):
     def net(bit):
         if bit not in names:
             name, index = bit
-            names[bit] = spice_name(name if index is None else f"{name}_{index}")
+            spice = spice_name(name if index is None else f"{name}_{index}")
+            if spice in names.values():
+                raise NetlistError(f"{source}: net {name}{'' if index is None else f'[{index}]'} "
+                                   f"and another net would both be {spice} in SPICE")
+            names[bit] = spice
         return names[bit]
 
     lines = []

@@ -130,7 +130,7 @@ def test_recovery_refuses_an_inverted_pair():
 # Wake-up
 # ----------------------------------------------------------------------
 # Cycle n samples at n + 0.6 us and ends at n + 1 us. Cycles 0 to 2 rest in
-# power-down, cycle 5 misses the common mode and the pair of cycles 5 and 6
+# power-down with no strobe, cycle 5 misses the common mode and the pair of cycles 5 and 6
 # is the last to miss the gain, so cycle 7 is counted. Every cycle n but
 # cycle 5 has its common mode n mV below 0.9 V.
 
@@ -144,7 +144,8 @@ def wake_up(fall, hold=False, count=len(WAKE_SCALES)):
     time = np.union1d(knots.ravel(), [fall - 0.5e-9, fall + 0.5e-9, starts[-1] + 50e-9])
     clock = np.interp(time, knots.ravel(), levels)
     power_down = np.interp(time, [fall - 0.5e-9, fall + 0.5e-9], [1.8, 0.0])
-    record = Record("wake_up", {"time": time, "clk": clock, "pd": power_down})
+    strobe = np.where((clock < 0.9) & (time > 3.0e-6), 1.8, 0.0)
+    record = Record("wake_up", {"time": time, "clk": clock, "pd": power_down, "strobe": strobe})
 
     edges = crossings(time, clock, 0.9, rising=True)
     cycles = []
@@ -212,6 +213,26 @@ def test_wake_up_counts_held_outputs_as_misses():
     assert "sample_02_db" not in figures
     assert "sample_03_db" not in figures
     assert figures["sample_04_db"] > 1
+
+
+def test_wake_up_never_pairs_a_sample_without_strobe():
+    # Cycle 2 holds an old sample that pairs with cycle 3 at the right gain,
+    # but cycle 2 had no strobe, so the first pair is that of cycles 3 and 4.
+    record, cycles = wake_up(2.3e-6)
+    settled = [replace(cycle, output=(-1) ** number * 0.4 + 0.003, common_mode=0.9)
+               for number, cycle in enumerate(cycles)]
+    figures = dict(wake_up_figures(record, settled))
+    assert figures["wake_up_cycles"] == 3
+    assert "sample_02_db" not in figures
+    assert figures["sample_03_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wake_up_needs_strobe_to_rise():
+    record, cycles = wake_up(3.3e-6)
+    record = Record("wake_up", {name: record[name] * (name != "strobe") for name in
+                                ("time", "clk", "pd", "strobe")})
+    with pytest.raises(MeasurementError, match="strobe never rises"):
+        wake_up_figures(record, cycles)
 
 
 def test_wake_up_wrong_sign_after_the_counted_sample_is_a_miss():

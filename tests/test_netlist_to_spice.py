@@ -61,6 +61,29 @@ def test_open_pin_gets_its_own_net(tmp_path):
     assert flop[7:] == ["held_1", "Xcode_1__DFF_PN0_Q_N_open", "sky130_fd_sc_hd__dfrbp_1"]
 
 
+def test_numbered_net_is_never_ground(tmp_path):
+    # Yosys's own nets are named _0_, _1_ and on.
+    text = (CASES / "register_small.v").read_text().replace("net1", "_0_")
+    netlist = tmp_path / "numbered.v"
+    netlist.write_text(text)
+    result, target = convert(None, tmp_path, netlist=netlist)
+    assert result.returncode == 0, result.stderr
+    found = instances(target)
+    assert found["Xinput1"][5] == "n_0"
+    assert found["Xcode_0__DFF_PN0"][1] == "n_0"
+    assert all("0" not in pins[:-1] for pins in found.values())
+
+
+def test_two_nets_of_one_spice_name_fail(tmp_path):
+    text = (CASES / "register_small.v").read_text().replace("net1", "_2_").replace("net2", "n_2")
+    netlist = tmp_path / "clash.v"
+    netlist.write_text(text)
+    result, target = convert(None, tmp_path, netlist=netlist)
+    assert result.returncode == 1
+    assert "would both be n_2" in result.stderr
+    assert not target.exists()
+
+
 def test_physical_cells_left_out_and_logic_kept(tmp_path):
     result, target = convert("register_small.v", tmp_path)
     assert set(instances(target)) == {"Xinput1", "Xinput2", "Xoutput3", "Xoutput4",

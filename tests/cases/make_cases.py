@@ -95,11 +95,13 @@ def pair_steps(code, gain, inputs, offset, common=(CM, CM)):
 # ----------------------------------------------------------------------
 
 def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=False,
-          times=(), power_down=None):
+          times=(), power_down=None, strobe_from=None):
     """Return (names, table) for the steps, one clock cycle each."""
     knots = {name: [] for name in ("clk", "vip", "vin", "g3", "g2", "g1", "g0", "outp", "outn")}
     if hold_scale is not None:
         knots.update(holdp=[], holdn=[])
+    if strobe_from is not None:
+        knots.update(strobe=[(0.0, 0.0)])
 
     start = 0.0
     previous_held = (CM, CM)
@@ -121,6 +123,9 @@ def build(steps, hold_scale=None, cut=None, input_wave=None, supply=None, extra=
             for name, value in levels.items():
                 knots[name].append((start + EDGE, value))
         knots["clk"] += [(fall, VDD), (fall + EDGE, 0.0)]
+        if strobe_from is not None and number >= strobe_from:
+            knots["strobe"] += [(fall + EDGE, 0.0), (fall + 2 * EDGE, VDD),
+                                (end - EDGE, VDD), (end, 0.0)]
         for name in levels:
             knots[name].append((end, levels[name]))
 
@@ -454,7 +459,7 @@ def wake_up_record(samples="gain", sleep=WAKE_SLEEP, fall=WAKE_FALL, again=None,
         return supply(time) * np.interp(time, times, fractions)
 
     return build(steps, supply=None if tau is None else supply, times=times,
-                 power_down=power_down)
+                 power_down=power_down, strobe_from=sleep)
 
 
 # ----------------------------------------------------------------------
