@@ -526,3 +526,28 @@ within 0.1 V of vdd, where the bench source loses its compliance, so the
 deck quit at ff_hot and the fault's run gave no figure. The deck now
 prints the bench current, and the fault reads 12.9 uA of standby current
 at ff_hot.
+
+39 The stage never parked with the routed synchronizer
+======================================================
+
+The first standby run on the routed netlist of stage_control found the
+stage running at 2.1 us after pd rose, at every corner. Yosys names its
+own nets _0_, _1_ and on, and the netlist converter stripped the
+underscores, so the net from the OR gate to the D input of park_sample
+became 0, the SPICE ground, and park_sample never rose. The converter now
+prefixes a name that starts with a digit (n_0), refuses two nets that
+would take one SPICE name, and has a test of each. The netlist of the
+gain register alone had no such net.
+
+40 Standby current of 0.98 uA at ss_hot from the hold buffers
+=============================================================
+
+With the routed synchronizer in place, standby read 0.98 uA at ss_hot
+against 0.22 uA at tt and 0.50 uA at ff_hot. The supply meters (make
+leakage) put 0.96 uA in stage_control, of which 0.78 uA was a steady
+static current that appeared only at the slow corners. The flow's hold
+repair had placed two dlygate4sd3_1 delay cells in the synchronizer. The
+flow now leaves out the kit's delay cells (dlygate, dlymetal and
+clkdlybuf), the hold repair takes clkbuf_2 cells, stage_control reads
+0.18 uA at ss_hot and standby 0.20 uA, and the flow still closes with no
+violation.

@@ -313,17 +313,30 @@ row says otherwise.
        cycle keeps about 0.84 of the common-mode error.
      - wake_up fails at every corner.
      - The first sampling phase after power-down presets the sense
-       capacitors as the settled loop holds them.
-     - Not built yet (power-down mode): the wake_up deck from the
-       power-down state.
+       capacitors as the settled loop holds them. The hold signal puts the
+       outputs on vocm and vcmfb on vbncm from the entry into power-down
+       to the end of that phase. The bias network takes about 1.5 us to
+       restart, so standby ends two falling clock edges before p1 is
+       released (design failure note 36).
+     - Rows wake_up and wake_up_supply_ramp at every corner, the wake_up
+       deck starting in power-down with pd at the worst clock point of
+       ``make wake_up``, printing the common-mode error and gain of every
+       sample. Rows wake_up_preset_gap and wake_up_first_sample.
    * - 21
      - An asynchronous pd cuts p2 and strobe, or gives p1 a runt pulse
        that clocks gain_register while a gain pin changes.
      - The kept code and the sample in flight are corrupted.
-     - A two-flop synchronizer on clk, entry at a rising clk edge after
-       strobe has fallen, every phase parked low.
-     - Not built yet (power-down mode): the logic bench with pd at every
-       point of the clock, and the wake_up deck at the worst point.
+     - A two-flop synchronizer on the falling edges of clk. park_sample
+       changes only after a falling edge and gates the p1 request of the
+       phase generator, park_amplify only after a rising edge and gates
+       the p2 request, so the amplify phase in flight and its strobe end
+       normally, every phase is parked low, and p1 rises only on clk.
+     - Row logic_bench: the power-down bench in Icarus, pd rising and
+       falling at every whole ns of the clock and within 1 ps of each
+       edge, counting state mismatches, wrong codes, runt phases and
+       glitches. Row register_codes (code kept and p1 parked through a
+       power-down, in transistors). Rows wake_up_parked_phases and
+       wake_up_first_sample, and ``make wake_up``.
    * - 22
      - The extracted array and the register doubled the simulation rate to
        about 8 CPU s per simulated us, and drawn phase and code blocks

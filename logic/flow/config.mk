@@ -50,6 +50,16 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
 # ----------------------------------------------------------------------
 
 export HOLD_SLACK_MARGIN      = 0.1
+
+# Hold repair takes plain buffers. The delay cells' hvt PMOS read 0.78 uA
+# of static current in power-down at ss_hot, most of the standby limit.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 \
+                        sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__dlymetal6s2s_1 \
+                        sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1 \
+                        sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+                        sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+                        sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+                        sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
 export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/logic/flow/post_cts.tcl

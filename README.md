@@ -4,7 +4,8 @@ foyer-gain is a fully differential switched-capacitor gain stage with an
 intrinsic sample-and-hold, for the column readout of a low-power image
 sensor on SKY130 with 1.8 V devices. It gives 0 to +3 dB in 0.2 dB steps
 on a static 4-bit code k, with the approximated-log gain
-G = (87.5 + k)/(87.5 - k), at 1 MS/s and about 135 uW.
+G = (87.5 + k)/(87.5 - k), at 1 MS/s and about 135 uW, and it has a
+power-down mode for the frames and columns that are not read.
 
 The gain is a ratio of 10 fF MIM units. Each side holds 87.5 fixed sampling
 units, 72.5 fixed feedback units and 15 merged units in groups of 1, 2, 4
@@ -40,9 +41,11 @@ whole-stage bench simulates its extraction.
 
 ```
  clk ──► phase_generator ──► p1e p1 p1d p2 (and complements) ──────┐
-                         └─► strobe (to the next stage)            │
- gain[3:0] ─► gain_register ─► code_driver ×4 ─► sample, share,    │
- reset_n ───►  (on p1)                           feedback ─────────┤
+   │          ▲          └─► strobe (to the next stage)            │
+   │          park_sample, park_amplify                            │
+ pd ────► stage_control ──► standby (bias), hold (cmfb)            │
+ gain[3:0] ─► (register  ─► code_driver ×4 ─► sample, share,       │
+ reset_n ───►  on p1)                          feedback ───────────┤
                                                                    ▼
  inp, inn ──► capacitor_array (drawn) ──► sump, sumn ──► ota ──┬──► outp, outn ──► next stage
                     ▲  feedback units and bit-0 groups ────────┘         │
@@ -61,7 +64,8 @@ The ports of the `finegain` subcircuit are listed in the next table.
 | outp, outn | output | common mode 0.9 V, 1 Vpp differential full scale, valid at the end of the amplify phase, 1 pF load a side |
 | clk | input | 1 MHz, high 600 ns (sampling), low 400 ns (amplify) |
 | gain3 to gain0 | input | code k, gain3 the most significant bit, taken by the gain register as p1 rises, 4.1 to 7.3 ns after clk rises |
-| reset_n | input | asynchronous reset of the gain register to code 0, active low |
+| reset_n | input | asynchronous reset of the gain register to code 0 and of the power-down synchronizer to normal operation, active low |
+| pd | input | power-down, active high, CMOS levels, may change at any point of the clock; taken at falling clk edges |
 | ibias | input | 5 uA bench current into an NMOS diode |
 | vocm | input | 0.9 V output common-mode reference |
 | strobe | output | buffered copy of the amplify phase, for the next stage's sampling switch |
@@ -140,11 +144,13 @@ pending list, signoff/pending.
 | `make stage` | the whole stage at the typical corner, printing the gain of codes 0, 5, 10 and 15 |
 | `make layout` | the capacitor array's GDS, build/layout/capacitor_array.gds, from its klayout.db script |
 | `make extraction` | Magic's extraction of that GDS with parallel devices merged, build/layout/capacitor_array.reduced.spice, which the stage benches simulate |
-| `make register` | the register through the OpenROAD flow in build/flow, then its final netlist as cells/gain_register.spice |
-| `make logic` | the register's Icarus testbenches, printing failures and unknown outputs |
+| `make register` | the gain register and power-down synchronizer (stage_control) through the OpenROAD flow in build/flow, then its final netlist as cells/stage_control.spice |
+| `make logic` | the Icarus testbenches of the register and the power-down synchronizer, printing failures and unknown outputs |
 | `make plots` | the datasheet's PNG plots in doc/ from the records of a whole `signoff run` in build/signoff/finegain |
 | `make picture` | doc/capacitor_array_layout.png from that GDS |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/ |
+| `make wake_up` | the wake_up deck with pd falling at eight points of the clock period at the four corners (sweeps/wake_up.toml), outside continuous integration |
+| `make leakage` | the standby deck with a supply meter on each block, at the four corners (sweeps/leakage.toml), outside continuous integration |
 | `make mismatch` | settling and THD at ss_hot with eight fixed-seed mismatch samples (sweeps/mismatch.toml), outside continuous integration |
 | `make crossings` | the block benches and the function, settling and THD benches of the whole stage at the crossings of the supply, temperature and passive ranges (sweeps/crossings.toml), outside continuous integration |
 | `make column` | the short column bench with 200 fixed-seed mismatch draws at tt and ss_hot (sweeps/column.toml), then the spread of its common mode, gain error and offsets, outside continuous integration |
@@ -158,13 +164,12 @@ prints the pending list at its end.
 | Folder | Content |
 |:-------|:--------|
 | cells/ | one subcircuit a block, and the top level finegain.spice |
-| logic/ | the gain register's RTL, its Icarus testbenches, its OpenROAD flow script and the netlist converter |
 | layout/ | the klayout.db script that draws the capacitor array, and the script that merges parallel devices of its extraction |
 | benches/ | ngspice testbenches, one for each figure of the specification and each block target, and in benches/model the block decks of the model |
 | finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
 | gainmodel/ | the model of errors and noise, its netlist and block-run readers, and its two command benches |
 | tests/ | pytest tests of the measurement code, the netlist merge and the model, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| logic/ | the gain register in SystemVerilog, its Icarus testbenches, its OpenROAD flow and the converter of its netlist to SPICE |
+| logic/ | the gain register and power-down synchronizer in SystemVerilog, their Icarus testbenches, their OpenROAD flow and the converter of the netlist to SPICE |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | sweeps/ | configurations of the longer runs, which continuous integration does not make, and the script that quiets all blocks' mismatch but one |
 | doc/ | the datasheet with its plots and their script, error budget, stability, harmonic distortion, supply steps and rejection, the model, design review, notes on design failures, and the mismatch and crossing runs |
