@@ -8,7 +8,8 @@
 * Every node starts at 0 V (uic), so every capacitor is discharged. The
 * clock, the common-mode reference and the code bits scale with the
 * supply, as they would on the chip.
-vdd   vdd   0     pwl(0 0 10u {vdd})
+.param ramp_time = 10u
+vdd   vdd   0     pwl(0 0 {ramp_time} {vdd})
 vss   vss   0     0
 * The bench current has the compliance of a mirror's output: it falls
 * off within about 0.1 V of vdd. An ideal source drove ibias to 14 V
@@ -23,7 +24,7 @@ bclk  clks  0     v = v(unit)*v(vdd)
 rclk  clks  clk   50
 
 * Reset held through the supply ramp, as a power-on reset would
-vreset resets 0   pwl(0 0 10u 0 10.001u {vdd})
+vreset resets 0   pwl(0 0 {ramp_time} 0 {ramp_time + 1n} {vdd})
 rreset resets reset_n 1k
 
 * Power-down, low unless a deck sets pd_high = 1 after its include. It

@@ -8,12 +8,12 @@ finegain wake_up: samples after power-down ends, code 15
 .include whole_stage.spice
 
 * pd is high from the start, so the stage parks at the rising clock edge
-* at 2 us and stays in power-down until pd falls at pd_fall. The worst
+* at 3 us and stays in power-down until pd falls at pd_fall. The worst
 * point of the clock for pd_fall comes from the wake-up sweep.
 .param pd_high = 1
 .param pd_fall = 5.61u
 .param x15 = {0.2*(87.5-15)/(87.5+15)}
-.param stop = {pd_fall + 13.06u}
+.param stop = {pd_fall + 11.06u}
 .csparam vddc = {vdd}
 .csparam pdfall = {pd_fall}
 .csparam stop = {stop}

@@ -7,13 +7,14 @@ finegain wake_up_ramp: supply ramp with pd high, then pd released, code 15
 .include next_stage.spice
 .include supply_ramp.spice
 
-* pd is high through the ramp. The stage runs while the power-on reset
-* holds the synchronizer, parks at the rising clock edge at 13 us, and
-* wakes after pd falls at pd_fall.
+* pd is high through a ramp of 5 us. The stage runs while the power-on
+* reset holds the synchronizer, parks at the rising clock edge at 8 us,
+* and wakes after pd falls at pd_fall.
+.param ramp_time = 5u
 .param pd_high = 1
-.param pd_fall = 14.61u
+.param pd_fall = 9.61u
 .param x15 = {0.2*(87.5-15)/(87.5+15)}
-.param stop = {pd_fall + 13.06u}
+.param stop = {pd_fall + 11.06u}
 .csparam stop = {stop}
 
 * ----------------------------------------------------------------------

@@ -32,16 +32,19 @@ bias network. Its input common mode sits near 0.25 V, so the top-plate
 switches are NMOS. The bottom-plate switches are transmission gates with
 low-threshold NMOS. A non-overlapping phase generator makes the phases
 from the clock, and a register of kit standard cells holds the code, so a
-code may change while a sample is amplified.
+code may change while a sample is amplified. A power-down mode turns the
+stage off between frames and in columns that are not read (section 12).
 
 The block diagram is shown below.
 
 ::
 
    clk ──► phase_generator ──► p1e p1 p1d p2 (and complements) ───────┐
-                           └─► strobe (to the next stage)             │
-   gain[3:0] ─► gain_register ─► code_driver ×4 ─► sample, share,     │
-   reset_n ───►  (on p1)                           feedback ──────────┤
+     │          ▲          └─► strobe (to the next stage)             │
+     │          park_sample, park_amplify                             │
+   pd ────► stage_control ──► standby (bias), hold (cmfb)             │
+   gain[3:0] ─► (register  ─► code_driver ×4 ─► sample, share,        │
+   reset_n ───►  on p1)                          feedback ────────────┤
                                                                       ▼
    inp, inn ──► capacitor_array (drawn) ──► sump, sumn ──► ota ──┬──► outp, outn
                       ▲  feedback units and bit-0 groups ────────┘       │
@@ -64,7 +67,10 @@ outp, outn     output     common mode 0.9 V, 1 Vpp differential full scale, vali
                           end of the amplify phase, 1 pF sampling load a side
 clk            input      1 MHz, high 600 ns (sampling), low 400 ns (amplify)
 gain3..gain0   input      code k, gain3 the most significant bit
-reset_n        input      asynchronous reset of the gain register to code 0, active low
+reset_n        input      asynchronous reset of the gain register to code 0 and of the
+                          power-down synchronizer to normal operation, active low
+pd             input      power-down, active high, CMOS levels, taken at the falling edges
+                          of clk, may change at any point of the clock (section 12)
 ibias          input      5 uA bias current into an NMOS diode
 vocm           input      0.9 V output common-mode reference
 strobe         output     buffered copy of the amplify phase for the next stage's sampling

@@ -14,26 +14,24 @@ module power_down (
 
     logic pd_meta;
     logic pd_sync;
-    logic settling;
     logic parked_late;
 
     // Synchronizer on the falling edge, so that park_sample moves at the
     // start of the amplify phase and has the whole phase to settle before
     // it gates the next rise of p1. On the way out, standby falls with
-    // pd_sync and p1 stays parked for two more falling edges, because the
-    // bias network takes about 1.5 us to restart from power-down and the
-    // first sampling phase presets the common-mode loop from it.
+    // pd_sync and p1 stays parked for one more falling edge, because the
+    // bias network takes more than a microsecond to restart from
+    // power-down and the first sampling phase presets the common-mode
+    // loop from it.
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             pd_meta     <= 1'b0;
             pd_sync     <= 1'b0;
-            settling    <= 1'b0;
             park_sample <= 1'b0;
         end else begin
             pd_meta     <= pd;
             pd_sync     <= pd_meta;
-            settling    <= pd_sync;
-            park_sample <= pd_sync | settling;
+            park_sample <= pd_sync;
         end
 
     always_ff @(posedge clk or negedge reset_n)

@@ -41,7 +41,6 @@ module power_down_tb;
 
     logic       pd_taken         = 1'b0;
     logic       pd_synced        = 1'b0;
-    logic       bias_settling    = 1'b0;
     logic       expected_sample  = 1'b0;
     logic       expected_amplify = 1'b0;
     logic       expected_late    = 1'b0;
@@ -68,9 +67,8 @@ module power_down_tb;
 
     // The stage takes pd as clk falls and parks p1 from the third falling
     // edge with pd high, and p2 one rising edge later. With pd low again,
-    // standby ends at the second falling edge and p1 is released two
-    // falling edges after that. hold stays up until the falling edge after
-    // p2 is released.
+    // standby ends at the second falling edge and p1 is released at the
+    // third. hold stays up until the falling edge after p2 is released.
     task automatic rising_edge();
         if (reset_n) begin
             if (expected_sample) begin
@@ -88,10 +86,9 @@ module power_down_tb;
 
     task automatic falling_edge();
         if (reset_n) begin
-            exits += expected_sample && expected_amplify && !pd_synced && !bias_settling;
+            exits += expected_sample && expected_amplify && !pd_synced;
             expected_late   = expected_amplify;
-            expected_sample = pd_synced | bias_settling;
-            bias_settling   = pd_synced;
+            expected_sample = pd_synced;
             pd_synced       = pd_taken;
             pd_taken        = pd;
         end
@@ -104,7 +101,6 @@ module power_down_tb;
         resets_parked   += expected_sample || expected_amplify || expected_late;
         pd_taken         = 1'b0;
         pd_synced        = 1'b0;
-        bias_settling    = 1'b0;
         expected_sample  = 1'b0;
         expected_amplify = 1'b0;
         expected_late    = 1'b0;

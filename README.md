@@ -225,47 +225,45 @@ Every whole-stage figure of section 3 comes from the merged extraction.
 
 A picture of the layout is in doc/capacitor_array_layout.png.
 
-## 7 Gain register
+## 7 Gain register and power-down control
 
-The register `gain_register` (logic/gain_register.sv) holds the code that
-the four code drivers see. It takes gain[3:0] on the rising edge of p1, at
-the start of the sampling phase, and clears to code 0 while reset_n is low.
-It goes through the stock OpenROAD flow for sky130hd (logic/flow), and
+The stage's logic is one block, `stage_control` (logic/stage_control.sv),
+which holds the gain register (logic/gain_register.sv) and the power-down
+synchronizer (logic/power_down.sv). The register takes gain[3:0] on the
+rising edge of p1, at the start of the sampling phase, and clears to code
+0 while reset_n is low. The synchronizer samples pd on the falling edges
+of clk and drives the phase generator's park inputs, the bias network's
+standby and the common-mode feedback's hold (datasheet, section 12). The
+block goes through the stock OpenROAD flow for sky130hd (logic/flow), and
 `make register` writes its final netlist as a subcircuit of kit standard
-cells, cells/gain_register.spice, which is committed with a header that
-names its source. Its ports are listed in the next table.
+cells, cells/stage_control.spice, which is committed with a header that
+names its sources. Its ports are listed in the next table.
 
 | Port | Direction | Description |
 |:-----|:----------|:------------|
 | vdd, vss | supply | the stage's supply, also on the cells' wells |
-| p1 | input | sampling phase from the phase generator |
-| reset_n | input | asynchronous clear to code 0, active low |
+| clk | input | the stage's clock, for the synchronizer |
+| p1 | input | sampling phase from the phase generator, the register's clock |
+| reset_n | input | asynchronous clear to code 0 and to normal operation, active low |
+| pd | input | power-down request, asynchronous |
 | gain3 to gain0 | input | code from the pins, changed in the amplify phase and settled 200 ns before p1 rises |
 | code3 to code0 | output | code to the code drivers, code3 the most significant bit |
+| park_sample | output | holds p1, p1e and p1d low, changes just after a falling clk edge |
+| park_amplify | output | holds p2 and strobe low, changes just after a rising clk edge |
+| standby | output | turns the bias network, the OTA and vcmtop off |
+| hold | output | outputs on vocm and vcmfb on vbncm, in power-down and the first sampling phase after it |
 
 The flow's constraints hold the code pins to 5 ns after p1 rises, and the
 gain and reset inputs to the window from 100 ns after p1 rises to 200 ns
-before the next rise. Both corners use the kit's Liberty views nearest
-outside the stage's ranges (ss at 1.60 V and 100 C, ff at 1.95 V and
--40 C) with a 5% derate. In the benches signoff simulates each standard
-cell from the kit's layout of the cell, extracted with capacitance, by a
-`[[cell]]` entry in signoff/finegain.toml, because the kit's SPICE gives
-the cells' devices no junction areas.
+before the next rise. park_sample must settle before the next rising edge
+of clk, park_amplify before the next falling edge, and hold within 3 ns of
+the falling edge that ends the first sampling phase. Both corners use the
+kit's Liberty views nearest outside the stage's ranges (ss at 1.60 V and
+100 C, ff at 1.95 V and -40 C) with a 5% derate. The flow leaves out the
+kit's delay cells, whose static current at ss_hot took most of the standby
+limit (design failure note 40). In the benches signoff simulates each
+standard cell from the kit's layout of the cell, extracted with
+capacitance, by a `[[cell]]` entry in signoff/finegain.toml, because the
+kit's SPICE gives the cells' devices no junction areas.
 
-The figures in the next table come from the clean-clone sign-off run of
-revision 7058db2.
-
-| Row | Limit | Figure | Source |
-|:----|:------|:-------|:-------|
-| logic_bench | 0 | 0 mismatches in 53,063 checks over 10,000 cycles | RTL in Icarus |
-| logic_reset | 0 | 0 unknown bits after reset and 16 later clocks | RTL in Icarus |
-| flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew and capacitance) | routed layout |
-| flow_slack_slow | 0 ns | 1.28 ns, hold binding (setup 3.31 ns) | routed layout, extracted parasitics |
-| flow_slack_fast | 0 ns | 0.32 ns, hold binding (setup 4.41 ns) | routed layout, extracted parasitics |
-| register_codes | 0 | 0 at tt, ss_cold, ss_hot and ff_hot | final netlist, cells' layouts extracted |
-| register_delay | 5 ns | 0.70 ns (tt), 1.22 ns (ss_cold), 1.13 ns (ss_hot), 0.49 ns (ff_hot) | final netlist, cells' layouts extracted |
-
-The final netlist holds four sky130_fd_sc_hd__dfrtp_1 flip-flops and a
-clock tree of three sky130_fd_sc_hd__clkbuf_1, 124 transistors. The flow
-inserts no port buffers, because the register's ports connect to the
-stage's own gates and every cell is simulated in each whole-stage run.
+FIGURES_TABLE
