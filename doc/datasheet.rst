@@ -346,33 +346,49 @@ The capacitor array with its switches is the drawn core, 112.0 by
 grid (foyer-gain: fine-gain switched-capacitor amplifier, section 6). It
 passes KLayout and Magic DRC and matches its schematic in netgen
 (signoff/capacitor_array.toml), and every whole-stage
-bench simulates its extraction. The gain register is routed by the stock
-OpenROAD flow as a block of its own. The other blocks are schematics with
+bench simulates its extraction. The gain register and the power-down
+synchronizer are routed by the stock OpenROAD flow as a block of their
+own. The other blocks are schematics with
 estimated wire loads.
 
 .. image:: capacitor_array_layout.png
 
-10 Gain register
-================
+10 Gain register and power-down control
+=======================================
 
-The register holds four sky130_fd_sc_hd__dfrtp_1 flip-flops clocked by p1
-through a tree of three clkbuf_1 cells, with no port buffers, because its
-ports connect to the stage's own gates. The figures of its benches and its
-flow are listed in the next table, from the clean-clone sign-off run of
-revision 7058db2.
+The stage's logic, stage_control, holds the gain register and the
+power-down synchronizer. The register's four sky130_fd_sc_hd__dfrtp_1
+flip-flops are clocked by p1. The synchronizer holds four flip-flops on
+clk (three on its falling edge, one on its rising edge), an AND and an OR
+gate. The flow builds a clock tree of three clkbuf_1 cells for each clock
+and places two clkbuf_2 cells as hold buffers, with no port buffers,
+because the ports connect to the stage's own gates. It leaves out the
+kit's delay cells (design failure note 40). The netlist holds 19 cells and
+302 transistors. The figures of the benches and the flow are listed in the
+next table, from ``make logic``, ``make register`` and ``signoff sim
+signoff/finegain.toml register`` on revision a49828a.
 
 ==========================  ==================================  ======================
 Figure                      Value                               Source
 ==========================  ==================================  ======================
-Self-checking bench         0 mismatches in 53,063 checks       RTL in Icarus
+Register bench              0 mismatches in 53,063 checks       RTL in Icarus
                             over 10,000 cycles
+Power-down bench            0 state mismatches, wrong codes,    RTL in Icarus
+                            runt phases or glitches in 34,312
+                            checks over 10,146 cycles, 1,274
+                            entries and 1,179 exits, pd rising
+                            and falling at each of 998 whole ns
+                            of the clock and 24 times within
+                            100 ps of an edge
 Reset test                  0 unknown output bits               RTL in Icarus
 Routing                     0 violations (routing, antenna,     routed layout
                             DRC, slew, capacitance)
-Slack, slow and fast        1.28 ns and 0.32 ns, hold binding   routed layout,
-corners                     (setup 3.31 and 4.41 ns)            extracted parasitics
-Clock to code               0.70 ns (tt), 1.22 ns (ss_cold),    netlist, cells'
-                            1.13 ns (ss_hot), 0.49 ns (ff_hot)  layouts extracted
+Slack, slow and fast        0.62 ns and 0.13 ns, hold binding   routed layout,
+corners                                                         extracted parasitics
+Clock to code               0.69 ns (tt), 1.22 ns (ss_cold),    netlist, cells'
+                            1.12 ns (ss_hot), 0.49 ns (ff_hot)  layouts extracted
+Code through a power-down   kept, p1 parked below 75 uV, at     netlist, cells'
+                            every corner                        layouts extracted
 ==========================  ==================================  ======================
 
 11 Matching across a column array
@@ -405,7 +421,131 @@ Input-referred, code 0           3.92 mV     3.88 mV
 Input-referred, code 15          3.35 mV     3.31 mV
 ===============================  ==========  ==========
 
-12 Known limits
+12 Power-down
+=============
+
+An image sensor powers its column readout down between frames, and a
+windowed readout powers down the columns that it does not read. Pin pd
+puts the stage in power-down. It may change at any point of the clock,
+because the stage takes it only at clock edges. The clock must keep
+running in power-down, since the synchronizer counts its edges.
+
+The synchronizer in stage_control (logic/power_down.sv) samples pd on the
+falling edges of clk through two flip-flops. park_sample changes only just
+after a falling edge, while the phase generator holds the p1 request low,
+and park_amplify only just after a rising edge, while it holds the p2
+request low, so no phase is ever cut short and p1, which clocks the gain
+register, rises only on clk. The stage enters power-down at a rising edge
+of clk, after the amplify phase in flight has ended and strobe has fallen,
+so the next stage keeps the last sample. On the way out, standby ends two
+falling edge before p1 is released, because the bias network takes more
+than a microsecond to restart (design failure note 36). The first sampling phase after power-down then presets
+the sense capacitors of the common-mode feedback as the settled loop holds
+them, with the outputs on vocm and vcmfb on vbncm. The edges at which each
+part moves are listed in the next table, counted from the first falling
+edge of clk after pd changes.
+
+=========================================  ==================================================
+Event                                      Edge of clk
+=========================================  ==================================================
+pd rises                                   taken at the first falling edge
+p1, p1e and p1d parked                     from the rising edge after the third falling edge
+p2 and strobe parked, standby and hold up  the same rising edge, after p2 and strobe have
+                                           ended
+pd falls                                   taken at the first falling edge
+standby down, bias restarts                second falling edge
+First sampling phase, preset               rising edge after the third falling edge
+hold down                                  falling edge at the end of that phase, 5 ns or
+                                           more before p2 (row wake_up_preset_gap)
+First sample of the next stage             rising edge after that
+=========================================  ==================================================
+
+The state of each port and internal node in power-down is listed in the
+next table.
+
+==============================  ================================================================
+Node                            In power-down
+==============================  ================================================================
+p1, p1e, p1d, p2, strobe        low, and their complements high
+Code drivers                    sample and share gates off, feedback gates on as the code sets
+gain_register                   keeps its code; reset_n still clears it
+ibias                           about 30 mV, the bench current led to vss
+vbp                             vdd, every PMOS branch of the bias and the OTA off
+vbn, vbncm                      about 30 mV, with ibias
+vbnc, vbpc                      held by their diodes near 0.5 V and 1.0 V, no current
+vcmtop                          vss, through its resistor
+vcmfb                           on vbncm through a plain nfet_01v8, the sinks off
+outp, outn                      on vocm through transmission gates
+Summing nodes, bottom plates,   floating; reset in the first sampling phase
+half-unit middle nodes
+Input-gate wells                vdd
+inp, inn                        off input gates only
+clk                             reaches the synchronizer's flip-flops and the phase
+                                generator's input inverters
+==============================  ================================================================
+
+Note that reset_n low also returns the synchronizer to normal operation,
+as at power-on, so a stage held in reset runs. With pd high, the stage
+parks again from the third falling edge after reset_n rises.
+
+The standby current and the wake-up are listed in the next table at each
+corner, from ``signoff sim signoff/finegain.toml BENCH`` on revision
+a49828a (the stage with the drawn array's extraction). Standby is the
+supply current in power-down with the clock running, averaged over four
+clock periods from 2 us after the stage has parked, the bench current
+from a source of its own. Wake-up counts clock cycles from pd falling to
+the first sample at code 15 with its output common mode within 30 mV of
+0.9 V and its gain, from a pair of +x and -x, within 0.1 dB of G(15), with
+every later sample in the record within both. In the wake_up deck the
+stage starts in power-down and pd falls 10 ns after a falling edge of
+clk, the worst point of the wake-up sweep below. In the wake_up_ramp deck
+pd is high through a supply ramp of 5 us from 0 V, and falls at the same
+point of the clock.
+
+======================================  ==========  ==========  ==========  ==========  ==========
+Figure                                  Limit       tt          ss_cold     ss_hot      ff_hot
+======================================  ==========  ==========  ==========  ==========  ==========
+Standby supply current                  1 uA        0.195 uA    0.170 uA    0.177 uA    0.472 uA
+Held outputs from 0.9 V                 30 mV       0.08 mV     0.18 mV     0.12 mV     0.12 mV
+Wake-up                                 10 cycles   6           6           6           6
+Common mode, counted sample             30 mV       1.2 mV      27.0 mV     3.0 mV      0.9 mV
+Gain error, counted sample              0.1 dB      0.0087 dB   0.0089 dB   0.0080 dB   0.0097 dB
+Wake-up after a supply ramp             10 cycles   6           6           6           6
+Preset released ahead of p2             2 ns        6.3 ns      8.6 ns      9.0 ns      5.2 ns
+======================================  ==========  ==========  ==========  ==========  ==========
+
+At ss_cold the bias network has not quite settled when the first
+sampling phase presets the common-mode loop, so the first counted sample
+is 27 mV off and the next 13 mV off. The bench current of 5 uA is led to
+vss with ibias at 28 to 47 mV, and the held outputs return about 1 nA to
+vocm.
+
+The supply current of each block in power-down at ff_hot is listed in
+the next table, from ``make leakage`` on the same revision, which puts a
+0 V meter in each block's supply (schematic blocks, drawn array
+extracted).
+
+=====================================  ===========
+Block                                  ff_hot
+=====================================  ===========
+stage_control (clock running)          211 nA
+Code drivers, four                     101 nA
+Phase generator                        58 nA
+Bias network                           41 nA
+Common-mode feedback                   37 nA
+Capacitor array                        26 nA
+OTA                                    -3 nA
+Total                                  472 nA
+=====================================  ===========
+
+Most of it is the logic's clock load and the subthreshold current of the
+drivers' PMOS that are off in power-down, which are 0.18 um long for that
+reason (design failure note 37). At tt, ss_cold and ss_hot stage_control
+takes 155 to 175 nA of the 170 to 195 nA in all.
+
+SWEEP_PARAGRAPH
+
+13 Known limits
 ===============
 
 The limits known at this revision are listed below.

@@ -499,10 +499,13 @@ low in power-down, the NMOS reference's cascode was off when the bench
 current returned, so ibias rose to 1.64 V and took vbncm with it, and only
 the start-up device brought vbp down. The preset of the common-mode
 feedback therefore put vcmfb at about 1.0 V, and the sinks overpowered the
-PMOS loads. The synchronizer now releases standby two falling clock edges
-before p1 is released, so the bias has 2.4 us to settle before the preset.
-wake_up then read 7 cycles at every corner with the first pair within
-2.2 mV and 0.01 dB.
+PMOS loads. The synchronizer now releases standby one falling clock edge
+before p1 is released, so the bias has 1.4 us to settle before the
+preset. A wait of two falling edges gave 7 cycles at every corner with
+the first pair within 2.2 mV and 0.01 dB. The wait of one edge costs one
+flip-flop less in every whole-stage run (note 41) and gives 6 cycles, with
+the first counted sample 27 mV off at ss_cold, where the bias has not
+quite settled, and within 3 mV at the other corners.
 
 37 Standby current of 8.2 uA at ff_hot
 ======================================
@@ -551,3 +554,21 @@ flow now leaves out the kit's delay cells (dlygate, dlymetal and
 clkdlybuf), the hold repair takes clkbuf_2 cells, stage_control reads
 0.18 uA at ss_hot and standby 0.20 uA, and the flow still closes with no
 violation.
+
+41 The power-down logic doubled the whole-stage simulation time
+==============================================================
+
+The function bench at tt took 75 s of CPU time before the power-down mode
+and 133 to 159 s with it, on the same machine with two or three runs side
+by side. ngspice's statistics (rusage) gave the same 8,900 time points in
+both, and the matrix load time rose from 37 to 77 s with 1,111 more
+equations. The six flip-flops of the synchronizer, its clock tree and two
+hold buffers added 212 transistors to the register's 124, each a
+short-channel BSIM4 instance with its extracted cell's parasitics. Without
+the parasitics the bench took 10% less, and without the clock tree and
+hold buffers 6% less. The wait before the first sampling phase was cut
+from two falling edges to one (note 36), which removes one flip-flop and
+one OR gate (302 transistors in stage_control now), and the wake-up decks
+were shortened to the samples that the figure needs. Continuous
+integration still takes longer than before (foyer-gain: fine-gain
+switched-capacitor amplifier IP, section 13).

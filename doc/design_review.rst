@@ -243,7 +243,7 @@ extracted array.
        and the clean-clone time is recorded with the CI time item on the
        pending list.
      - Clean-clone ``.ci/run`` (foyer-gain: fine-gain switched-capacitor
-       amplifier IP, section 12).
+       amplifier IP, section 13).
    * - 17
      - A gain pin that changes as p1 rises, 4.1 to 7.3 ns after clk, can be
        taken by some flip-flops and missed by others, so one sample has a

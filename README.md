@@ -113,6 +113,12 @@ dummy unit on a summing node (LVS of the array).
 `signoff run signoff/capacitor_array.toml` read SIGNOFF PASS in the same
 run.
 
+In power-down (pd high, clock running) the stage draws 0.195 uA at tt and
+0.472 uA at ff_hot, its worst corner, against the project's 1 uA, and it
+takes 6 cycles at every corner from pd falling to a sample within 30 mV
+and 0.1 dB, against 10 (`signoff sim` of the standby and wake_up benches
+on revision a49828a, extracted array; datasheet, section 12).
+
 Across a column array, 200 fixed-seed draws of a short whole-stage bench
 at tt and at ss_hot (`make column`, revision e4a9f7f) hold the output
 common-mode error within 15.6 mV at its mean plus four times the 95%
@@ -124,7 +130,7 @@ readout's correlated double sampling removes.
 The clean-clone run took 62 min 15 s on 8 cores with nothing else
 running, against the 30 minutes that continuous integration aims at, and
 this stands on the pending list with the three attempts recorded in the
-datasheet, section 12. The 32 step-linearity runs with mismatch take most
+datasheet, section 13. The 32 step-linearity runs with mismatch take most
 of it.
 
 ## 4 Set-up
@@ -171,7 +177,7 @@ prints the pending list at its end.
 | tests/ | pytest tests of the measurement code, the netlist merge and the model, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | logic/ | the gain register and power-down synchronizer in SystemVerilog, their Icarus testbenches, their OpenROAD flow and the converter of the netlist to SPICE |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
-| sweeps/ | configurations of the longer runs, which continuous integration does not make, and the script that quiets all blocks' mismatch but one |
+| sweeps/ | configurations of the longer runs, which continuous integration does not make, the script that quiets all blocks' mismatch but one, and the one that puts a supply meter on each block |
 | doc/ | the datasheet with its plots and their script, error budget, stability, harmonic distortion, supply steps and rejection, the model, design review, notes on design failures, and the mismatch and crossing runs |
 
 ## 6 Capacitor array layout
@@ -266,4 +272,21 @@ standard cell from the kit's layout of the cell, extracted with
 capacitance, by a `[[cell]]` entry in signoff/finegain.toml, because the
 kit's SPICE gives the cells' devices no junction areas.
 
-FIGURES_TABLE
+The figures in the next table come from `make logic`, `make register`
+and `signoff sim signoff/finegain.toml register` on revision a49828a.
+
+| Row | Limit | Figure | Source |
+|:----|:------|:-------|:-------|
+| logic_bench | 0 | 0 mismatches in 53,063 register checks over 10,000 cycles, and 0 state mismatches, wrong codes, runt phases or glitches in 34,312 power-down checks over 10,146 cycles with pd at every ns of the clock | RTL in Icarus |
+| logic_reset | 0 | 0 unknown bits after reset and 16 later clocks | RTL in Icarus |
+| flow_violations | 0 | 0 (routing, antenna, KLayout DRC, slew and capacitance) | routed layout |
+| flow_slack_slow | 0 ns | 0.62 ns, hold binding | routed layout, extracted parasitics |
+| flow_slack_fast | 0 ns | 0.13 ns, hold binding | routed layout, extracted parasitics |
+| register_codes | 0 | 0 at tt, ss_cold, ss_hot and ff_hot, the code kept through a power-down | final netlist, cells' layouts extracted |
+| register_delay | 5 ns | 0.69 ns (tt), 1.22 ns (ss_cold), 1.12 ns (ss_hot), 0.49 ns (ff_hot) | final netlist, cells' layouts extracted |
+
+The final netlist holds nine flip-flops (five sky130_fd_sc_hd__dfrtp_1 and
+four dfrtn_1), an and2_2, an or2_1, a clock tree of three clkbuf_1 for
+each clock and two clkbuf_2 hold buffers, 302 transistors. The flow
+inserts no port buffers, because the block's ports connect to the stage's
+own gates and every cell is simulated in each whole-stage run.
