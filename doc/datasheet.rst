@@ -520,6 +520,12 @@ is 27 mV off and the next 13 mV off. The bench current of 5 uA is led to
 vss with ibias at 28 to 47 mV, and the held outputs return about 1 nA to
 vocm.
 
+In normal operation the power-down devices are off. The switch from vcmfb
+to vbncm is a plain nfet_01v8 1 um wide, whose drain and source differ
+only by the loop's correction. An operating point of that device alone at
+ff_hot, with its drain at 0.70 V and 20 to 50 mV across it, gives 1.2 pA,
+most of it the drain junction, against the plan's 0.3 nA.
+
 The supply current of each block in power-down at ff_hot is listed in
 the next table, from ``make leakage`` on the same revision, which puts a
 0 V meter in each block's supply (schematic blocks, drawn array
@@ -543,7 +549,14 @@ drivers' PMOS that are off in power-down, which are 0.18 um long for that
 reason (design failure note 37). At tt, ss_cold and ss_hot stage_control
 takes 155 to 175 nA of the 170 to 195 nA in all.
 
-SWEEP_PARAGRAPH
+The clock point at which pd falls was swept with ``make wake_up``
+(sweeps/wake_up.toml, revision a49828a, SIGNOFF PASS), the clock rising
+at 5 us and falling at 5.6 us, at 5.05, 5.3, 5.595, 5.5995, 5.6005, 5.605,
+5.8 and 5.995 us. Every corner gave 5 cycles for a fall up to 0.5 ns
+before the falling edge and 6 cycles from 0.5 ns after it to the end of
+the amplify phase, because a fall in the sampling phase is taken at the
+edge that ends it. The wake_up deck puts the fall 10 ns after a falling
+edge.
 
 13 Known limits
 ===============
