@@ -41,7 +41,7 @@ Vreset   resetsrc  0     pwl(0 0 100n 0 101n {vdd})
 Rreset   resetsrc  reset_n  1k
 
 * pd is high from 18.3 to 21.3 us, so p1 is parked at the rises at 21
-* to 24 us, from the third falling edge with pd high to the fourth with
+* to 23 us, from the third falling edge with pd high to the third with
 * pd low
 Vpd      pdsrc     0     pwl(0 0 18300n 0 18301n {vdd} 21300n {vdd} 21301n 0)
 Rpd      pdsrc     pd    1k
@@ -94,7 +94,7 @@ let low = vddc / 10
 let high = vddc * 9 / 10
 let cycles = 26
 let first_parked = 21
-let last_parked = 24
+let last_parked = 23
 let errors = 0
 let missing = 0
 let slowest = 0

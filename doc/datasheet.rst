@@ -578,6 +578,16 @@ The limits known at this revision are listed below.
   bench at tt, none of which was taken: KLU 24.2 s against 25.5 s, gear
   28.3 s, trtol of 10 16% faster with the held sample 2e-5 off, device
   bypass no change, and maximum steps of 20 and 50 ns 3 and 7% faster.
+* In power-down the summing nodes, the bottom plates and the half-unit
+  middle nodes float, and the first sampling phase after it resets them.
+  The benches hold the stage in power-down for 3.6 to 6 us, and no run
+  covers a power-down long enough for junction leakage to take those
+  nodes to a rail.
+* At ss_cold the first sample that wake_up counts is 27 mV from 0.9 V,
+  against 30 mV, because the bias network has not quite settled at the
+  preset. Beyond 30 mV the count would be one cycle more, 7 against 10.
+* reset_n low returns the synchronizer to normal operation, so a stage
+  held in reset draws its full current whatever pd is.
 * The PMOS wells of the input gates swing from vdd to the input at the
   start of every sampling phase, about 0.3 pF a side that the input
   driver charges. The input capacitance of section 7 does not count it.
