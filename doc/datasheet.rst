@@ -157,7 +157,7 @@ array), with the model of that run.
 
 The figures of the specification's rows are listed in the next table,
 with the limit, the typical figure, the worst corner and the margin. They
-come from the clean-clone sign-off run (``.ci/run``) of revision 39b2c6e.
+come from the clean-clone sign-off run (``.ci/run``) of revision 5e7b0a4.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
 85 C) and ff_hot (1.98 V, 85 C), with the kit's
 high or low capacitor and resistor corners beside the slow and fast
@@ -167,26 +167,27 @@ array and the schematics of the other blocks.
 =====================================  ===============  ==========  ===================  =========  ===============
 Row                                    Limit            tt          Worst, corner        Margin     Source
 =====================================  ===============  ==========  ===================  =========  ===============
-Gain error, codes 0, 5, 10 and 15      0.1 dB           0.0126 dB   0.0147 dB, ff_hot    0.085 dB   extracted array
-Output common-mode error               30 mV            0.4 mV      0.6 mV, ss_cold      29 mV      extracted array
-Step linearity, 16 codes, before       0.04 dB          0.0084 dB   0.0085 dB, ss_hot    0.031 dB   extracted array
+Gain error, codes 0, 5, 10 and 15      0.1 dB           0.0125 dB   0.0147 dB, ff_hot    0.085 dB   extracted array
+Output common-mode error               30 mV            0.4 mV      0.7 mV, ff_hot       29 mV      extracted array
+Step linearity, 16 codes, before       0.04 dB          0.0086 dB   0.0089 dB, ss_hot    0.031 dB   extracted array
 trim, 8 mismatch samples a corner      (stretch 0.02)
-Settling error at 400 ns, code 15      0.05%            0.0011%     0.0114%, ss_hot      0.039%     extracted array
-THD, 1 Vpp differential, code 15,      -66 dBc          -82.5 dBc   -77.0 dBc, ss_cold   11.0 dB    extracted array
+Settling error at 400 ns, code 15      0.05%            0.0011%     0.0118%, ss_hot      0.038%     extracted array
+THD, 1 Vpp differential, code 15,      -66 dBc          -81.6 dBc   -77.0 dBc, ss_cold   11.0 dB    extracted array
 156 kHz                                (stretch -70)
 Input-referred noise, code 0, 85 C     300 uV rms       234 uV      257 uV, ff_hot       43 uV      extracted array,
                                        (stretch 270)                                                estimate
 Phase margin, differential loop        60 deg           88.7 deg    88.3 deg, ff_hot     28 deg     extracted array
 Phase margin, common-mode loop         55 deg           88.1 deg    88.1 deg, tt         33 deg     extracted array
-Common-mode error after start-up       30 mV            0.5 mV      0.5 mV, tt           29 mV      extracted array
-Supply power, 1.8 V, 27 C              250 uW           134.6 uW    tt only              115 uW     extracted array
+Common-mode error after start-up       30 mV            0.4 mV      0.4 mV, ss_hot       29 mV      extracted array
+Supply power, 1.8 V, 27 C              250 uW           135.2 uW    tt only              115 uW     extracted array
                                        (stretch 150)
-Model against transistors, per code    0.01 dB          0.0003 dB   0.0009 dB, ss_hot    0.009 dB   model
-Register bench mismatches              0                0           no corner            0          RTL, Icarus
+Model against transistors, per code    0.01 dB          0.0004 dB   0.0007 dB, ss_hot    0.009 dB   model
+Register and power-down bench          0                0           no corner            0          RTL, Icarus
+failures
 Unknown outputs after reset            0                0           no corner            0          RTL, Icarus
 Flow violations                        0                0           one run              0          routed layout
-Worst slack, slow corner, 5% derate    0 ns or more     1.28 ns     one run              1.28 ns    routed layout
-Worst slack, fast corner, 5% derate    0 ns or more     0.32 ns     one run              0.32 ns    routed layout
+Worst slack, slow corner, 5% derate    0 ns or more     0.62 ns     one run              0.62 ns    routed layout
+Worst slack, fast corner, 5% derate    0 ns or more     0.13 ns     one run              0.13 ns    routed layout
 =====================================  ===============  ==========  ===================  =========  ===============
 
 The project's own rows on mismatch, crossings and the register gave the
@@ -195,21 +196,28 @@ figures in the next table, from the same run.
 ================================================  ===========  =========================  ===============
 Row                                               Limit        Worst, corner              Source
 ================================================  ===========  =========================  ===============
-Gain error, 8 mismatch samples at tt, ss_hot      0.1 dB       0.0143 dB, tt sample 6     extracted array
-Output common-mode error, 8 mismatch samples      30 mV        11.8 mV, tt sample 3       extracted array
+Gain error, 8 mismatch samples at tt, ss_hot      0.1 dB       0.0171 dB, tt sample 5     extracted array
+Output common-mode error, 8 mismatch samples      30 mV        8.0 mV, tt sample 7        extracted array
 at tt and ss_hot
-Gain error at ff_hot, supply at 1.62 V            0.1 dB       0.0135 dB                  extracted array
-THD at ss_cold, input common mode 1.0 V           -66 dBc      -85.7 dBc                  extracted array
+Gain error at ff_hot, supply at 1.62 V            0.1 dB       0.0136 dB                  extracted array
+THD at ss_cold, input common mode 1.0 V           -66 dBc      -86.2 dBc                  extracted array
 First sample after a code change, against         0.01 dB      0.0002 dB, ss_hot          extracted array
 the next pair
 Cycles to recover from a supply step of           3            0 at every corner          extracted array
 1.62 to 1.98 V in 100 ns, and back
-Step overshoot, code 15 (60 deg or more)          8.77%        -0.004%, tt                extracted array
+Step overshoot, code 15 (60 deg or more)          8.77%        -0.005%, tt                extracted array
 Register, clock to code                           5 ns         1.22 ns, ss_cold           cells' layouts
                                                                                           extracted
-Register, wrong codes                             0            0 at every corner          cells' layouts
-                                                                                          extracted
+Register, wrong codes, code kept through a        0            0 at every corner          cells' layouts
+power-down                                                                                extracted
 Merged groups against their side's unit           1%           0.53%, ff_hot              extracted array
+Standby supply current, clock running             1 uA         0.47 uA, ff_hot            extracted array
+Held outputs in power-down, from 0.9 V            30 mV        0.18 mV, ss_cold           extracted array
+Cycles to wake from power-down, code 15           10           6 at every corner          extracted array
+The same after a supply ramp with pd high         10           6 at every corner          extracted array
+p1 and p2 while parked                            100 mV       0.11 mV, ss_hot            extracted array
+First p1 to first p2 after power-down             590 ns       605 ns, ff_hot             extracted array
+Preset released ahead of the first p2             2 ns         5.2 ns, ff_hot             extracted array
 ================================================  ===========  =========================  ===============
 
 
@@ -224,10 +232,11 @@ the held samples at tt are plotted below, from the records of the same run
 6 Power and noise
 =================
 
-The stage draws 134.6 uW from 1.8 V at 27 C at the typical corner
+The stage draws 135.2 uW from 1.8 V at 27 C at the typical corner
 (power bench, four cycles at 1 MS/s, the 5 uA bias current included, the
-clean-clone sign-off run of revision 39b2c6e), against the
-specification's 250 uW and its stretch of 150 uW.
+clean-clone sign-off run of revision 5e7b0a4), against the
+specification's 250 uW and its stretch of 150 uW. In power-down it draws
+0.195 uA at the same corner (section 12).
 
 The input-referred noise at code 0 and 85 C is an estimate from .noise
 plus kT/C, because ngspice has no periodic noise analysis. It is split as
@@ -365,8 +374,8 @@ and places two clkbuf_2 cells as hold buffers, with no port buffers,
 because the ports connect to the stage's own gates. It leaves out the
 kit's delay cells (design failure note 40). The netlist holds 19 cells and
 302 transistors. The figures of the benches and the flow are listed in the
-next table, from ``make logic``, ``make register`` and ``signoff sim
-signoff/finegain.toml register`` on revision a49828a.
+next table, from the clean-clone sign-off run of revision 5e7b0a4, and
+the counts of checks from ``make logic`` on the same logic.
 
 ==========================  ==================================  ======================
 Figure                      Value                               Source
@@ -377,16 +386,16 @@ Power-down bench            0 state mismatches, wrong codes,    RTL in Icarus
                             runt phases or glitches in 34,312
                             checks over 10,146 cycles, 1,274
                             entries and 1,179 exits, pd rising
-                            and falling at each of 998 whole ns
-                            of the clock and 24 times within
-                            100 ps of an edge
+                            and falling at every ns of the
+                            clock (998 offsets) and 24 times
+                            within 100 ps of an edge
 Reset test                  0 unknown output bits               RTL in Icarus
 Routing                     0 violations (routing, antenna,     routed layout
                             DRC, slew, capacitance)
 Slack, slow and fast        0.62 ns and 0.13 ns, hold binding   routed layout,
 corners                                                         extracted parasitics
 Clock to code               0.69 ns (tt), 1.22 ns (ss_cold),    netlist, cells'
-                            1.12 ns (ss_hot), 0.49 ns (ff_hot)  layouts extracted
+                            1.13 ns (ss_hot), 0.49 ns (ff_hot)  layouts extracted
 Code through a power-down   kept, p1 parked below 75 uV, at     netlist, cells'
                             every corner                        layouts extracted
 ==========================  ==================================  ======================
@@ -563,21 +572,23 @@ edge.
 
 The limits known at this revision are listed below.
 
-* Continuous integration took 62 min 15 s on 8 cores with nothing else
-  running (clean clone of revision 39b2c6e), against the 30 minutes it
+* Continuous integration took 48 min 14 s on 8 cores with nothing else
+  running (clean clone of revision 5e7b0a4), against the 30 minutes it
   aims at. Each whole-stage run simulates the extracted array and the
-  register's 124 transistors beside the stage's 319. On 4 us of the
-  function bench at tt, ngspice accepted about 520 time points a
+  302 transistors of the register and the power-down synchronizer beside
+  the stage's analog blocks, and the synchronizer's flip-flops nearly
+  doubled the CPU time of each such run (design failure note 41). On 4 us
+  of the function bench at tt, ngspice accepted about 520 time points a
   microsecond, mostly at the phase edges, and spent 64% of its time in
-  device evaluation. The 32 step-linearity
-  runs with mismatch (8 samples at each corner, 16 codes at both input
-  polarities, 35 us each) take most of the run. Three attempts are
-  recorded. The THD record was halved to 35 us (5 cycles in 32 samples).
-  The register's netlist lost its port buffers and its 8x clock tree (226
-  to 124 transistors). Solver settings were timed on 4 us of the function
-  bench at tt, none of which was taken: KLU 24.2 s against 25.5 s, gear
-  28.3 s, trtol of 10 16% faster with the held sample 2e-5 off, device
-  bypass no change, and maximum steps of 20 and 50 ns 3 and 7% faster.
+  device evaluation. The 32 step-linearity runs with mismatch (8 samples
+  at each corner, 16 codes at both input polarities, 35 us each) take
+  most of the run. Three attempts are recorded. The THD record was halved
+  to 35 us (5 cycles in 32 samples). The register's netlist lost its port
+  buffers and its 8x clock tree (226 to 124 transistors). Solver settings
+  were timed on 4 us of the function bench at tt, none of which was
+  taken: KLU 24.2 s against 25.5 s, gear 28.3 s, trtol of 10 16% faster
+  with the held sample 2e-5 off, device bypass no change, and maximum
+  steps of 20 and 50 ns 3 and 7% faster.
 * In power-down the summing nodes, the bottom plates and the half-unit
   middle nodes float, and the first sampling phase after it resets them.
   The benches hold the stage in power-down for 3.6 to 6 us, and no run

@@ -556,7 +556,7 @@ clkdlybuf), the hold repair takes clkbuf_2 cells, stage_control reads
 violation.
 
 41 The power-down logic doubled the whole-stage simulation time
-==============================================================
+===============================================================
 
 The function bench at tt took 75 s of CPU time before the power-down mode
 and 133 to 159 s with it, on the same machine with two or three runs side

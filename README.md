@@ -82,42 +82,44 @@ specification table with typical, worst corner and margin, noise and its
 split, the input capacitance against a capacitor-segment stage, the
 model's yields and SNDR, the register, the plots and the known limits. The
 main rows are summarised in the next table, from the clean-clone sign-off
-run (`.ci/run`, `make test`) of revision 39b2c6e on 2026-12-21 at the four
+run (`.ci/run`, `make test`) of revision 5e7b0a4 on 2026-12-21 at the four
 corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ss_hot at
 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Every whole-stage figure
 comes from the stage with the drawn capacitor array's extraction, the
-gain register's cells in transistors and the schematics of the other
-blocks.
+cells of the gain register and the power-down synchronizer in
+transistors, and the schematics of the other blocks.
 
 | Row | Limit | tt | Worst, corner | Source | Bench |
 |:----|:------|---:|:--------------|:-------|:------|
-| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0126 dB | 0.0147 dB, ff_hot | extracted array | function |
-| Step linearity, 16 codes, before trim, 8 samples a corner | 0.04 dB (stretch 0.02) | 0.0084 dB | 0.0085 dB, ss_hot | extracted array | linearity |
-| Settling error at 400 ns, code 15 | 0.05% | 0.0011% | 0.0114%, ss_hot | extracted array | settling |
-| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -82.5 dBc | -77.0 dBc, ss_cold | extracted array | thd |
+| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0125 dB | 0.0147 dB, ff_hot | extracted array | function |
+| Step linearity, 16 codes, before trim, 8 samples a corner | 0.04 dB (stretch 0.02) | 0.0086 dB | 0.0089 dB, ss_hot | extracted array | linearity |
+| Settling error at 400 ns, code 15 | 0.05% | 0.0011% | 0.0118%, ss_hot | extracted array | settling |
+| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -81.6 dBc | -77.0 dBc, ss_cold | extracted array | thd |
 | Input-referred noise, code 0, 85 C (estimate) | 300 uV rms (stretch 270) | 234 uV | 257 uV, ff_hot | extracted array | noise |
 | Phase margin, differential and common-mode loop | 60 and 55 deg | 88.7 and 88.1 deg | 88.3 deg, ff_hot, and 88.1 deg, tt | extracted array | stability |
-| Output common-mode error, mismatch included | 30 mV | 0.4 mV | 11.8 mV, tt sample 3 | extracted array | function |
+| Output common-mode error, mismatch included | 30 mV | 0.4 mV | 8.0 mV, tt sample 7 | extracted array | function |
 | Cycles to recover from a 1.62 to 1.98 V supply step (project) | 3 | 0 | 0 | extracted array | supply_step |
-| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 134.6 uW | tt only | extracted array | power |
-| Model against transistors, per code | 0.01 dB | 0.0003 dB | 0.0009 dB, ss_hot | model | model |
+| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 135.2 uW | tt only | extracted array | power |
+| Standby supply current, clock running (project) | 1 uA | 0.195 uA | 0.472 uA, ff_hot | extracted array | standby |
+| Cycles to wake from power-down, code 15 (project) | 10 | 6 | 6 at every corner, also after a supply ramp | extracted array | wake_up |
+| Model against transistors, per code | 0.01 dB | 0.0004 dB | 0.0007 dB, ss_hot | model | model |
 | Gain-error and step-linearity yield, 10,000 draws, 95% lower bound | 99% (project) | 99.97% | 99.97% | model | model_yield |
-| Register bench and reset test | 0 | 0 and 0 | no corner | RTL in Icarus | logic |
-| Register flow: violations, slow and fast slack | 0, 0 ns, 0 ns | 0, 1.28 ns, 0.32 ns | one run | routed layout | flow |
+| Register and power-down benches, reset test | 0 | 0 and 0 | no corner | RTL in Icarus | logic |
+| Logic flow: violations, slow and fast slack | 0, 0 ns, 0 ns | 0, 0.62 ns, 0.13 ns | one run | routed layout | flow |
 
 `signoff run signoff/finegain.toml` read SIGNOFF PASS, and every planted
 fault was caught: the early top-plate phase taken from the sampling chain
 (phase_early_lead), the OTA's NMOS cascodes on the sinks' bias (the
-model's gain yield), the register clearing to code 15 (logic_bench), and a
-dummy unit on a summing node (LVS of the array).
+model's gain yield), the register clearing to code 15 (logic_bench), the
+bias network's bench-current clamp left out (standby, 12.9 uA at ff_hot
+against 1 uA), and a dummy unit on a summing node (LVS of the array).
 `signoff run signoff/capacitor_array.toml` read SIGNOFF PASS in the same
 run.
 
 In power-down (pd high, clock running) the stage draws 0.195 uA at tt and
 0.472 uA at ff_hot, its worst corner, against the project's 1 uA, and it
 takes 6 cycles at every corner from pd falling to a sample within 30 mV
-and 0.1 dB, against 10 (`signoff sim` of the standby and wake_up benches
-on revision a49828a, extracted array; datasheet, section 12).
+and 0.1 dB, against 10 (the same run; datasheet, section 12).
 
 Across a column array, 200 fixed-seed draws of a short whole-stage bench
 at tt and at ss_hot (`make column`, revision e4a9f7f) hold the output
@@ -127,11 +129,12 @@ with a sigma of 3.9 mV at code 0 and 3.3 mV at code 15 (mismatch runs,
 sections 3 and 4). The offset is column fixed-pattern noise, which the
 readout's correlated double sampling removes.
 
-The clean-clone run took 62 min 15 s on 8 cores with nothing else
+The clean-clone run took 48 min 14 s on 8 cores with nothing else
 running, against the 30 minutes that continuous integration aims at, and
-this stands on the pending list with the three attempts recorded in the
+this stands on the pending list with the attempts recorded in the
 datasheet, section 13. The 32 step-linearity runs with mismatch take most
-of it.
+of it, and the power-down synchronizer's flip-flops made every
+whole-stage run slower (design failure note 41).
 
 ## 4 Set-up
 
@@ -272,8 +275,9 @@ standard cell from the kit's layout of the cell, extracted with
 capacitance, by a `[[cell]]` entry in signoff/finegain.toml, because the
 kit's SPICE gives the cells' devices no junction areas.
 
-The figures in the next table come from `make logic`, `make register`
-and `signoff sim signoff/finegain.toml register` on revision a49828a.
+The figures in the next table come from the clean-clone sign-off run of
+revision 5e7b0a4, and the counts of checks from `make logic` on the same
+logic.
 
 | Row | Limit | Figure | Source |
 |:----|:------|:-------|:-------|
@@ -283,7 +287,7 @@ and `signoff sim signoff/finegain.toml register` on revision a49828a.
 | flow_slack_slow | 0 ns | 0.62 ns, hold binding | routed layout, extracted parasitics |
 | flow_slack_fast | 0 ns | 0.13 ns, hold binding | routed layout, extracted parasitics |
 | register_codes | 0 | 0 at tt, ss_cold, ss_hot and ff_hot, the code kept through a power-down | final netlist, cells' layouts extracted |
-| register_delay | 5 ns | 0.69 ns (tt), 1.22 ns (ss_cold), 1.12 ns (ss_hot), 0.49 ns (ff_hot) | final netlist, cells' layouts extracted |
+| register_delay | 5 ns | 0.69 ns (tt), 1.22 ns (ss_cold), 1.13 ns (ss_hot), 0.49 ns (ff_hot) | final netlist, cells' layouts extracted |
 
 The final netlist holds nine flip-flops (five sky130_fd_sc_hd__dfrtp_1 and
 four dfrtn_1), an and2_2, an or2_1, a clock tree of three clkbuf_1 for
