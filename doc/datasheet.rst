@@ -576,8 +576,10 @@ The limits known at this revision are listed below.
   running (clean clone of revision 5e7b0a4), against the 30 minutes it
   aims at. Each whole-stage run simulates the extracted array and the
   302 transistors of the register and the power-down synchronizer beside
-  the stage's analog blocks, and the synchronizer's flip-flops nearly
-  doubled the CPU time of each such run (design failure note 41). On 4 us
+  the stage's analog blocks. The synchronizer's flip-flops took the
+  function bench at tt from 75 s to 133 to 159 s of CPU time (design
+  failure note 41), yet the clean-clone run took less than the 62 min
+  15 s of revision 39b2c6e, which these timings do not explain. On 4 us
   of the function bench at tt, ngspice accepted about 520 time points a
   microsecond, mostly at the phase edges, and spent 64% of its time in
   device evaluation. The 32 step-linearity runs with mismatch (8 samples

@@ -133,8 +133,9 @@ The clean-clone run took 48 min 14 s on 8 cores with nothing else
 running, against the 30 minutes that continuous integration aims at, and
 this stands on the pending list with the attempts recorded in the
 datasheet, section 13. The 32 step-linearity runs with mismatch take most
-of it, and the power-down synchronizer's flip-flops made every
-whole-stage run slower (design failure note 41).
+of it. The power-down synchronizer's flip-flops made each whole-stage run
+slower (design failure note 41), though the whole run took less than the
+62 min 15 s of revision 39b2c6e.
 
 ## 4 Set-up
 
