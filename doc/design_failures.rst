@@ -569,6 +569,8 @@ the parasitics the bench took 10% less, and without the clock tree and
 hold buffers 6% less. The wait before the first sampling phase was cut
 from two falling edges to one (note 36), which removes one flip-flop and
 one OR gate (302 transistors in stage_control now), and the wake-up decks
-were shortened to the samples that the figure needs. Continuous
-integration still takes longer than before (foyer-gain: fine-gain
-switched-capacitor amplifier IP, section 13).
+were shortened to the samples that the figure needs. The clean-clone
+run of 5e7b0a4 then took 48 min 14 s and 364 CPU-minutes from its run
+folders' file times, against 62 min 15 s and 480 CPU-minutes recorded
+for 39b2c6e, so the side-by-side timings above and the clean-clone
+figures disagree, and the cause was not found.

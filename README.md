@@ -132,10 +132,34 @@ readout's correlated double sampling removes.
 The clean-clone run took 48 min 14 s on 8 cores with nothing else
 running, against the 30 minutes that continuous integration aims at, and
 this stands on the pending list with the attempts recorded in the
-datasheet, section 13. The 32 step-linearity runs with mismatch take most
-of it. The power-down synchronizer's flip-flops made each whole-stage run
-slower (design failure note 41), though the whole run took less than the
-62 min 15 s of revision 39b2c6e.
+datasheet, section 13. The CPU-minutes of each bench of that run are
+listed in the next table, each run taken from the first to the last
+file time of its folder, beside the figures of the run of 39b2c6e where
+they were recorded (Tool notes, section 1). The benches of the stage
+configuration took 364 CPU-minutes in all, and the planted faults about 3
+more.
+
+| Bench | Runs | CPU-minutes, 5e7b0a4 | CPU-minutes, 39b2c6e | Why it changed |
+|:------|-----:|---------------------:|---------------------:|:---------------|
+| linearity | 32 | 233.1 | 281 | not traced |
+| function | 21 | 30.7 | 57 | not traced |
+| thd | 5 | 25.7 | 42 | not traced |
+| model | 4 | 18.1 | 36 | not traced |
+| startup | 4 | 13.0 | 21 | not traced |
+| wake_up_ramp | 4 | 8.3 | new | power-down, 20.7 us from a 5 us supply ramp |
+| supply_step | 4 | 6.4 | 13 | not traced |
+| wake_up | 4 | 6.2 | new | power-down, 16.7 us |
+| settling | 4 | 5.7 | under 10 | |
+| code_change | 4 | 3.7 | under 10 | |
+| register | 4 | 3.4 | under 10 | deck lengthened from 19.1 to 27.1 us for the power-down |
+| standby | 4 | 2.6 | new | power-down, 9 us |
+| every other bench | 41 | 7.4 | under 10 each | |
+
+Every whole-stage run now carries the synchronizer's flip-flops, and
+timed side by side with a run of 39b2c6e the function bench at tt took
+145 s against 75 s (design failure note 41). The per-bench figures of
+the clean-clone run fell all the same, and this run did not find why:
+the two runs were not made under the same load.
 
 ## 4 Set-up
 
