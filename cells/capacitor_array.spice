@@ -15,15 +15,25 @@
 * 10 fF. At one unit, the level-dependent lag of the bottom plates
 * behind the input set HD3 at ss and -20 C.
 
-* The PMOS of the input gates sit in wells of their own (wellp, welln),
-* which follow the input they pass in the sampling phase and return to
-* vdd in the amplify phase. With their body on vdd, both devices were
-* near threshold around 0.93 V at ss and -20 C, and the lag's peak there
-* (1.2 ns) set HD3 near -71 dBc. Without body effect the least
-* conductance of a gate three units wide rises from 17 to 57 uS there.
-* A well tied to the input for good would forward-bias the PMOS drains
-* on the floating bottom plates in the amplify phase (8 nA in the fixed
-* gate at ss_hot and full scale), which doubled the settling error there.
+* The PMOS of the input gates sit in wells of their own. With their body
+* on vdd, both devices were near threshold around 0.93 V at ss and -20 C,
+* and the bottom plates' lag behind the input (1.2 ns) set HD3 near
+* -71 dBc. A well that follows the input in the sampling phase raises the
+* least conductance of a gate three units wide from 17 to 57 uS there.
+*
+* In the amplify phase the wells of side P and side N are shorted, as the
+* bottom plates are, so they sit at the sampled common mode and hold no
+* charge from a supply. A well that returned to vdd (an earlier revision)
+* was recharged from vdd and emptied into the input every cycle, about
+* 0.2 uA into each input. A well tied to the input for good forward-biased
+* the drains on the shared bottom plates (8 nA at ss_hot).
+*
+* A merged group in feedback holds its bottom plate on an output, up to
+* 0.35 V above the sampled common mode, so each group has a well of its
+* own. It joins its side's well while the group samples and sits on vdd
+* while the group is in feedback. Both role switches are 0.5 um long,
+* because the off switch stands between vdd and the input's well (27 nA
+* at ff_hot in a 0.15 um PMOS, about 1 pA at 0.5 um).
 
 * ----------------------------------------------------------------------
 * Fixed sampling units, side P
@@ -77,9 +87,9 @@ XCG0N    sumn        group0n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=1 mu
 
 * sample, three unit gates per 10 fF
 XMS0PN   group0p     s0          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=1 mult=1
-XMS0PP   group0p     s0b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
+XMS0PP   group0p     s0b         inp         well0p sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
 XMS0NN   group0n     s0          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=1 mult=1
-XMS0NP   group0n     s0b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
+XMS0NP   group0n     s0b         inn         well0n sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=1 mult=1
 
 * share, kept at one unit gate
 XMH0N    group0p     h0          group0n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
@@ -99,9 +109,9 @@ XCG1P    sump        group1p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mu
 XCG1N    sumn        group1n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=2 mult=2
 
 XMS1PN   group1p     s1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=2 mult=2
-XMS1PP   group1p     s1b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
+XMS1PP   group1p     s1b         inp         well1p sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
 XMS1NN   group1n     s1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=2 mult=2
-XMS1NP   group1n     s1b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
+XMS1NP   group1n     s1b         inn         well1n sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=2 mult=2
 
 XMH1N    group1p     h1          group1n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=1 mult=1
 XMH1P    group1p     h1b         group1n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=1 mult=1
@@ -119,9 +129,9 @@ XCG2P    sump        group2p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mu
 XCG2N    sumn        group2n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4 mult=4
 
 XMS2PN   group2p     s2          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=4 mult=4
-XMS2PP   group2p     s2b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
+XMS2PP   group2p     s2b         inp         well2p sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
 XMS2NN   group2n     s2          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=4 mult=4
-XMS2NP   group2n     s2b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
+XMS2NP   group2n     s2b         inn         well2n sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=4 mult=4
 
 XMH2N    group2p     h2          group2n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=2 mult=2
 XMH2P    group2p     h2b         group2n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=2 mult=2
@@ -139,9 +149,9 @@ XCG3P    sump        group3p     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mu
 XCG3N    sumn        group3n     sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=8 mult=8
 
 XMS3PN   group3p     s3          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=8 mult=8
-XMS3PP   group3p     s3b         inp         wellp sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
+XMS3PP   group3p     s3b         inp         well3p sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
 XMS3NN   group3n     s3          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=3     l=0.15  ad=0.87   as=0.87   pd=6.58  ps=6.58 m=8 mult=8
-XMS3NP   group3n     s3b         inn         welln sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
+XMS3NP   group3n     s3b         inn         well3n sky130_fd_pr__pfet_01v8       w=4.5   l=0.15  ad=1.305  as=1.305  pd=9.58  ps=9.58 m=8 mult=8
 
 XMH3N    group3p     h3          group3n     vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58 m=4 mult=4
 XMH3P    group3p     h3b         group3n     vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58 m=4 mult=4
@@ -155,18 +165,42 @@ XMF3NP   group3n     f3b         outn        vdd  sky130_fd_pr__pfet_01v8       
 * Input-gate wells
 * ----------------------------------------------------------------------
 
-* to the input in the sampling phase, one unit gate, which charges the
-* well and its junctions (about 0.3 pF) well inside p1
+* to the input in the sampling phase, one unit gate, which moves the
+* wells and their junctions (about 0.5 pF a side) well inside p1
 XMWSPN   wellp       p1          inp         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMWSPP   wellp       p1b         inp         wellp sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
 XMWSNN   welln       p1          inn         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMWSNP   welln       p1b         inn         welln sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
 
-* to vdd in the amplify phase
-XMWVPN   wellp       p1b         vdd         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMWVPP   wellp       p1          vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
-XMWVNN   welln       p1b         vdd         vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMWVNP   welln       p1          vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+* P to N in the amplify phase, as the bottom plates
+XMWHN    wellp       p2          welln       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMWHP    wellp       p2b         welln       vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+
+* group wells, to the side's well while sampling, to vdd in feedback
+XMW0PN   well0p      f0b         wellp       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW0PP   well0p      f0          wellp       well0p sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV0P    well0p      f0b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMW0NN   well0n      f0b         welln       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW0NP   well0n      f0          welln       well0n sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV0N    well0n      f0b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMW1PN   well1p      f1b         wellp       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW1PP   well1p      f1          wellp       well1p sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV1P    well1p      f1b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMW1NN   well1n      f1b         welln       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW1NP   well1n      f1          welln       well1n sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV1N    well1n      f1b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMW2PN   well2p      f2b         wellp       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW2PP   well2p      f2          wellp       well2p sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV2P    well2p      f2b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMW2NN   well2n      f2b         welln       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW2NP   well2n      f2          welln       well2n sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV2N    well2n      f2b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMW3PN   well3p      f3b         wellp       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW3PP   well3p      f3          wellp       well3p sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV3P    well3p      f3b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMW3NN   well3n      f3b         welln       vss  sky130_fd_pr__nfet_01v8_lvt   w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMW3NP   well3n      f3          welln       well3n sky130_fd_pr__pfet_01v8     w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
+XMV3N    well3n      f3b         vdd         vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.5   ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * ----------------------------------------------------------------------
 * Top-plate and middle-node resets
