@@ -42,7 +42,12 @@ def grid(value):
     return int(round(value / 0.005)) * 5
 
 
+DRAWING = True        # cleared while a placement is only tried
+
+
 def box(layer, x0, y0, x1, y1):
+    if not DRAWING:
+        return
     top.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)),
                                            grid(max(x0, x1)), grid(max(y0, y1))))
 
@@ -206,6 +211,7 @@ CHANNEL_NETS += ["inp", "inn", "p1", "p1b", "p2", "p2b", "p1d", "p1db"]
 CHANNEL_NETS += ["%s%d%s" % (kind, k, suffix) for k in range(4)
                  for kind in "shf" for suffix in ("", "b")]
 CHANNEL_NETS += ["wellp", "welln"]
+CHANNEL_NETS += ["well%d%s" % (k, side) for k in range(4) for side in "pn"]
 LINE_PITCH = 0.7
 FIRST_LINE = row_y(-1) - 1.6
 LINE_Y = {net: FIRST_LINE - LINE_PITCH * i for i, net in enumerate(CHANNEL_NETS)}
@@ -214,15 +220,19 @@ LINE_RIGHT = column_x(COLUMNS) + 1.8
 VSS_SPINE = column_x(-1) + 2.4
 VDD_SPINE = column_x(COLUMNS) + 2.4
 
+# well lines follow the rows, where their stubs are known
+WELL_NETS = [net for net in CHANNEL_NETS if net.startswith("well")]
 for net, y in LINE_Y.items():
-    box("met3", LINE_LEFT, y - 0.2, LINE_RIGHT, y + 0.2)
-    label("met3", net, LINE_LEFT + 0.3, y)
+    if net not in WELL_NETS:
+        box("met3", LINE_LEFT, y - 0.2, LINE_RIGHT, y + 0.2)
+        label("met3", net, LINE_LEFT + 0.3, y)
 
 # ----------------------------------------------------------------------
 # Met2 occupancy
 # ----------------------------------------------------------------------
 
 METAL2 = []
+LANDINGS = {}         # x of every via2 on a line, by the line's height
 
 
 def free(rect):
@@ -239,21 +249,24 @@ def metal2(x0, y0, x1, y1):
     box("met2", x0, y0, x1, y1)
 
 
-def stub(low, high, x_range, vias):
-    """A vertical met2 stub at the first free place in x_range.
+def stub(low, high, x_range, vias, wider=None):
+    """A vertical met2 stub at the first free place in x_range, else in wider.
 
     vias holds (y, level) pairs: level 1 for a via1 down to met1, level 2
     for a via2 up to met3.
     """
-    x = max(x_range[0], LINE_LEFT + 0.2)
-    while x <= min(x_range[1], LINE_RIGHT - 0.2) + 1e-9:
-        rect = (x - 0.14, low, x + 0.14, high)
-        if free(rect):
-            metal2(*rect)
-            for y, level in vias:
-                square("via%d" % level, x, y, 0.15 if level == 1 else 0.2)
-            return x
-        x += 0.02
+    for left, right in [x_range] + ([wider] if wider else []):
+        x = max(left, LINE_LEFT + 0.2)
+        while x <= min(right, LINE_RIGHT - 0.2) + 1e-9:
+            rect = (x - 0.14, low, x + 0.14, high)
+            if free(rect):
+                metal2(*rect)
+                for y, level in vias:
+                    square("via%d" % level, x, y, 0.15 if level == 1 else 0.2)
+                    if level == 2 and DRAWING:
+                        LANDINGS.setdefault(y, []).append(x)
+                return x
+            x += 0.02
     raise RuntimeError("no room for a stub in %s, %.2f to %.2f" % (x_range, low, high))
 
 # ----------------------------------------------------------------------
@@ -363,21 +376,24 @@ for net, y in BUS_Y.items():
 # Transistors
 # ----------------------------------------------------------------------
 
-FINGER = 0.48
+FINGER = 0.33         # finger pitch less the gate length
 DEVICE_GAP = 4.0
 
 
-def device_length(fingers):
-    return 0.29 + FINGER * fingers
+def device_length(fingers, gate=0.15):
+    return 0.29 + (FINGER + gate) * fingers
 
 
-def draw_mos(x0, y0, fingers, width, kind, lvt=False, gate_side="left", joined=False):
-    """Multi-finger MOS, diffusion corner at (x0, y0).
+def draw_mos(x0, y0, fingers, width, kind, gate=0.15, lvt=False, gate_side="left",
+             joined=False):
+    """Multi-finger MOS of gate length `gate`, diffusion corner at (x0, y0).
 
     Even source/drain columns run up to bus "a", odd ones down to bus "b".
-    Returns the bus heights, their x span and the gate pad's via range.
+    Returns the bus heights and ends, the x span for their stubs, a wider
+    one for a stub that a bus is carried to, and the gate pad's via range.
     """
-    length = device_length(fingers)
+    length = device_length(fingers, gate)
+    pitch = FINGER + gate
     bar = y0 + width + 0.2
     a_y = y0 + width + 0.98
     b_y = y0 - 0.65
@@ -394,7 +410,7 @@ def draw_mos(x0, y0, fingers, width, kind, lvt=False, gate_side="left", joined=F
     rows = [y0 + (width - span) / 2 + 0.085 + 0.34 * j for j in range(count)]
 
     for k in range(fingers + 1):
-        x = x0 + 0.145 + FINGER * k
+        x = x0 + 0.145 + pitch * k
         for y in rows:
             square("licon", x, y, 0.17)
         if k % 2 == 0:
@@ -406,8 +422,8 @@ def draw_mos(x0, y0, fingers, width, kind, lvt=False, gate_side="left", joined=F
 
     # gates and their bar
     for k in range(fingers):
-        x = x0 + 0.145 + FINGER * k
-        box("poly", x + 0.165, y0 - 0.13, x + 0.315, bar + 0.33)
+        x = x0 + 0.145 + pitch * k
+        box("poly", x + 0.165, y0 - 0.13, x + 0.165 + gate, bar + 0.33)
     pad = x0 - 0.585 if gate_side == "left" else x0 + length + 0.585
     box("poly", min(pad - 0.165, x0 + 0.31), bar, max(pad + 0.165, x0 + length - 0.31), bar + 0.33)
     square("licon", pad, bar + 0.165, 0.17)
@@ -427,7 +443,11 @@ def draw_mos(x0, y0, fingers, width, kind, lvt=False, gate_side="left", joined=F
     if joined:
         box("met1", x0 + length + 0.5, b_y - 0.2, x0 + length + 0.9, a_y + 0.2)
 
+    # A bus may be carried on to a stub beyond its span, but no closer to
+    # the next device's bus than 0.14 um if that one is carried too.
+    jog = (DEVICE_GAP - 0.14) / 2 - 0.165
     return {"a": a_y, "b": b_y, "span": (x0 - 0.84, x0 + length + 0.84),
+            "bus": (x0 - 1.0, x0 + length + 1.0), "wider": (x0 - jog, x0 + length + jog),
             "gate": bar + 0.165, "pad": pad, "gate_range": gate_range}
 
 
@@ -507,29 +527,46 @@ for net, y in TOP_LINES.items():
 # ----------------------------------------------------------------------
 
 GATES = [
-    # bus a, bus b, NMOS gate, PMOS gate, fingers, NMOS w, PMOS w
-    ("bottomp", "inp", "p1", "p1b", 88, 3.0, 4.5),
-    ("bottomn", "inn", "p1", "p1b", 88, 3.0, 4.5),
-    ("outp", "outn", "p1d", "p1db", 94, 1.0, 1.5),
-    ("bottomp", "bottomn", "p2", "p2b", 44, 1.0, 1.5),
+    # bus a,   bus b,     NMOS gate, PMOS gate, fingers, NMOS w, PMOS w, PMOS l, PMOS body
+    ("bottomp", "inp",     "p1",  "p1b",  88, 3.0, 4.5, 0.15, "wellp"),
+    ("bottomn", "inn",     "p1",  "p1b",  88, 3.0, 4.5, 0.15, "welln"),
+    ("outp",    "outn",    "p1d", "p1db", 94, 1.0, 1.5, 0.15, "vdd"),
+    ("bottomp", "bottomn", "p2",  "p2b",  44, 1.0, 1.5, 0.15, "vdd"),
 ]
 for k in (3, 2, 1, 0):
     units = 2 ** k
     GATES += [
-        ("group%dp" % k, "inp", "s%d" % k, "s%db" % k, units, 3.0, 4.5),
-        ("group%dn" % k, "inn", "s%d" % k, "s%db" % k, units, 3.0, 4.5),
-        ("group%dp" % k, "outp", "f%d" % k, "f%db" % k, units, 1.0, 1.5),
-        ("group%dn" % k, "outn", "f%d" % k, "f%db" % k, units, 1.0, 1.5),
-        ("group%dp" % k, "group%dn" % k, "h%d" % k, "h%db" % k, max(1, units // 2), 1.0, 1.5),
+        ("group%dp" % k, "inp", "s%d" % k, "s%db" % k, units, 3.0, 4.5, 0.15, "well%dp" % k),
+        ("group%dn" % k, "inn", "s%d" % k, "s%db" % k, units, 3.0, 4.5, 0.15, "well%dn" % k),
+        ("group%dp" % k, "outp", "f%d" % k, "f%db" % k, units, 1.0, 1.5, 0.15, "vdd"),
+        ("group%dn" % k, "outn", "f%d" % k, "f%db" % k, units, 1.0, 1.5, 0.15, "vdd"),
+        ("group%dp" % k, "group%dn" % k, "h%d" % k, "h%db" % k, max(1, units // 2),
+         1.0, 1.5, 0.15, "vdd"),
     ]
 
-# input-gate wells to the input in p1, to vdd in p2
+# input-gate wells to the input in p1, P to N in p2
 GATES += [
-    ("wellp", "inp", "p1", "p1b", 1, 1.0, 1.5),
-    ("welln", "inn", "p1", "p1b", 1, 1.0, 1.5),
-    ("wellp", "vdd", "p1b", "p1", 1, 1.0, 1.5),
-    ("welln", "vdd", "p1b", "p1", 1, 1.0, 1.5),
+    ("wellp", "inp",   "p1", "p1b", 1, 1.0, 1.5, 0.15, "wellp"),
+    ("welln", "inn",   "p1", "p1b", 1, 1.0, 1.5, 0.15, "welln"),
+    ("wellp", "welln", "p2", "p2b", 1, 1.0, 1.5, 0.15, "vdd"),
 ]
+
+# Group wells, to the side's well while sampling and to vdd in feedback.
+# The PMOS of both switches are 0.5 um long, because the one that is off
+# stands between vdd and the input's well (27 nA at ff_hot at 0.15 um,
+# about 1 pA at 0.5 um). The switch to vdd is a PMOS alone.
+for k in range(4):
+    for side in "pn":
+        well = "well%d%s" % (k, side)
+        GATES += [
+            (well, "well" + side, "f%db" % k, "f%d" % k, 1, 1.0, 1.5, 0.5, well),
+            (well, "vdd",         None,       "f%db" % k, 1, None, 1.5, 0.5, "vdd"),
+        ]
+
+
+def gate_length(gate):
+    return device_length(gate[4], gate[7])
+
 
 # Rows are filled left to right, small gates first. The top rows are
 # nearest the channel, and the wide gates below have room for their stubs.
@@ -541,35 +578,37 @@ ROW_RIGHT = LINE_RIGHT - 5.0
 rows = [[]]
 cursor = ROW_LEFT
 for gate in GATES:
-    length = device_length(gate[4])
+    length = gate_length(gate)
     if cursor + length > ROW_RIGHT:
         rows.append([])
         cursor = ROW_LEFT
     rows[-1].append((cursor, gate))
     cursor += length + DEVICE_GAP
 
-# odd rows flush right, so that gate stubs of stacked rows fall apart
+# Odd rows are flush right, so that gate stubs of stacked rows fall apart.
+# The bottom row starts at the left, because its gates slide right until
+# their stubs find room between those of the rows above.
 for number, placed in enumerate(rows):
-    if number % 2:
-        end = placed[-1][0] + device_length(placed[-1][1][4])
+    if number % 2 and number < len(rows) - 1:
+        end = placed[-1][0] + gate_length(placed[-1][1])
         rows[number] = [(x + ROW_RIGHT - end, gate) for x, gate in placed]
 
-# The PMOS of every gate to inp or inn sits in an island of wellp or
-# welln, which the well gates switch between the input and vdd, because
-# with its body on vdd both devices of the gate were near threshold around
-# 0.93 V at ss and -20 C, and the bottom plates lagged the input by up to
-# 1.2 ns there (third harmonic near -71 dBc). The other PMOS share wells
-# on vdd, kept 1.27 um from the islands.
-INPUT_NETS = ("inp", "inn")
-WELLS = {"inp": "wellp", "inn": "welln"}
+# The PMOS of every input gate sits in an island of its own well, which
+# follows the input while the gate samples, because with its body on vdd
+# both devices of the gate were near threshold around 0.93 V at ss and
+# -20 C, and the bottom plates lagged the input by up to 1.2 ns there
+# (third harmonic near -71 dBc). An island's capacitance to the substrate
+# is input charge, so it holds one gate's PMOS and its tap alone. Islands
+# keep 1.27 um from each other and from the wells on vdd, which nwell.2a
+# asks of any two wells that do not touch.
 WELL_SPACE = 1.27
 ISLAND_LEFT = 1.2     # room for the island's tap
 ISLAND_RIGHT = 0.5
 
 
-def input_wells(placed):
-    return [(x0 - ISLAND_LEFT, x0 + device_length(gate[4]) + ISLAND_RIGHT, x0, WELLS[gate[1]])
-            for x0, gate in placed if gate[1] in INPUT_NETS]
+def island_wells(placed):
+    return [(x0 - ISLAND_LEFT, x0 + gate_length(gate) + ISLAND_RIGHT, x0, gate)
+            for x0, gate in placed if gate[8] != "vdd"]
 
 
 def supply_wells(placed, islands):
@@ -579,25 +618,96 @@ def supply_wells(placed, islands):
     edges.append(LINE_RIGHT)
     wells = []
     for left, right in zip(edges[::2], edges[1::2]):
-        devices = [(x0, x0 + device_length(gate[4])) for x0, gate in placed
-                   if gate[1] not in INPUT_NETS and left < x0 < right]
+        devices = [(x0, x0 + gate_length(gate)) for x0, gate in placed
+                   if gate[8] == "vdd" and left < x0 < right]
         if devices:
             assert all(left + 0.18 <= start and end + 0.18 <= right for start, end in devices)
             wells.append((left, right))
     return wells
 
 
+def draw_gate(x0, gate, rails, previous):
+    """One gate of a row and its stubs. Returns what the next gate needs
+    to share its bus a."""
+    net_a, net_b, gate_n, gate_p, fingers, n_w, p_w, p_l, _ = gate
+    p_pins = draw_mos(x0, rails["p"], fingers, p_w, "p", gate=p_l, gate_side="right")
+    devices = [(p_pins, gate_p)]
+    if gate_n:
+        n_pins = draw_mos(x0, rails["n"], fingers, n_w, "n", lvt=True, gate_side="left")
+        devices.insert(0, (n_pins, gate_n))
+    lowest = devices[0][0]
+
+    # gates first, their room is the narrowest
+    for pins, net in devices:
+        x = stub(pins["gate"] - 0.16, LINE_Y[net] + 0.185, pins["gate_range"],
+                 [(pins["gate"], 1), (LINE_Y[net], 2)])
+        box("met1", min(x, pins["pad"]) - 0.165, pins["gate"] - 0.2,
+            max(x, pins["pad"]) + 0.165, pins["gate"] + 0.2)
+
+    # A PMOS alone takes its bus a from the gate before it on met1,
+    # which saves a stub through the rows above.
+    buses = (("a", net_a), ("b", net_b))
+    if gate_n is None and previous and previous[0] == net_a:
+        box("met1", previous[1]["bus"][1] - 0.4, p_pins["a"] - 0.2,
+            p_pins["bus"][0] + 0.4, p_pins["a"] + 0.2)
+        buses = buses[1:]
+
+    # source and drain, down to the vdd rail or up to a line
+    for bus, net in buses:
+        vias = [(pins[bus], 1) for pins, _ in devices]
+        vias.append((rails["vdd"], 1) if net == "vdd" else (LINE_Y[net], 2))
+        x = stub(lowest[bus] - 0.16, vias[-1][0] + 0.185, lowest["span"], vias,
+                 wider=lowest["wider"])
+        for pins, _ in devices:
+            left, right = pins["bus"]
+            if not left + 0.165 <= x <= right - 0.165:
+                box("met1", min(left, x - 0.165), pins[bus] - 0.2,
+                    max(right, x + 0.165), pins[bus] + 0.2)
+    return (net_a, p_pins)
+
+
+def slide(placed, rails):
+    """Moves a gate, and every gate after it, right until its stubs find
+    room through the rows above, trying each place without drawing."""
+    global DRAWING
+    held = len(METAL2)
+    DRAWING = False
+    shift = 0.0
+    moved = []
+    previous = None
+    try:
+        for x0, gate in placed:
+            while True:
+                mark = len(METAL2)
+                try:
+                    next_previous = draw_gate(x0 + shift, gate, rails, previous)
+                    break
+                except RuntimeError:
+                    del METAL2[mark:]
+                    shift += 0.1
+                    if x0 + shift + gate_length(gate) > ROW_RIGHT:
+                        raise
+            moved.append((x0 + shift, gate))
+            previous = next_previous
+    finally:
+        del METAL2[held:]
+        DRAWING = True
+    return moved
+
+
 row_top = LINE_Y[CHANNEL_NETS[-1]] - 1.2
 for placed in rows:
-    n_width = max(gate[5] for _, gate in placed)
+    n_width = max(gate[5] or 0 for _, gate in placed)
     p_width = max(gate[6] for _, gate in placed)
     p_diff = row_top - 2.12 - p_width
     well_bottom = p_diff - 1.0
     n_diff = well_bottom - 1.3 - n_width
     tap_y = p_diff + p_width + 1.77
+    rails = {"n": n_diff, "p": p_diff, "vdd": tap_y}
+    placed = slide(placed, rails)
 
     # supply wells under the vdd rail
-    islands = input_wells(placed)
+    islands = island_wells(placed)
     for left, right in supply_wells(placed, islands):
         box("nwell", left, well_bottom, right, row_top)
         tap_strip("n", left + 0.5, right - 0.5, tap_y)
@@ -607,10 +717,15 @@ for placed in rows:
     # Islands, their tap passing under the vdd rail without a contact and
     # down on li to a met1 pad across the PMOS, whose stub goes up to the
     # well's line. The stub stays over the device, because the gaps carry
-    # the gate stubs.
-    for left, right, x0, net in islands:
+    # the gate stubs. A well that is the gate's own bus a takes the li
+    # straight down to that bus's first contact column instead.
+    for left, right, x0, gate in islands:
+        net = gate[8]
         box("nwell", left, well_bottom, right, row_top)
         tap_strip("n", x0 - 0.9, right - 0.3, tap_y, rail=False)
+        if net == gate[0]:
+            box("li", x0 + 0.06, p_diff + gate[6] + 0.98, x0 + 0.23, tap_y)
+            continue
         pad_y = p_diff + 1.0
         reach = min(right - ISLAND_RIGHT - x0, 3.0)
         box("li", x0 - 0.9, pad_y - 0.165, x0 - 0.56, tap_y)
@@ -624,27 +739,21 @@ for placed in rows:
     box("met1", VSS_SPINE - 0.3, n_diff - 1.6, LINE_RIGHT - 0.5, n_diff - 1.1)
     square("via1", VSS_SPINE, n_diff - 1.35, 0.15)
 
-    for x0, (net_a, net_b, gate_n, gate_p, fingers, n_w, p_w) in placed:
-        n_pins = draw_mos(x0, n_diff, fingers, n_w, "n", lvt=True, gate_side="left")
-        p_pins = draw_mos(x0, p_diff, fingers, p_w, "p", gate_side="right")
-
-        # gates first, their room is the narrowest
-        for pins, net in ((n_pins, gate_n), (p_pins, gate_p)):
-            x = stub(pins["gate"] - 0.16, LINE_Y[net] + 0.185, pins["gate_range"],
-                     [(pins["gate"], 1), (LINE_Y[net], 2)])
-            box("met1", min(x, pins["pad"]) - 0.165, pins["gate"] - 0.2,
-                max(x, pins["pad"]) + 0.165, pins["gate"] + 0.2)
-        stub(n_pins["a"] - 0.16, LINE_Y[net_a] + 0.185, n_pins["span"],
-             [(n_pins["a"], 1), (p_pins["a"], 1), (LINE_Y[net_a], 2)])
-        if net_b == "vdd":
-            stub(n_pins["b"] - 0.16, tap_y + 0.185, n_pins["span"],
-                 [(n_pins["b"], 1), (p_pins["b"], 1), (tap_y, 1)])
-        else:
-            stub(n_pins["b"] - 0.16, LINE_Y[net_b] + 0.185, n_pins["span"],
-                 [(n_pins["b"], 1), (p_pins["b"], 1), (LINE_Y[net_b], 2)])
+    previous = None
+    for x0, gate in placed:
+        previous = draw_gate(x0, gate, rails, previous)
 
     row_bottom = n_diff - 1.645
     row_top = row_bottom - 1.5
+
+# Well lines reach only from their first stub to their last, because
+# what they hold to the substrate and the clock lines is taken from the
+# input.
+for net in WELL_NETS:
+    y = LINE_Y[net]
+    left, right = min(LANDINGS[y]) - 0.3, max(LANDINGS[y]) + 0.3
+    box("met3", left, y - 0.2, right, y + 0.2)
+    label("met3", net, left + 0.1, y)
 
 # supply spines
 metal2(VSS_SPINE - 0.14, row_bottom + 0.1, VSS_SPINE + 0.14, row_y(-1) + 3.085)
