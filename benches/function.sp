@@ -15,6 +15,9 @@ finegain function: gain of codes 0, 5, 10 and 15 from the next stage's held samp
 .param a10 = {0.2*(87.5-10)/(87.5+10)}
 .param a15 = {0.2*(87.5-15)/(87.5+15)}
 
+* source impedance a side, set by the driver sweep
+.param rsource = 2k
+
 * ----------------------------------------------------------------------
 * Clock: sampling phase first, falling edge at 600 ns
 * ----------------------------------------------------------------------
@@ -30,8 +33,8 @@ vx    xs    0     pwl(0 0 3.05u 0 3.051u {a0} 4.05u {a0} 4.051u {-a0}
 + 9.05u {-a10} 9.051u {a15} 10.05u {a15} 10.051u {-a15})
 bip   vips  0     v = 0.9 + v(xs)
 bin   vins  0     v = 0.9 - v(xs)
-rip   vips  inp   2k
-rin   vins  inn   2k
+rip   vips  inp   {rsource}
+rin   vins  inn   {rsource}
 
 * ----------------------------------------------------------------------
 * Gain bits: code 0 to cycle 4, 5 in 5-6, 10 in 7-8, 15 in 9-10

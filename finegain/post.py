@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .input_charge import input_charge_figures
 from .cycles import find_cycles
 from .measure import MeasurementError
 from .records import RecordError, read_record
@@ -34,6 +35,7 @@ COLUMNS = {
     "startup":     BASE + OUTPUTS + ("vdd",),
     "supply_step": BASE + INPUTS + BITS + OUTPUTS + ("vdd",),
     "wake_up":     BASE + INPUTS + BITS + OUTPUTS + ("pd", "strobe"),
+    "input_charge": BASE + ("p1",) + INPUTS + BITS + ("qp", "qn"),
 }
 
 # Optional columns, checked when present
@@ -41,7 +43,8 @@ OPTIONAL = {
     "wake_up":     ("vdd", "holdp", "holdn"),
 }
 
-DECIMALS = {"db": 5, "dbc": 3, "mv": 3, "pct": 5, "vpp": 5, "us": 4, "ns": 3, "cycles": 0}
+DECIMALS = {"db": 5, "dbc": 3, "mv": 3, "pct": 5, "vpp": 5, "us": 4, "ns": 3, "cycles": 0,
+            "na": 3, "fc": 2, "pf": 4}
 
 
 class Parser(argparse.ArgumentParser):
@@ -62,6 +65,8 @@ def format_figure(name, value):
 
 
 def figures_for(bench, record, options):
+    if bench == "input_charge":
+        return input_charge_figures(record)
     cycles = find_cycles(record)
     if bench == "function":
         return measure.function_figures(cycles)
