@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all stage layout extraction picture plots register logic test pytest signoff mismatch crossings column contributors wake_up leakage lock pending clean
+.PHONY: all stage layout extraction picture plots register logic test pytest signoff mismatch crossings column contributors wake_up leakage driver input_range lock pending clean
 
 all: stage
 
@@ -125,6 +125,18 @@ wake_up: extraction
 leakage: extraction
 	$(PYTHON) sweeps/split_supplies.py build/leakage
 	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/leakage.toml | tee build/leakage.log
+
+# Source impedance of the input driver: the function bench over the
+# impedances, step linearity and THD at the one stated, every corner
+driver: extraction
+	@mkdir -p build
+	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/driver.toml | tee build/driver.log
+	set -o pipefail; $(PYTHON) -m finegain.driver build/signoff/driver/spec | tee build/driver-impedance.txt
+
+# Code 0 at full scale with the input common mode at each end of its range
+input_range: extraction
+	@mkdir -p build
+	set -o pipefail; $(SIGNOFF) run -j $(SWEEP_JOBS) sweeps/input_range.toml | tee build/input_range.log
 
 lock:
 	$(SIGNOFF) lock

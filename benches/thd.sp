@@ -64,38 +64,42 @@ tran 1n 35.05u 0 10n
 * role switch.
 let junction_forward_mv = -1e3
 let forward = 0
+set junction = none
 foreach side p n
   let well = v(xdut.xcore.xarray.well$side)
-  let diffusion = v(in$side) - well
-  meas tran forward max diffusion from=3u to=35.05u
-  if forward*1e3 > junction_forward_mv
-    let junction_forward_mv = forward*1e3
-  end
-  let diffusion = v(xdut.xcore.xarray.bottom$side) - well
-  meas tran forward max diffusion from=3u to=35.05u
-  if forward*1e3 > junction_forward_mv
-    let junction_forward_mv = forward*1e3
-  end
   foreach group 0 1 2 3
     let group_well = v(xdut.xcore.xarray.well$group$side)
-    let diffusion = v(in$side) - group_well
-    meas tran forward max diffusion from=3u to=35.05u
-    if forward*1e3 > junction_forward_mv
-    let junction_forward_mv = forward*1e3
-  end
-    let diffusion = v(xdut.xcore.xarray.group$group$side) - group_well
-    meas tran forward max diffusion from=3u to=35.05u
-    if forward*1e3 > junction_forward_mv
-    let junction_forward_mv = forward*1e3
-  end
-    let diffusion = well - group_well
-    meas tran forward max diffusion from=3u to=35.05u
-    if forward*1e3 > junction_forward_mv
-    let junction_forward_mv = forward*1e3
-  end
+    foreach pair input plate group_input group_plate role
+      if $pair eq input
+        let diffusion = v(in$side) - well
+        set name = "in$side to well$side"
+      end
+      if $pair eq plate
+        let diffusion = v(xdut.xcore.xarray.bottom$side) - well
+        set name = "bottom$side to well$side"
+      end
+      if $pair eq group_input
+        let diffusion = v(in$side) - group_well
+        set name = "in$side to well$group$side"
+      end
+      if $pair eq group_plate
+        let diffusion = v(xdut.xcore.xarray.group$group$side) - group_well
+        set name = "group$group$side to well$group$side"
+      end
+      if $pair eq role
+        let diffusion = well - group_well
+        set name = "well$side to well$group$side"
+      end
+      meas tran forward max diffusion from=3u to=35.05u
+      if forward*1e3 > junction_forward_mv
+        let junction_forward_mv = forward*1e3
+        set junction = "$name"
+      end
+    end
   end
 end
 echo "junction_forward_mv = $&junction_forward_mv"
+echo "largest forward bias from $junction"
 
 let clk   = v(clks)
 let vip   = v(vips)

@@ -269,17 +269,27 @@ def output_wiring(capacitances, code):
     return 0.5 * sum(totals)
 
 
+def input_nets(side, code):
+    """Nets that follow a side's input in the sampling phase: the input,
+    the plates on it and the wells of their input gates."""
+    pin = "in" + side.letter
+    sampling = [i for i, bit in enumerate(bits(code)) if bit]
+    return ({pin, side.bottom, "well" + side.letter}
+            | {side.group(i) for i in sampling}
+            | {f"well{i}{side.letter}" for i in sampling})
+
+
 def input_capacitance(capacitances, code):
-    """Capacitance that the driver charges on each side in the sampling
-    phase: the input net with the plates on it, against everything else,
-    the other side's input plates counted twice. The summing and middle
-    nodes are held there, so every unit on the input counts whole."""
+    """Capacitance of the capacitor network that the driver charges on each
+    side in the sampling phase: the input net with the plates and input-gate
+    wells on it, against everything else, the other side's counted twice.
+    The summing and middle nodes are held there, so every unit on the input
+    counts whole. The input gates' channel charge and junctions are devices,
+    not capacitors of the netlist, and are not counted."""
     totals = []
-    for side, pin in ((P, "inp"), (N, "inn")):
-        other, other_pin = OTHER[side], "inn" if pin == "inp" else "inp"
-        own = {pin, side.bottom} | {side.group(i) for i, bit in enumerate(bits(code)) if bit}
-        opposite = ({other_pin, other.bottom}
-                    | {other.group(i) for i, bit in enumerate(bits(code)) if bit})
+    for side in (P, N):
+        own = input_nets(side, code)
+        opposite = input_nets(OTHER[side], code)
         total = 0.0
         for plate in own:
             for net, value in capacitances.neighbours(plate).items():
