@@ -68,48 +68,141 @@ save v(p1) v(p1b) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(strobe) v(s0) v(s
 tran 0.02n 3100n 0 2n
 
 * ----------------------------------------------------------------------
-* Crossings in the third cycle
+* Crossings and glitches in the third cycle
 * ----------------------------------------------------------------------
-* The clock falls at 2600 ns and rises at 3000 ns. Every gate crosses half
-* supply once after each clock edge, and the edges are read from 10 to 90%
-* either way.
+* The clock rises at 2000 ns, falls at 2600 ns and rises at 3000 ns, and
+* every gate crosses half supply once after each clock edge. Edges are
+* timed on the last crossings of 10 and 90%, because a gate that holds can
+* dip through 90% as another gate switches.
+*
+* A glitch is the deepest trough toward the other rail that a gate climbs
+* back out of while it holds, over the period from its crossing after the
+* rise at 2000 ns to its crossing after the rise at 3000 ns. The gate is
+* clipped at its rail, so overshoot and the kick ahead of its own edge
+* count for nothing.
+*
+* Each gate's scratch vectors are dropped once it is read, because every
+* vector lookup scans the whole plot, and with the measures of every gate
+* in place the glitch loop ran 3.5 times slower.
 let half = vddc / 2
 let low = vddc / 10
 let high = vddc * 9 / 10
 let missing = 0
 let edge = 0
+let glitch = 0
+set glitch_gate = none
 
 foreach gate p1 p1b p1e p1eb p1d p1db p2 p2b strobe s0 s0b h0 h0b s1 s1b h1 h1b s2 s2b h2 h2b s3 s3b h3 h3b
 
   * A failed measure keeps the value set here, so it is counted.
+  let after_early_rise_$gate = 1
   let after_fall_$gate = 1
   let after_rise_$gate = 1
-  let edge_after_fall_$gate = 1
-  let edge_after_rise_$gate = 1
+  let low_after_fall_$gate = 1
+  let high_after_fall_$gate = 1
+  let low_after_rise_$gate = 1
+  let high_after_rise_$gate = 1
+  meas tran after_early_rise_$gate when v($gate)=$&half cross=1 from=1990n to=2290n
   meas tran after_fall_$gate when v($gate)=$&half cross=1 from=2590n to=2890n
   meas tran after_rise_$gate when v($gate)=$&half cross=1 from=2990n to=3290n
-  meas tran edge_after_fall_$gate trig v($gate) val=$&low cross=1 td=2590n targ v($gate) val=$&high cross=1 td=2590n
-  meas tran edge_after_rise_$gate trig v($gate) val=$&low cross=1 td=2990n targ v($gate) val=$&high cross=1 td=2990n
+  meas tran low_after_fall_$gate when v($gate)=$&low cross=last from=2590n to=2890n
+  meas tran high_after_fall_$gate when v($gate)=$&high cross=last from=2590n to=2890n
+  meas tran low_after_rise_$gate when v($gate)=$&low cross=last from=2990n to=3290n
+  meas tran high_after_rise_$gate when v($gate)=$&high cross=last from=2990n to=3290n
 
-  if after_fall_$gate > 0.5
-    let missing = missing + 1
-  end
-  if after_rise_$gate > 0.5
-    let missing = missing + 1
-  end
-  if abs(edge_after_fall_$gate) > 0.5
-    let missing = missing + 1
-  end
-  if abs(edge_after_rise_$gate) > 0.5
-    let missing = missing + 1
+  foreach crossing after_early_rise_$gate after_fall_$gate after_rise_$gate low_after_fall_$gate high_after_fall_$gate low_after_rise_$gate high_after_rise_$gate
+    if $crossing > 0.5
+      let missing = missing + 1
+    end
   end
 
-  if abs(edge_after_fall_$gate) > edge
-    let edge = abs(edge_after_fall_$gate)
+  if missing = 0
+
+    * slowest edge
+    let gate_edge = abs(high_after_fall_$gate - low_after_fall_$gate)
+    if gate_edge > edge
+      let edge = gate_edge
+    end
+    let gate_edge = abs(high_after_rise_$gate - low_after_rise_$gate)
+    if gate_edge > edge
+      let edge = gate_edge
+    end
+
+    * deepest trough of each hold, closing in from both ends
+    let wave = v($gate)
+    let glitch_$gate = 0
+    let hold = 0
+    while hold < 2
+      if hold = 0
+        let left = nint(length(time) * mean(time lt after_early_rise_$gate))
+        let right = nint(length(time) * mean(time le after_fall_$gate)) - 1
+        let rising = high_after_rise_$gate - low_after_rise_$gate
+      else
+        let left = nint(length(time) * mean(time lt after_fall_$gate))
+        let right = nint(length(time) * mean(time le after_rise_$gate)) - 1
+        let rising = high_after_fall_$gate - low_after_fall_$gate
+      end
+
+      * a gate held low is read upside down
+      if rising > 0
+        let trace = wave
+        let rail = vddc
+      else
+        let trace = -wave
+        let rail = 0
+      end
+
+      let left_top = trace[left]
+      let right_top = trace[right]
+      if left_top > rail
+        let left_top = rail
+      end
+      if right_top > rail
+        let right_top = rail
+      end
+      let depth = 0
+      while left < right
+        if left_top <= right_top
+          let left = left + 1
+          let level = trace[left]
+          if level > left_top
+            let left_top = level
+            if left_top > rail
+              let left_top = rail
+            end
+          end
+          if left_top - level > depth
+            let depth = left_top - level
+          end
+        else
+          let right = right - 1
+          let level = trace[right]
+          if level > right_top
+            let right_top = level
+            if right_top > rail
+              let right_top = rail
+            end
+          end
+          if right_top - level > depth
+            let depth = right_top - level
+          end
+        end
+      end
+
+      if depth > glitch_$gate
+        let glitch_$gate = depth
+      end
+      let hold = hold + 1
+    end
+
+    print glitch_$gate
+    if glitch_$gate > glitch
+      let glitch = glitch_$gate
+      set glitch_gate = $gate
+    end
   end
-  if abs(edge_after_rise_$gate) > edge
-    let edge = abs(edge_after_rise_$gate)
-  end
+
+  unlet after_early_rise_$gate low_after_fall_$gate high_after_fall_$gate low_after_rise_$gate high_after_rise_$gate
 end
 
 * ----------------------------------------------------------------------
@@ -144,7 +237,7 @@ foreach gate p1 p1b p1e s0 s0b s1 s1b s2 s2b s3 s3b
 end
 
 * ----------------------------------------------------------------------
-* Figures in ns
+* Figures
 * ----------------------------------------------------------------------
 let gap_fall = (fall_on - fall_off) * 1e9
 let gap_rise = (rise_on - rise_off) * 1e9
@@ -173,6 +266,8 @@ if missing = 0
   echo "strobe_gap_ns = $&strobe_gap"
   echo "max_gap_ns = $&max_gap"
   echo "edge_ns = $&edge"
+  echo "gate_glitch_v = $&glitch"
+  echo "* largest gate glitch on $glitch_gate"
   echo "clk_to_p1_ns = $&clk_to_p1"
 else
   echo "phases: $&missing crossings were not found, no figures printed"
