@@ -67,33 +67,22 @@ let forward = 0
 set junction = none
 foreach side p n
   let well = v(xdut.xcore.xarray.well$side)
+  foreach node in$side xdut.xcore.xarray.bottom$side
+    let diffusion = v($node) - well
+    meas tran forward max diffusion from=3u to=35.05u
+    if forward*1e3 > junction_forward_mv
+      let junction_forward_mv = forward*1e3
+      set junction = "$node to well$side"
+    end
+  end
   foreach group 0 1 2 3
-    let group_well = v(xdut.xcore.xarray.well$group$side)
-    foreach pair input plate group_input group_plate role
-      if $pair eq input
-        let diffusion = v(in$side) - well
-        set name = "in$side to well$side"
-      end
-      if $pair eq plate
-        let diffusion = v(xdut.xcore.xarray.bottom$side) - well
-        set name = "bottom$side to well$side"
-      end
-      if $pair eq group_input
-        let diffusion = v(in$side) - group_well
-        set name = "in$side to well$group$side"
-      end
-      if $pair eq group_plate
-        let diffusion = v(xdut.xcore.xarray.group$group$side) - group_well
-        set name = "group$group$side to well$group$side"
-      end
-      if $pair eq role
-        let diffusion = well - group_well
-        set name = "well$side to well$group$side"
-      end
+    let well = v(xdut.xcore.xarray.well$group$side)
+    foreach node in$side xdut.xcore.xarray.group$group$side xdut.xcore.xarray.well$side
+      let diffusion = v($node) - well
       meas tran forward max diffusion from=3u to=35.05u
       if forward*1e3 > junction_forward_mv
         let junction_forward_mv = forward*1e3
-        set junction = "$name"
+        set junction = "$node to well$group$side"
       end
     end
   end

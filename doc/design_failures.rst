@@ -574,3 +574,55 @@ run of 5e7b0a4 then took 48 min 14 s and 364 CPU-minutes from its run
 folders' file times, against 62 min 15 s and 480 CPU-minutes recorded
 for 39b2c6e, so the side-by-side timings above and the clean-clone
 figures disagree, and the cause was not found.
+
+42 The input gates' wells charged each input from vdd
+=====================================================
+
+The input-charge bench (benches/input_charge.sp, 2 kOhm a side, tt) on the
+extracted array of revision 2c30f09 read -197 and -214 fC a cycle into the
+two inputs at code 15 and mid-scale, and -267 and -278 fC at code 0: a DC
+current of 0.20 to 0.28 uA out of the stage into the driver. The input
+gates' wells were joined to the input while p1 was high and to vdd
+whenever it was low, so their junctions and the wells' capacitance to the
+substrate were charged from vdd in every amplify phase and emptied into
+the input in the next sampling phase. The wells of side P and side N are
+now shorted in the amplify phase, as the bottom plates are, and so sit at
+the sampled common mode. A merged group in feedback holds its plate on an
+output, up to 0.35 V above that level, so each group's sample gate has a
+well of its own. It joins its side's well through a transmission gate
+while the group samples and sits on vdd while the group is in feedback.
+The PMOS of both role switches are 0.5 um long, because the off switch
+stands between vdd and the input's well (27 nA at ff_hot in a 0.15 um
+PMOS). The mean current into the two inputs is now 0.18 nA at tt and
+0.28 nA at ff_hot (extracted array of revision dafc49e), and THD at
+ss_cold is -77.2 dBc against -77.0 dBc before.
+
+43 Edge read from a glitch at sf, 1.98 V and -20 C
+===================================================
+
+The phases bench read a 3.66 ns edge against 2 ns at the crossing
+sf_cold_high, on s0b, which falls in 0.10 ns. When h0 falls with p2 at
+the rising clock edge, it pulls s0b 0.20 V down through the 11.5 fF of
+wiring that the two lines share in the drawn array. The measure took the
+dip's crossing of the 90% level, 3.6 ns before the edge, as the edge's
+start. The bench now times each edge between the last crossings of 10 and
+90% in its window, and the row phase_gate_glitch (at most 0.25 V) judges
+the deepest dip toward the other rail that a holding gate recovers from.
+At sf_cold_high the slowest edge is now 0.503 ns (p1eb) and the largest
+glitch 0.205 V (s0b), which still holds the group's PMOS sampling switches
+off (phases bench on the extracted array of revision 2c30f09).
+
+44 The two inputs' currents differ by 27 nA at mid-scale
+========================================================
+
+With the wells shorted P to N, the first reading of the input-charge bench
+on the extracted array gave +13.8 nA into inp and -13.4 nA out of inn at
+code 15 and mid-scale (tt), against 0.17 nA into each input with the
+schematic array. Their mean, which is what the supplies deliver, is
+0.18 nA. The difference flows from one input to the other through the
+bottom plates and wells that are shared in the amplify phase, because the
+drawn lines couple unequally to the two sides' plates and wells. The
+array of revision 2c30f09 showed the same effect at 17 fC a cycle between
+its sides. The row input_supply_current judges the mean of the two
+currents, and the bench prints the difference as the input offset
+current, 27 nA at tt, which gives 54 uV across a 2 kOhm source.

@@ -421,3 +421,96 @@ row says otherwise.
      - One reader in the gain model's package, with each caller's
        differences as options. The merged extraction is byte-identical.
      - pytest (tests of the reader and of the merge).
+
+6 Review of the input's load, the macro and simulation time
+===========================================================
+
+After the power-down mode landed, the plan for the input's load on its
+driver, simulation time and the hard macro went to one reviewer with the
+specification, the plan and the built cells. Findings 31 and 32 come from
+transients of the stage, the others from reading and arithmetic. The
+findings are listed in the next table. Rows marked not built yet belong
+to the drawn core or the hard macro, and their tests stand on the pending
+list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - At code 15, mid-scale, tt and 2 kOhm a side, each input received
+       about 200 fC a cycle out of the stage on the extracted array, a
+       DC current of about 0.2 uA from vdd into the driver. The input
+       gates' wells returned to vdd whenever p1 was low and were emptied
+       into the input in the next sampling phase.
+     - The driver's load, which merged switching exists to cut, was
+       larger than stated, and a supply current flowed into the input.
+     - The wells of side P and side N are shorted in the amplify phase,
+       as the bottom plates are. Each group's sample gate has a well of
+       its own, which joins its side's well while the group samples and
+       sits on vdd while it is in feedback, through 0.5 um switches
+       (design failure note 42).
+     - Row input_supply_current at every corner (benches/input_charge.sp)
+       and the planted fault input_wells_to_vdd, which puts the wells
+       back on vdd.
+   * - 32
+     - At the crossing sf_cold_high, s0b dipped 0.2 V as h0 fell with p2,
+       and the phases bench read the dip's 90% crossing as the start of
+       a 3.66 ns edge.
+     - A false failure, and an unmeasured glitch on a gate line.
+     - Each edge is timed between the last 10% and 90% crossings in its
+       window, and the deepest dip of every gate line while it holds is
+       printed (design failure note 43).
+     - Row phase_gate_glitch (at most 0.25 V) at every corner, and the
+       phases bench at nine crossings, the skewed processes sf and fs at
+       both ends of supply and temperature among them (``make
+       crossings``).
+   * - 33
+     - The summing node's coupling to the opposite output adds +0.016 to
+       +0.019 dB and the other side's bottom plates take -0.007 dB, so
+       cutting one coupling leaves the absolute gain 0.010 to 0.012 dB
+       off on the other side.
+     - The 0.010 dB aim for absolute gain is missed either way.
+     - A signed gain budget per code and corner, the net wiring term
+       centred by the summing-node routes.
+     - Not built yet (drawn core and hard macro).
+   * - 34
+     - The drawn array's two summing nodes differ by 7 to 17% in their
+       couplings, and a common-centroid input quad needs a crossover.
+     - A rule of mirror images within 2% cannot be met and bounds the
+       wrong quantity.
+     - Each summing node's couplings known in the model within 0.2 fF,
+       and asymmetry judged by offset and supply rejection on the whole
+       cell.
+     - Not built yet (hard macro).
+   * - 35
+     - Routes read back as loads to vss drop the couplings between nets
+       that set the gain, and a committed read-back goes stale.
+     - The other corners would run without the couplings.
+     - Couplings between the core's nets read back as capacitors between
+       them, made by the build, and compared by signed gain at codes 0,
+       5, 10 and 15 at tt and ff_hot.
+     - Not built yet (hard macro).
+   * - 36
+     - Bootstrapped NMOS input gates would draw the gate charge from the
+       input and dump it to vss every cycle, about 0.7 uA a side.
+     - The DC-current row would fail by 7 to 70 times.
+     - Not taken. The wells follow their role instead (finding 31).
+     - Row input_supply_current, and ``make input_range`` (thd deck at
+       code 0, full scale, input common mode 0.8 V and 1.0 V).
+   * - 37
+     - A slow driver first costs gain: the bottom plates start each
+       sampling phase at the input common mode, and code 15 loses about
+       0.01 dB at 29 kOhm, which THD barely sees.
+     - A driver sized from THD would give several times the 0.010 dB
+       aim for absolute gain.
+     - The source impedance is stated where every code stays within
+       0.002 dB of its gain with 2 kOhm, step linearity within 0.02 dB
+       and THD within -70 dBc, at every corner.
+     - ``make driver`` (function, linearity and thd decks over the
+       source impedance, finegain.driver), datasheet section 7.
