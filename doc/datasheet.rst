@@ -351,7 +351,7 @@ from the clean-clone sign-off run of revision 39b2c6e is plotted below
 ========
 
 The capacitor array with its switches is the drawn core, 112.0 by
-181.5 um (0.020 mm2), with 356 units and 84 dummies in a common-centroid
+187.1 um (0.021 mm2), with 356 units and 84 dummies in a common-centroid
 grid (foyer-gain: fine-gain switched-capacitor amplifier, section 6). It
 passes KLayout and Magic DRC and matches its schematic in netgen
 (signoff/capacitor_array.toml), and every whole-stage

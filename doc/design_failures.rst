@@ -626,3 +626,22 @@ array of revision 2c30f09 showed the same effect at 17 fC a cycle between
 its sides. The row input_supply_current judges the mean of the two
 currents, and the bench prints the difference as the input offset
 current, 27 nA at tt, which gives 54 uV across a 2 kOhm source.
+
+45 Input-side junctions forward-biased in the amplify phase
+===========================================================
+
+With the wells shorted P to N in the amplify phase, the thd deck at code
+0, full scale, with the input common mode at 0.8 V and 1.0 V (``make
+input_range``) reads the input gates' junctions up to 160 mV forward at
+ss_cold, 140 mV at ss_hot and 129 mV at tt, always between an input and
+its side's well. The shared well sits near the sampled common mode, a
+little above it from the coupling of the gates as they open, while the
+driver keeps moving the input, up to 0.25 V from the common mode at code
+0. The bottom plates' junctions stay reverse-biased, and the wells of the
+groups in feedback sit on vdd. The current of such a junction flows from
+the driver into the floating well, which has no path to a supply, and
+returns to the inputs when the wells rejoin them. A boost of the shared well by a capacitor from p2, charge-neutral
+because the well floats from the end of one sampling phase to the start
+of the next, would need about 0.15 pF a side and would triple the load
+on p2. It was not built, and the requirement stands open on the pending
+list (input_range:spec:range_junctions).

@@ -139,6 +139,11 @@ the right end of the lowest rows, which adds a fourth switch row, and the
 array grows from 170.0 to 181.5 um in height (20334 um2). Magic extracts
 about 62 fF from each well net to vss.
 
+A later revision replaced the joins to vdd, which charged each input from
+vdd every cycle: the two sides' wells are now shorted in the amplify
+phase, and each merged group has a well of its own by its role (design
+failure note 42). THD at ss_cold read -77.2 dBc on that array.
+
 Two attempts were drawn, extracted and run with the thd and settling
 benches. They are compared in the next table.
 

@@ -225,24 +225,28 @@ between the array and those buses. Bottom plates reach met2 tracks beside
 each column and run down to a met3 channel that also carries the inputs,
 outputs and phase and code lines. The tracks of the merged groups run
 under a vss met4 shield. The transmission
-gates stand in three rows below the channel, the PMOS of each input gate
-in an n-well island of its own side, and the four gates that switch those
-wells between the input and vdd fill a fourth row. The half units join top
-plate to top plate, and their middle nodes rise on met5 to their resets.
+gates stand in three rows below the channel. The PMOS of each fixed input
+gate sit in an n-well island of their side's well (wellp, welln), and the
+PMOS of each merged group's sample gate in an island of the group's own
+well (well0p to well3n). A fourth row holds the gates that join each
+side's well to its input in the sampling phase, short the two sides'
+wells in the amplify phase, and join each group's well to its side's well
+or to vdd by the group's role. The half units join top plate to top
+plate, and their middle nodes rise on met5 to their resets.
 
 The figures of the drawn array are listed in the next table. They come from
 `signoff run signoff/capacitor_array.toml` on the extracted array.
 
 | Figure | Value |
 |:-------|------:|
-| Size | 112.0 x 181.5 um |
+| Size | 112.0 x 187.1 um |
 | Units, dummies included | 440 (84 dummies) |
-| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.52%, ff_hot |
+| Worst group error against the side's own unit (tt, ss_cold, ff_hot) | 0.53%, ff_hot |
 | Extracted unit with its plate-edge fringe, tt | 10.63 fF |
 | Summing node to vss, extracted | 64 fF (sumn) and 69 fF (sump) |
 
 The stage benches simulate Magic's extraction with parallel devices merged
-(64 MOSFET and 21 MIM instances in place of 780 MOSFETs and 440 units),
+(86 MOSFET and 21 MIM instances in place of 802 MOSFETs and 440 units),
 which `make extraction` builds, and signoff matches that netlist to the
 schematic before it simulates it. On a revision before the present OTA and
 next stage, one `signoff sim signoff/finegain.toml function --corner tt
