@@ -258,17 +258,22 @@ def cpu_seconds():
 # model: gain per code against the transistors
 # ----------------------------------------------------------------------
 
-def transistor_gains(corner):
-    say(f"{corner.name}: whole stage, 16 codes")
-    run_deck(WHOLE, corner.folder, "linearity", corner.header, corner.netlist,
-             products=("linearity.txt",))
-    record = read_record(corner.folder / "linearity.txt", WHOLE_COLUMNS)
+def whole_stage_gains(path):
+    """Gain of every code and the mean output amplitude of a linearity record."""
+    record = read_record(path, WHOLE_COLUMNS)
     gains, measured = gain_per_code(find_cycles(record))
     missing = [str(code) for code in range(CODES) if code not in gains]
     if missing:
         raise ModelError(f"the whole-stage record has no gain at code {', '.join(missing)}")
     amplitude = float(np.mean([abs(cycle.output) for cycle in measured]))
     return np.array([gains[code] for code in range(CODES)]), amplitude
+
+
+def transistor_gains(corner):
+    say(f"{corner.name}: whole stage, 16 codes")
+    run_deck(WHOLE, corner.folder, "linearity", corner.header, corner.netlist,
+             products=("linearity.txt",))
+    return whole_stage_gains(corner.folder / "linearity.txt")
 
 
 def agreement():

@@ -16,7 +16,8 @@ from finegain.measure import ideal_table
 from finegain.records import RecordError
 from gainmodel import sndr, yields
 from gainmodel.array import CODES, ELEMENTS, N, P, MergedArray
-from gainmodel.bench import OTA_FIGURES, amplifier_from, held_points, read_terms
+from gainmodel.bench import (OTA_FIGURES, ModelError, amplifier_from, held_points, read_terms,
+                             whole_stage_gains)
 from gainmodel.blocks import BlockError, check_log, compose_deck, read_figures
 from gainmodel.kit import Kit, KitError, read_kit
 from gainmodel.netlist import NetlistError, capacitances, read_netlist, subcircuit
@@ -370,6 +371,28 @@ def test_a_curve_of_false_points_fails():
         figures[f"curve_cm_mv_{point}"] = 50.0
     with pytest.raises(ValueError, match="the transfer curve has 5 points"):
         amplifier_from(figures, UNIT)
+
+
+def test_gains_of_the_whole_stage_record():
+    codes = np.arange(CODES)
+    ideal = 20 * np.log10(ideal_gain(codes))
+    slope, intercept = np.polyfit(codes, ideal, 1)
+    bow = (codes - 7.5) ** 2 - 21.25
+    expected = 0.99 * 10 ** ((slope * codes + intercept + 0.03 * bow / 35) / 20)
+    gains, amplitude = whole_stage_gains(CASES / "linearity_hold.txt")
+    assert gains == pytest.approx(expected, rel=1e-6)
+    assert amplitude == pytest.approx(0.3 * np.mean(expected), rel=1e-6)
+
+
+@pytest.mark.parametrize("case, error, words", [
+    ("linearity_truncated.txt", RecordError, "truncated"),
+    ("linearity_garbled.txt", RecordError, "garbled"),
+    ("function_hold.txt", ModelError, "no gain at code 1,"),
+    ("linearity.txt", RecordError, "lacks column holdp"),
+])
+def test_damaged_whole_stage_records_fail(case, error, words):
+    with pytest.raises(error, match=words):
+        whole_stage_gains(CASES / case)
 
 
 def test_next_stage_record_cut_fails():

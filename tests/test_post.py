@@ -79,6 +79,15 @@ def test_linearity_deviation(capsys):
     assert result["gain_db_k08"] == pytest.approx(measured[8], abs=2e-5)
 
 
+def test_linearity_from_held_samples_after_one_warm_up_cycle(capsys):
+    plain = figures(capsys, "linearity", "linearity.txt")
+    result = figures(capsys, "linearity", "linearity_hold.txt")
+    assert result["deviation_db"] == pytest.approx(plain["deviation_db"], abs=1e-5)
+    for code in range(16):
+        name = f"gain_db_k{code:02d}"
+        assert result[name] == pytest.approx(plain[name] + db(0.99), abs=2e-5)
+
+
 # ----------------------------------------------------------------------
 # Settling, THD and start-up
 # ----------------------------------------------------------------------
@@ -224,6 +233,8 @@ def test_wake_up_after_a_supply_ramp(capsys):
     ("function", "function_no_code15.txt", "no measured cycles at code 15"),
     ("function", "header_only.txt", "fewer than two rows"),
     ("linearity", "function_unpaired.txt", "incomplete pair"),
+    ("linearity", "linearity_truncated.txt", "truncated"),
+    ("linearity", "linearity_garbled.txt", "garbled at line 61"),
     ("code_change", "function.txt", "is held for 2 measured cycles"),
     ("linearity", "function.txt", "no measured cycles at code 1,"),
     ("settling", "function.txt", "no long amplify phase"),

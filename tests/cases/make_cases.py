@@ -20,6 +20,9 @@ the format of ngspice's wrdata, which has no comment line.
     code_change.txt          codes 15 and 0 for three cycles each, a known error on the first
     header_only.txt          column names and no rows
     linearity.txt            16 codes about a known line, 0.03 dB deviation
+    linearity_hold.txt       the same gains after one warm-up cycle, held 1% low
+    linearity_truncated.txt  linearity_hold.txt cut inside its last row
+    linearity_garbled.txt    linearity_hold.txt with a value that is not a number
     settling_pos.txt         positive step settles worse, positive first
     settling_neg.txt         negative step settles worse, negative first
     thd.txt                  coherent sine with known harmonics
@@ -247,13 +250,13 @@ LINE_DEVIATION = 0.03      # dB
 LINE_OFFSET    = 0.01
 
 
-def linearity_steps():
+def linearity_steps(warm_up=2):
     codes = np.arange(16)
     slope, intercept = np.polyfit(codes, 20 * np.log10(ideal_gain(codes)), 1)
     bow = (codes - 7.5) ** 2 - 21.25
     gains_db = slope * codes + intercept + LINE_DEVIATION * bow / np.max(np.abs(bow))
 
-    steps = [Step(0.0, 0, 0.0), Step(0.0, 0, 0.0)]
+    steps = [Step(0.0, 0, 0.0)] * warm_up
     for code, gain_db in zip(codes, gains_db):
         inputs = (0.3, -0.3) if code % 2 else (-0.3, 0.3)
         steps += pair_steps(int(code), 10 ** (gain_db / 20), inputs, LINE_OFFSET)
@@ -504,6 +507,14 @@ def cases():
     yield "header_only.txt", rows[0] + "\n"
     yield "code_change.txt", render(*build(code_change_steps()))
     yield "linearity.txt", render(*build(linearity_steps()))
+    held = render(*build(linearity_steps(warm_up=1), hold_scale=0.99))
+    garbled = held.split("\n")
+    fields = garbled[60].split()
+    fields[3] = fields[3].replace("e", "x")
+    garbled[60] = "  ".join(fields)
+    yield "linearity_hold.txt", held
+    yield "linearity_truncated.txt", held[:-20]
+    yield "linearity_garbled.txt", "\n".join(garbled)
     yield "settling_pos.txt", render(*build(settling_steps(
         {"positive": 4e-4, "negative": 1e-4}, negative_first=False)))
     yield "settling_neg.txt", render(*build(settling_steps(
