@@ -43,10 +43,12 @@ vin3  c3s   0     pulse(0 1 17.05u 1n 1n 15.999u 32u)
 bcode code  0     v = 8*u(v(c3s)-0.5) + 4*u(v(c2s)-0.5) + 2*u(v(c1s)-0.5)
 + + u(v(c0s)-0.5)
 bx    xs    0     v = u(time-1.05e-6) * v(sign) * 0.2*(87.5-v(code))/(87.5+v(code))
+* source impedance a side, set by the driver sweep
+.param rsource = 2k
 bip   vips  0     v = 0.9 + v(xs)
 bin   vins  0     v = 0.9 - v(xs)
-rip   vips  inp   2k
-rin   vins  inn   2k
+rip   vips  inp   {rsource}
+rin   vins  inn   {rsource}
 
 * ----------------------------------------------------------------------
 * Next stage

@@ -283,29 +283,69 @@ Common-mode error after a step              3.3 mV     3.6 mV     3.5 mV     3.7
 Gain error after a step                     0.0050 dB  0.0042 dB  0.0032 dB  0.0052 dB
 ==========================================  =========  =========  =========  =========
 
-7 Input capacitance
-===================
+7 Input charge and driver
+=========================
 
-The capacitance that the driver of inp and inn sees on each side is listed
-in the next table, from the model_yield bench, which reads it from the
-extracted netlist (model). The capacitor-segment stage of the same unit
-and range (the version 1 stage of "A 12b 50 MS/s 0.18 um CMOS ADC with
-highly linear variable gain amplifier", section Proposed VGA scheme) is
-given beside it, as the model builds it (Fine-gain stage: error and noise
-model, section 7).
+The driver of inp and inn charges the bottom plates of the sampling units
+and of the groups that sample, the input gates and their wells, once a
+cycle. The charge that it delivers into each input over a whole cycle
+rises with the input's own level at the slope listed in the next table,
+per side, from the input-charge bench (benches/input_charge.sp: 2 kOhm a
+side, three settled levels a code over full scale, ``signoff sim
+signoff/finegain.toml input_charge`` on revision dafc49e, extracted
+array). The model's figure is the capacitor network of the same
+extraction (MIM units, wiring and the wells' capacitance) as the
+model_yield bench reads it (model, revision 53a9b07).
 
-=========  ==================  ===================  ==================  ===================
-Corner     Merged, code 0      Merged, code 15      Segment, code 0     Segment, code 15
-=========  ==================  ===================  ==================  ===================
-tt         1301 fF             1777 fF              1301 fF             2443 fF
-ss_cold    1488 fF             1995 fF              1488 fF             2706 fF
-ff_hot     1138 fF             1587 fF              1138 fF             2214 fF
-=========  ==================  ===================  ==================  ===================
+=========  ===============  ===============  ===============  ===============
+Corner     Bench, code 0    Model, code 0    Bench, code 15   Model, code 15
+=========  ===============  ===============  ===============  ===============
+tt         2.19 pF          1.48 pF          3.16 pF          2.04 pF
+ss_cold    2.30 pF          1.67 pF          3.27 pF          2.26 pF
+ss_hot     2.38 pF          1.67 pF          3.37 pF          2.26 pF
+ff_hot     2.06 pF          1.32 pF          2.99 pF          1.85 pF
+=========  ===============  ===============  ===============  ===============
 
-ss_hot has the capacitors of ss_cold and gives the same figures. Merged
-capacitor switching moves one unit a step from feedback to the sampling
-side, so at code 15 the driver sees 27% less capacitance than with
-separate segments, and the array needs 178 units a side against 214.
+The two differ by 0.6 to 0.7 pF at code 0 and 1.1 pF at code 15, and the
+model does not carry the difference. It counts capacitors, and the rest
+belongs to the input gates as devices: the channel charge that each gate
+leaves on its plate as it opens and the junctions of its diffusions on the
+plate. The amplify phase shares the plates of side P and side N, so that
+charge moves to the other side every cycle and the driver replaces it,
+in proportion to the signal. A driver therefore settles about 3.2 pF a
+side at code 15 and 2.2 pF at code 0 at tt.
+
+Merged capacitor switching moves one unit a step from feedback to the
+sampling side, so a capacitor-segment stage of the same unit and range
+(the version 1 stage of "A 12b 50 MS/s 0.18 um CMOS ADC with highly
+linear variable gain amplifier", section Proposed VGA scheme), as the
+model builds it (Fine-gain stage: error and noise model, section 7),
+places 0.79 pF more of capacitor network on each input at code 15 at tt
+(2.83 pF against 2.04 pF), and twice the switched units. On what the
+driver delivers, the merged stage's 3.16 pF stands against at least
+3.95 pF for the segment stage, 20% less, and the array needs 178 units a
+side against 214.
+
+At mid-scale the mean of the two inputs' currents, which the supplies
+deliver, is listed in the next table beside the difference between them
+(the same runs). The row input_supply_current holds the mean within
+10 nA at every corner. The mean is the junction leakage of the input
+gates' diffusions and wells to the substrate. The wells of the groups in
+feedback sit on vdd and reach an input's well only through the off role
+switch, 0.5 um long, which leaks about 1 pA at ff_hot. The difference
+flows from one input to the other through the plates and wells shared in
+the amplify phase, and the drawn lines couple unequally to the two sides
+(design failure note 44).
+
+=========  ====================  ========================
+Corner     Mean current, worst   Difference, worst code
+           code
+=========  ====================  ========================
+tt         0.18 nA               27.2 nA
+ss_cold    0.21 nA               29.4 nA
+ss_hot     0.34 nA               26.7 nA
+ff_hot     0.28 nA               28.2 nA
+=========  ====================  ========================
 
 8 Model yield and SNDR
 ======================
@@ -601,17 +641,21 @@ The limits known at this revision are listed below.
   preset. Beyond 30 mV the count would be one cycle more, 7 against 10.
 * reset_n low returns the synchronizer to normal operation, so a stage
   held in reset draws its full current whatever pd is.
-* The PMOS wells of the input gates swing from vdd to the input at the
-  start of every sampling phase, about 0.3 pF a side that the input
-  driver charges. The input capacitance of section 7 does not count it.
-  While a group sits in feedback, its sample gate's well follows the
-  input and its drain the shorted outputs, so that junction is
-  forward-biased when the input lies below 0.9 V. The function bench
-  reaches 0.2 V of it at code 0 with no change of gain, and larger inputs
-  at code 0 were not simulated.
-* The p1e lead is 1.589 ns at the crossing ff_cold_high (fast, 1.98 V,
-  -20 C) against the 1.5 ns of its row, 0.09 ns of margin (crossings
-  record).
+* In the amplify phase the input gates' junctions between an input and
+  its side's well are up to 160 mV forward at ss_cold (code 0, full
+  scale, input common mode 0.8 V), because the wells shorted P to N sit
+  near the sampled common mode while the driver moves the input (``make
+  input_range`` on revision 53a9b07, extracted array, design failure note
+  45). The junctions of the bottom plates and of the groups in feedback
+  stay reverse-biased. The current flows into the floating wells and
+  returns to the inputs, and it stands open on the pending list.
+* The two inputs' currents differ by up to 27 nA at mid-scale, from one
+  input to the other through the shared bottom plates and wells (design
+  failure note 44), an input offset current that gives 54 uV across
+  2 kOhm.
+* The p1e lead is 1.631 ns at the crossing ff_cold_high (fast, 1.98 V,
+  -20 C) against the 1.5 ns of its row, 0.13 ns of margin (crossings
+  record, revision 53a9b07).
 * The amplifier, common-mode feedback, bias, phase generator and code
   drivers are schematics with estimated wire loads. Only the capacitor
   array is drawn and extracted.

@@ -59,6 +59,8 @@ from pathlib import Path
 
 import numpy as np
 
+from make_input_charge_cases import cases as input_charge_cases
+
 # ----------------------------------------------------------------------
 # Bench timing and levels
 # ----------------------------------------------------------------------
@@ -554,6 +556,7 @@ def cases():
     yield "short_row.txt", " time clk\n 0.0 0.0\n 1e-9\n 2e-9 1.8\n"
     yield "column_twice.txt", " time clk clk\n 0.0 0.0 0.0\n 1e-9 1.8 1.8\n"
     yield "spare_nan.txt", " time clk spare\n 0.0 0.0 nan\n 1e-9 1.8 0.0\n"
+    yield from input_charge_cases()
 
 
 def main(folder):

@@ -1,20 +1,15 @@
-#!/usr/bin/env python3
 # ======================================================================
 # make_input_charge_cases.py  Generator of the input-charge records
 # ======================================================================
 
-"""Writes input_charge*.txt beside this file. The records follow the
-input-charge bench: sampling phase first, three cycles a level, -x, 0 and
-+x at code 0 and then at code 15, and the charge into each input counted
-from the start. Each cycle's charge has a known common-mode part and part
+"""Records input_charge*.txt, which make_cases.py writes with the others.
+They follow the input-charge bench: sampling phase first, three cycles a
+level, -x, 0 and +x at code 0 and then at code 15, and the charge into
+each input counted from the start. Each cycle's charge has a known common-mode part and part
 per volt of signal, different on the two sides and in p1 and after it.
 """
 
-from pathlib import Path
-
 import numpy as np
-
-HERE = Path(__file__).parent
 
 # ----------------------------------------------------------------------
 # Timing and levels
@@ -96,27 +91,20 @@ def render(names, rows):
 # Cases
 # ----------------------------------------------------------------------
 
-def main():
-    names, rows = build()
-    (HERE / "input_charge.txt").write_text(render(names, rows))
+def cases():
+    yield "input_charge.txt", render(*build())
 
     # side n doubled, so that a swapped side is seen
-    names, rows = build(scale_n=2.0)
-    (HERE / "input_charge_double_n.txt").write_text(render(names, rows))
+    yield "input_charge_double_n.txt", render(*build(scale_n=2.0))
 
     # the record stops inside code 15's zero level
-    names, rows = build(cut=int(15.5e-6 / STEP))
-    (HERE / "input_charge_short.txt").write_text(render(names, rows))
+    yield "input_charge_short.txt", render(*build(cut=int(15.5e-6 / STEP)))
 
     # cut inside a row
     text = render(*build())
-    (HERE / "input_charge_truncated.txt").write_text(text[:len(text) // 2])
+    yield "input_charge_truncated.txt", text[:len(text) // 2]
 
     # a word in place of a number
-    lines = render(*build()).split("\n")
+    lines = text.split("\n")
     lines[500] = lines[500].replace(lines[500].split()[9], "nan?", 1)
-    (HERE / "input_charge_garbled.txt").write_text("\n".join(lines))
-
-
-if __name__ == "__main__":
-    main()
+    yield "input_charge_garbled.txt", "\n".join(lines)

@@ -79,7 +79,7 @@ The datasheet (foyer-gain: fine-gain switched-capacitor amplifier IP, in
 doc/) gives every figure of the stage with its source and run: the gain
 per code from the schematic, the extracted array and the model, the
 specification table with typical, worst corner and margin, noise and its
-split, the input capacitance against a capacitor-segment stage, the
+split, the input charge a cycle and the driver's source impedance, the
 model's yields and SNDR, the register, the plots and the known limits. The
 main rows are summarised in the next table, from the clean-clone sign-off
 run (`.ci/run`, `make test`) of revision 5e7b0a4 on 2026-12-21 at the four
@@ -120,6 +120,12 @@ In power-down (pd high, clock running) the stage draws 0.195 uA at tt and
 0.472 uA at ff_hot, its worst corner, against the project's 1 uA, and it
 takes 6 cycles at every corner from pd falling to a sample within 30 mV
 and 0.1 dB, against 10 (the same run; datasheet, section 12).
+
+The driver delivers about 3.2 pF a side of charge per volt a cycle at
+code 15 and 2.2 pF at code 0 (tt, input-charge bench, extracted array,
+revision dafc49e), and no supply path reaches the inputs: the mean DC
+current into them at mid-scale is 0.34 nA at worst (ss_hot), against the
+project's 10 nA (datasheet, section 7).
 
 Across a column array, 200 fixed-seed draws of a short whole-stage bench
 at tt and at ss_hot (`make column`, revision e4a9f7f) hold the output
