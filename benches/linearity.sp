@@ -55,11 +55,7 @@ rin   vins  inn   {rsource}
 * ----------------------------------------------------------------------
 xnext vdd vss outp outn strobe holdp holdn bottomp bottomn next_stage
 
-* The transient is solved with KLU, which factors this circuit faster than
-* Sparse. It is chosen in this block, after the settling op of the stage,
-* because that op's dynamic gmin stepping failed with KLU at tt.
 .control
-option klu
 save v(clks) v(vips) v(vins) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 + v(outp) v(outn)
 + v(holdp) v(holdn) v(bottomp) v(bottomn)

@@ -645,3 +645,26 @@ because the well floats from the end of one sampling phase to the start
 of the next, would need about 0.15 pF a side and would triple the load
 on p2. It was not built, and the requirement stands open on the pending
 list (input_range:spec:range_junctions).
+
+46 Slow gain-bit edges flipped a register output in the linearity deck
+=====================================================================
+
+In a trial to cut the linearity deck's cost, the bench's gain bits were
+given 20 ns edges. The integrator then took steps of 2 to 3 ns while a
+register flop's D input crossed its threshold in the amplify phase, the
+flip of the master latch inside one step took the slave latch with it,
+and code0 fell at 10.809 and 26.809 us at tt, so the post refused the
+record. With a 1 ns maximum step the output held, so the fault is
+numerical. The bits keep their 1 ns edges, whose breakpoints hold the step
+near 0.1 ns through the flop's input transition.
+
+The deck now starts with one warm-up cycle instead of three. On the array
+with the wells on vdd, that change with the KLU solver for the transient
+took 17% less CPU time a run at tt and 19% at ss_cold, timed side by side
+with the old deck, and moved each of the 32 figures of the row
+step_linearity by at most 0.00006 dB against a spread of 0.00022 to
+0.00028 dB between the samples of a corner. On the array whose wells are
+shorted P to N, the same deck with KLU ran more than 15 CPU-minutes at tt
+without finishing, against 4 min 43 s with ngspice's default solver, so
+KLU was dropped and the deck keeps the default solver. The cause was not
+traced.
