@@ -157,7 +157,7 @@ array), with the model of that run.
 
 The figures of the specification's rows are listed in the next table,
 with the limit, the typical figure, the worst corner and the margin. They
-come from the clean-clone sign-off run (``.ci/run``) of revision 5e7b0a4.
+come from the clean-clone sign-off run (``.ci/run``) of revision 43e6f37.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
 85 C) and ff_hot (1.98 V, 85 C), with the kit's
 high or low capacitor and resistor corners beside the slow and fast
@@ -167,21 +167,21 @@ array and the schematics of the other blocks.
 =====================================  ===============  ==========  ===================  =========  ===============
 Row                                    Limit            tt          Worst, corner        Margin     Source
 =====================================  ===============  ==========  ===================  =========  ===============
-Gain error, codes 0, 5, 10 and 15      0.1 dB           0.0125 dB   0.0147 dB, ff_hot    0.085 dB   extracted array
-Output common-mode error               30 mV            0.4 mV      0.7 mV, ff_hot       29 mV      extracted array
+Gain error, codes 0, 5, 10 and 15      0.1 dB           0.0127 dB   0.0155 dB, ff_hot    0.084 dB   extracted array
+Output common-mode error               30 mV            0.5 mV      0.5 mV, ff_hot       29 mV      extracted array
 Step linearity, 16 codes, before       0.04 dB          0.0086 dB   0.0089 dB, ss_hot    0.031 dB   extracted array
 trim, 8 mismatch samples a corner      (stretch 0.02)
-Settling error at 400 ns, code 15      0.05%            0.0011%     0.0118%, ss_hot      0.038%     extracted array
-THD, 1 Vpp differential, code 15,      -66 dBc          -81.6 dBc   -77.0 dBc, ss_cold   11.0 dB    extracted array
+Settling error at 400 ns, code 15      0.05%            0.0015%     0.0127%, ss_hot      0.037%     extracted array
+THD, 1 Vpp differential, code 15,      -66 dBc          -82.6 dBc   -77.2 dBc, ss_cold   11.2 dB    extracted array
 156 kHz                                (stretch -70)
 Input-referred noise, code 0, 85 C     300 uV rms       234 uV      257 uV, ff_hot       43 uV      extracted array,
                                        (stretch 270)                                                estimate
 Phase margin, differential loop        60 deg           88.7 deg    88.3 deg, ff_hot     28 deg     extracted array
 Phase margin, common-mode loop         55 deg           88.1 deg    88.1 deg, tt         33 deg     extracted array
-Common-mode error after start-up       30 mV            0.4 mV      0.4 mV, ss_hot       29 mV      extracted array
-Supply power, 1.8 V, 27 C              250 uW           135.2 uW    tt only              115 uW     extracted array
+Common-mode error after start-up       30 mV            0.5 mV      0.5 mV, ss_hot       29 mV      extracted array
+Supply power, 1.8 V, 27 C              250 uW           134.9 uW    tt only              115 uW     extracted array
                                        (stretch 150)
-Model against transistors, per code    0.01 dB          0.0004 dB   0.0007 dB, ss_hot    0.009 dB   model
+Model against transistors, per code    0.01 dB          0.0004 dB   0.0009 dB, ss_hot    0.009 dB   model
 Register and power-down bench          0                0           no corner            0          RTL, Icarus
 failures
 Unknown outputs after reset            0                0           no corner            0          RTL, Icarus
@@ -196,11 +196,11 @@ figures in the next table, from the same run.
 ================================================  ===========  =========================  ===============
 Row                                               Limit        Worst, corner              Source
 ================================================  ===========  =========================  ===============
-Gain error, 8 mismatch samples at tt, ss_hot      0.1 dB       0.0171 dB, tt sample 5     extracted array
-Output common-mode error, 8 mismatch samples      30 mV        8.0 mV, tt sample 7        extracted array
+Gain error, 8 mismatch samples at tt, ss_hot      0.1 dB       0.0144 dB, tt sample 2     extracted array
+Output common-mode error, 8 mismatch samples      30 mV        8.2 mV, tt sample 7        extracted array
 at tt and ss_hot
-Gain error at ff_hot, supply at 1.62 V            0.1 dB       0.0136 dB                  extracted array
-THD at ss_cold, input common mode 1.0 V           -66 dBc      -86.2 dBc                  extracted array
+Gain error at ff_hot, supply at 1.62 V            0.1 dB       0.0140 dB                  extracted array
+THD at ss_cold, input common mode 1.0 V           -66 dBc      -85.7 dBc                  extracted array
 First sample after a code change, against         0.01 dB      0.0002 dB, ss_hot          extracted array
 the next pair
 Cycles to recover from a supply step of           3            0 at every corner          extracted array
@@ -211,11 +211,14 @@ Register, clock to code                           5 ns         1.22 ns, ss_cold 
 Register, wrong codes, code kept through a        0            0 at every corner          cells' layouts
 power-down                                                                                extracted
 Merged groups against their side's unit           1%           0.53%, ff_hot              extracted array
-Standby supply current, clock running             1 uA         0.47 uA, ff_hot            extracted array
-Held outputs in power-down, from 0.9 V            30 mV        0.18 mV, ss_cold           extracted array
+Standby supply current, clock running             1 uA         0.45 uA, ff_hot            extracted array
+DC current from the supplies into the inputs,     10 nA        0.34 nA, ss_hot            extracted array
+mid-scale, codes 0 and 15
+Glitch on a gate line while it holds              0.25 V       0.164 V, ff_hot            extracted array
+Held outputs in power-down, from 0.9 V            30 mV        0.35 mV, ss_cold           extracted array
 Cycles to wake from power-down, code 15           10           6 at every corner          extracted array
 The same after a supply ramp with pd high         10           6 at every corner          extracted array
-p1 and p2 while parked                            100 mV       0.11 mV, ss_hot            extracted array
+p1 and p2 while parked                            100 mV       0.12 mV, ss_hot            extracted array
 First p1 to first p2 after power-down             590 ns       605 ns, ff_hot             extracted array
 Preset released ahead of the first p2             2 ns         5.2 ns, ff_hot             extracted array
 ================================================  ===========  =========================  ===============
@@ -232,9 +235,9 @@ the held samples at tt are plotted below, from the records of the same run
 6 Power and noise
 =================
 
-The stage draws 135.2 uW from 1.8 V at 27 C at the typical corner
+The stage draws 134.9 uW from 1.8 V at 27 C at the typical corner
 (power bench, four cycles at 1 MS/s, the 5 uA bias current included, the
-clean-clone sign-off run of revision 5e7b0a4), against the
+clean-clone sign-off run of revision 43e6f37), against the
 specification's 250 uW and its stretch of 150 uW. In power-down it draws
 0.195 uA at the same corner (section 12).
 
@@ -612,25 +615,27 @@ edge.
 
 The limits known at this revision are listed below.
 
-* Continuous integration took 48 min 14 s on 8 cores with nothing else
-  running (clean clone of revision 5e7b0a4), against the 30 minutes it
-  aims at. Each whole-stage run simulates the extracted array and the
-  302 transistors of the register and the power-down synchronizer beside
-  the stage's analog blocks. The synchronizer's flip-flops took the
-  function bench at tt from 75 s to 133 to 159 s of CPU time (design
-  failure note 41), yet the clean-clone run took less than the 62 min
-  15 s of revision 39b2c6e, which these timings do not explain. On 4 us
-  of the function bench at tt, ngspice accepted about 520 time points a
-  microsecond, mostly at the phase edges, and spent 64% of its time in
-  device evaluation. The 32 step-linearity runs with mismatch (8 samples
-  at each corner, 16 codes at both input polarities, 35 us each) take
-  most of the run. Three attempts are recorded. The THD record was halved
-  to 35 us (5 cycles in 32 samples). The register's netlist lost its port
+* Continuous integration took 67 min 40 s on 8 cores with nothing else
+  running (clean clone of revision 43e6f37), against the 30 minutes it
+  aims at, and 48 min 14 s for revision 5e7b0a4 before the input-gate
+  wells were shorted P to N. The benches of the stage took 409
+  CPU-minutes, about half of them the 32 step-linearity runs with
+  mismatch (8 samples at each corner, 16 codes at both input polarities,
+  33 us each), and every whole-stage run simulates the extracted array
+  and the 302 transistors of the register and the power-down
+  synchronizer. Four attempts are recorded. The THD record was halved to
+  35 us (5 cycles in 32 samples). The register's netlist lost its port
   buffers and its 8x clock tree (226 to 124 transistors). Solver settings
-  were timed on 4 us of the function bench at tt, none of which was
-  taken: KLU 24.2 s against 25.5 s, gear 28.3 s, trtol of 10 16% faster
-  with the held sample 2e-5 off, device bypass no change, and maximum
-  steps of 20 and 50 ns 3 and 7% faster.
+  were timed on 4 us of the function bench at tt (KLU 24.2 s against
+  25.5 s, gear 28.3 s, trtol of 10 16% faster with the held sample 2e-5
+  off, device bypass no change, maximum steps of 20 and 50 ns 3 and 7%
+  faster), and none was taken. The linearity deck lost two of its three
+  warm-up cycles, 17% less CPU time a run at tt on the earlier array
+  with each figure within 0.00006 dB, and KLU, which cut its factoring
+  time on that array, did not finish at tt on the present one (design
+  failure note 46). One polarity a code with offsets from zero-input
+  samples was rejected, because on the records of 5e7b0a4 it differed
+  from the two-polarity gain by up to 0.00096 dB.
 * In power-down the summing nodes, the bottom plates and the half-unit
   middle nodes float, and the first sampling phase after it resets them.
   The benches hold the stage in power-down for 3.6 to 6 us, and no run
@@ -641,14 +646,15 @@ The limits known at this revision are listed below.
   preset. Beyond 30 mV the count would be one cycle more, 7 against 10.
 * reset_n low returns the synchronizer to normal operation, so a stage
   held in reset draws its full current whatever pd is.
-* In the amplify phase the input gates' junctions between an input and
-  its side's well are up to 160 mV forward at ss_cold (code 0, full
-  scale, input common mode 0.8 V), because the wells shorted P to N sit
-  near the sampled common mode while the driver moves the input (``make
-  input_range`` on revision 53a9b07, extracted array, design failure note
-  45). The junctions of the bottom plates and of the groups in feedback
-  stay reverse-biased. The current flows into the floating wells and
-  returns to the inputs, and it stands open on the pending list.
+* The input gates' junctions are forward-biased for about 1 ns at the
+  phase edges: up to 160 mV between an input and its side's well at
+  ss_cold as p1 rises (code 0, full scale, input common mode 0.8 V,
+  ``make input_range`` on revision 53a9b07), and 326 to 461 mV between a
+  side's well and group 0's well as p1 falls at code 15 (thd deck of the
+  clean-clone run of 43e6f37). Through the amplify phase every junction is
+  reverse-biased by 0.29 V or more. The current moves charge between an
+  input and a floating well, and it stands open on the pending list
+  (design failure note 45).
 * The two inputs' currents differ by up to 27 nA at mid-scale, from one
   input to the other through the shared bottom plates and wells (design
   failure note 44), an input offset current that gives 54 uV across

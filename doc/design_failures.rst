@@ -627,24 +627,40 @@ its sides. The row input_supply_current judges the mean of the two
 currents, and the bench prints the difference as the input offset
 current, 27 nA at tt, which gives 54 uV across a 2 kOhm source.
 
-45 Input-side junctions forward-biased in the amplify phase
-===========================================================
+45 Input gates' junctions forward-biased at the phase edges
+==========================================================
 
 With the wells shorted P to N in the amplify phase, the thd deck at code
 0, full scale, with the input common mode at 0.8 V and 1.0 V (``make
-input_range``) reads the input gates' junctions up to 160 mV forward at
-ss_cold, 140 mV at ss_hot and 129 mV at tt, always between an input and
-its side's well. The shared well sits near the sampled common mode, a
-little above it from the coupling of the gates as they open, while the
-driver keeps moving the input, up to 0.25 V from the common mode at code
-0. The bottom plates' junctions stay reverse-biased, and the wells of the
-groups in feedback sit on vdd. The current of such a junction flows from
-the driver into the floating well, which has no path to a supply, and
-returns to the inputs when the wells rejoin them. A boost of the shared well by a capacitor from p2, charge-neutral
-because the well floats from the end of one sampling phase to the start
-of the next, would need about 0.15 pF a side and would triple the load
-on p2. It was not built, and the requirement stands open on the pending
-list (input_range:spec:range_junctions).
+input_range`` on revision 53a9b07) reads the input gates' junctions up
+to 160 mV forward at ss_cold, 140 mV at ss_hot, 129 mV at tt and 124 mV
+at ff_hot, always between an input and its side's well. At code 15 the
+thd deck of the sign-off (revision 43e6f37) reads 326 to 461 mV between
+a side's well and group 0's well, across the PMOS of group 0's role
+switch.
+
+A run of the same decks with the wells written out (tt, not committed)
+shows where they come from. Through the amplify phase the shared wells
+sit about 0.44 V above the sampled common mode (1.34 V against inputs of
+0.55 to 1.05 V), because the sample gates' PMOS couple the rising p1b
+into the floating wells, and every junction is then reverse-biased by
+0.29 V or more. As p1 rises, p1b falls and pulls the still-floating
+wells 0.6 V down before the one-unit well switch joins them to the
+inputs, and an input sits up to 124 mV above its well for about 1 ns,
+then by 20 to 60 mV for about 10 ns while the well settles (0.9 ns above
+50 mV in 7 us). As p1 falls at code 15, p1b lifts the side's well by
+0.47 V within 0.5 ns, and group 0's well, one unit on its own gate line,
+follows through the 0.5 um role switch about 0.5 ns later.
+
+No supply path follows: the current of these junctions moves charge
+between an input and a floating well, and the input-charge bench reads
+0.34 nA at worst into the inputs at mid-scale. The edges could be made
+clean by joining the wells to the inputs before p1b falls (the well
+switch on an earlier phase) and with a wider well switch and role-switch
+NMOS. That change needs the array redrawn and every row run again, and it
+was not made in this revision, so the requirement that no junction of an
+input gate is forward-biased stands open on the pending list
+(input_range:spec:range_junctions).
 
 46 Slow gain-bit edges flipped a register output in the linearity deck
 =====================================================================

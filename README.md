@@ -82,7 +82,7 @@ specification table with typical, worst corner and margin, noise and its
 split, the input charge a cycle and the driver's source impedance, the
 model's yields and SNDR, the register, the plots and the known limits. The
 main rows are summarised in the next table, from the clean-clone sign-off
-run (`.ci/run`, `make test`) of revision 5e7b0a4 on 2026-12-21 at the four
+run (`.ci/run`, `make test`) of revision 43e6f37 on 2026-12-22 at the four
 corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C, ss_hot at
 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Every whole-stage figure
 comes from the stage with the drawn capacitor array's extraction, the
@@ -91,18 +91,19 @@ transistors, and the schematics of the other blocks.
 
 | Row | Limit | tt | Worst, corner | Source | Bench |
 |:----|:------|---:|:--------------|:-------|:------|
-| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0125 dB | 0.0147 dB, ff_hot | extracted array | function |
+| Gain error, codes 0, 5, 10, 15 | 0.1 dB | 0.0127 dB | 0.0155 dB, ff_hot | extracted array | function |
 | Step linearity, 16 codes, before trim, 8 samples a corner | 0.04 dB (stretch 0.02) | 0.0086 dB | 0.0089 dB, ss_hot | extracted array | linearity |
-| Settling error at 400 ns, code 15 | 0.05% | 0.0011% | 0.0118%, ss_hot | extracted array | settling |
-| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -81.6 dBc | -77.0 dBc, ss_cold | extracted array | thd |
+| Settling error at 400 ns, code 15 | 0.05% | 0.0015% | 0.0127%, ss_hot | extracted array | settling |
+| THD, 1 Vpp differential, code 15 | -66 dBc (stretch -70) | -82.6 dBc | -77.2 dBc, ss_cold | extracted array | thd |
 | Input-referred noise, code 0, 85 C (estimate) | 300 uV rms (stretch 270) | 234 uV | 257 uV, ff_hot | extracted array | noise |
 | Phase margin, differential and common-mode loop | 60 and 55 deg | 88.7 and 88.1 deg | 88.3 deg, ff_hot, and 88.1 deg, tt | extracted array | stability |
-| Output common-mode error, mismatch included | 30 mV | 0.4 mV | 8.0 mV, tt sample 7 | extracted array | function |
+| Output common-mode error, mismatch included | 30 mV | 0.5 mV | 8.2 mV, tt sample 7 | extracted array | function |
 | Cycles to recover from a 1.62 to 1.98 V supply step (project) | 3 | 0 | 0 | extracted array | supply_step |
-| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 135.2 uW | tt only | extracted array | power |
-| Standby supply current, clock running (project) | 1 uA | 0.195 uA | 0.472 uA, ff_hot | extracted array | standby |
+| Supply power, 1.8 V, 27 C | 250 uW (stretch 150) | 134.9 uW | tt only | extracted array | power |
+| Standby supply current, clock running (project) | 1 uA | 0.195 uA | 0.446 uA, ff_hot | extracted array | standby |
+| DC current from the supplies into the inputs, mid-scale (project) | 10 nA | 0.18 nA | 0.34 nA, ss_hot | extracted array | input_charge |
 | Cycles to wake from power-down, code 15 (project) | 10 | 6 | 6 at every corner, also after a supply ramp | extracted array | wake_up |
-| Model against transistors, per code | 0.01 dB | 0.0004 dB | 0.0007 dB, ss_hot | model | model |
+| Model against transistors, per code | 0.01 dB | 0.0004 dB | 0.0009 dB, ss_hot | model | model |
 | Gain-error and step-linearity yield, 10,000 draws, 95% lower bound | 99% (project) | 99.97% | 99.97% | model | model_yield |
 | Register and power-down benches, reset test | 0 | 0 and 0 | no corner | RTL in Icarus | logic |
 | Logic flow: violations, slow and fast slack | 0, 0 ns, 0 ns | 0, 0.62 ns, 0.13 ns | one run | routed layout | flow |
@@ -111,21 +112,23 @@ transistors, and the schematics of the other blocks.
 fault was caught: the early top-plate phase taken from the sampling chain
 (phase_early_lead), the OTA's NMOS cascodes on the sinks' bias (the
 model's gain yield), the register clearing to code 15 (logic_bench), the
-bias network's bench-current clamp left out (standby, 12.9 uA at ff_hot
-against 1 uA), and a dummy unit on a summing node (LVS of the array).
+bias network's bench-current clamp left out (standby), the input gates'
+wells back on vdd in the amplify phase (input_supply_current, 435 nA at
+ff_hot against 10 nA), and a dummy unit on a summing node (LVS of the
+array).
 `signoff run signoff/capacitor_array.toml` read SIGNOFF PASS in the same
 run.
 
 In power-down (pd high, clock running) the stage draws 0.195 uA at tt and
-0.472 uA at ff_hot, its worst corner, against the project's 1 uA, and it
+0.446 uA at ff_hot, its worst corner, against the project's 1 uA, and it
 takes 6 cycles at every corner from pd falling to a sample within 30 mV
 and 0.1 dB, against 10 (the same run; datasheet, section 12).
 
 The driver delivers about 3.2 pF a side of charge per volt a cycle at
-code 15 and 2.2 pF at code 0 (tt, input-charge bench, extracted array,
-revision dafc49e), and no supply path reaches the inputs: the mean DC
-current into them at mid-scale is 0.34 nA at worst (ss_hot), against the
-project's 10 nA (datasheet, section 7).
+code 15 and 2.2 pF at code 0 (tt, input-charge bench, extracted array),
+and no supply path reaches the inputs: the mean DC current into them at
+mid-scale is 0.34 nA at worst (ss_hot, the same clean-clone run), against
+the project's 10 nA (datasheet, section 7).
 
 Across a column array, 200 fixed-seed draws of a short whole-stage bench
 at tt and at ss_hot (`make column`, revision e4a9f7f) hold the output
@@ -135,37 +138,43 @@ with a sigma of 3.9 mV at code 0 and 3.3 mV at code 15 (mismatch runs,
 sections 3 and 4). The offset is column fixed-pattern noise, which the
 readout's correlated double sampling removes.
 
-The clean-clone run took 48 min 14 s on 8 cores with nothing else
+The clean-clone run took 67 min 40 s on 8 cores with nothing else
 running, against the 30 minutes that continuous integration aims at, and
 this stands on the pending list with the attempts recorded in the
 datasheet, section 13. The CPU-minutes of each bench of that run are
 listed in the next table, each run taken from the first to the last
-file time of its folder, beside the figures of the run of 39b2c6e where
-they were recorded (Tool notes, section 1). The benches of the stage
-configuration took 364 CPU-minutes in all, and the planted faults about 3
-more.
+file time of its folder, beside the figures of the clean-clone run of
+5e7b0a4 (the power-down mode). The benches of the stage configuration
+took 409 CPU-minutes in all, against 364, and the planted faults took
+13.7 minutes of the run's time, most of it the input wells' fault, which
+extracts the array again and runs the input-charge bench at four
+corners.
 
-| Bench | Runs | CPU-minutes, 5e7b0a4 | CPU-minutes, 39b2c6e | Why it changed |
+| Bench | Runs | CPU-minutes, 43e6f37 | CPU-minutes, 5e7b0a4 | Why it changed |
 |:------|-----:|---------------------:|---------------------:|:---------------|
-| linearity | 32 | 233.1 | 281 | not traced |
-| function | 21 | 30.7 | 57 | not traced |
-| thd | 5 | 25.7 | 42 | not traced |
-| model | 4 | 18.1 | 36 | not traced |
-| startup | 4 | 13.0 | 21 | not traced |
-| wake_up_ramp | 4 | 8.3 | new | power-down, 20.7 us from a 5 us supply ramp |
-| supply_step | 4 | 6.4 | 13 | not traced |
-| wake_up | 4 | 6.2 | new | power-down, 16.7 us |
-| settling | 4 | 5.7 | under 10 | |
-| code_change | 4 | 3.7 | under 10 | |
-| register | 4 | 3.4 | under 10 | deck lengthened from 19.1 to 27.1 us for the power-down |
-| standby | 4 | 2.6 | new | power-down, 9 us |
-| every other bench | 41 | 7.4 | under 10 each | |
+| linearity | 32 | 194.7 | 233.1 | one warm-up cycle instead of three (33.06 us), against a slower array |
+| function | 21 | 47.1 | 30.7 | the array with the wells shorted P to N |
+| thd | 5 | 33.0 | 25.7 | the same |
+| model | 4 | 30.5 | 18.1 | the same, and the linearity deck that it runs |
+| input_charge | 4 | 17.5 | new | 20.1 us a run |
+| wake_up_ramp | 4 | 15.5 | 8.3 | the array with the wells shorted P to N |
+| startup | 4 | 15.1 | 13.0 | the same |
+| supply_step | 4 | 11.8 | 6.4 | the same |
+| wake_up | 4 | 11.5 | 6.2 | the same |
+| code_change | 4 | 6.2 | 3.7 | the same |
+| settling | 4 | 5.9 | 5.7 | |
+| register | 4 | 5.2 | 3.4 | |
+| standby | 4 | 4.2 | 2.6 | |
+| every other bench | 41 | 11.0 | 7.4 | |
 
-Every whole-stage run now carries the synchronizer's flip-flops, and
-timed side by side with a run of 39b2c6e the function bench at tt took
-145 s against 75 s (design failure note 41). The per-bench figures of
-the clean-clone run fell all the same, and this run did not find why:
-the two runs were not made under the same load.
+The array whose wells are shorted P to N has 86 merged MOSFETs against
+64 and ten well nets that float in the amplify phase, and the whole-stage
+benches other than linearity took 1.0 to 1.9 times their CPU time of the
+5e7b0a4 run. The two runs were not made under the same load, and no
+bench was timed side by side on the two arrays, so that ratio was not
+traced further. The linearity deck's own cut was timed side by side on
+the earlier array: 17% less CPU time a run at tt and 19% at ss_cold, with
+each of the 32 figures within 0.00006 dB (design failure note 46).
 
 ## 4 Set-up
 
