@@ -350,6 +350,44 @@ ss_hot     0.34 nA               26.7 nA
 ff_hot     0.28 nA               28.2 nA
 =========  ====================  ========================
 
+A slow driver first costs gain, not distortion. The bottom plates start
+each sampling phase at the sampled common mode, so the driver settles a
+step in proportion to the signal through its own impedance into the
+charge above. The worst change of the gain of codes 0, 5, 10 and 15
+against the same stage driven through 2 kOhm a side is listed in the next
+table, from ``make driver SWEEP_JOBS=3`` on revision 43e6f37 (function
+bench, extracted array).
+
+===========  ===========  ===========  ===========  ===========
+Source       tt           ss_cold      ss_hot       ff_hot
+===========  ===========  ===========  ===========  ===========
+10 kOhm      0.00009 dB   0.00009 dB   0.00003 dB   0.00045 dB
+14 kOhm      0.00034 dB   0.00022 dB   0.00025 dB   0.00036 dB
+16 kOhm      0.00059 dB   0.00068 dB   0.00085 dB   0.00072 dB
+18 kOhm      0.00148 dB   0.00192 dB   0.00236 dB   0.00123 dB
+20 kOhm      0.00339 dB   0.00438 dB   0.00540 dB   0.00266 dB
+===========  ===========  ===========  ===========  ===========
+
+At 16 kOhm a side the same sweep ran the linearity and thd decks at every
+corner, and the figures are listed in the next table beside the
+linearity deck's own figure at 2 kOhm. Every one of the 16 codes stays
+within 0.002 dB of its gain at 2 kOhm, the step linearity within
+0.02 dB and THD within -70 dBc, so the driver may have a source
+impedance of up to 16 kOhm a side (SIGNOFF PASS, ``python3 -m
+finegain.driver``). At 18 kOhm codes 0 to 15 lose 0.0024 dB at ss_hot,
+and THD alone would have allowed far more. THD falls by 4 dB at
+ss_cold between 2 and 16 kOhm.
+
+=========  ================  ================  ================  ==========
+Corner     16 codes against  Step linearity,   Step linearity,   THD,
+           2 kOhm            2 kOhm            16 kOhm           16 kOhm
+=========  ================  ================  ================  ==========
+tt         0.00058 dB        0.00826 dB        0.00804 dB        -76.9 dBc
+ss_cold    0.00066 dB        0.00834 dB        0.00813 dB        -73.1 dBc
+ss_hot     0.00083 dB        0.00840 dB        0.00820 dB        -77.6 dBc
+ff_hot     0.00063 dB        0.00848 dB        0.00818 dB        -81.7 dBc
+=========  ================  ================  ================  ==========
+
 8 Model yield and SNDR
 ======================
 

@@ -128,7 +128,11 @@ The driver delivers about 3.2 pF a side of charge per volt a cycle at
 code 15 and 2.2 pF at code 0 (tt, input-charge bench, extracted array),
 and no supply path reaches the inputs: the mean DC current into them at
 mid-scale is 0.34 nA at worst (ss_hot, the same clean-clone run), against
-the project's 10 nA (datasheet, section 7).
+the project's 10 nA (datasheet, section 7). The driver may have a source
+impedance of up to 16 kOhm a side: there every code stays within
+0.002 dB of its gain at 2 kOhm, step linearity within 0.02 dB and THD
+within -70 dBc at every corner (`make driver` on revision 43e6f37,
+SIGNOFF PASS).
 
 Across a column array, 200 fixed-seed draws of a short whole-stage bench
 at tt and at ss_hot (`make column`, revision e4a9f7f) hold the output
@@ -201,7 +205,9 @@ pending list, signoff/pending.
 | `make wake_up` | the wake_up deck with pd falling at eight points of the clock period at the four corners (sweeps/wake_up.toml), outside continuous integration |
 | `make leakage` | the standby deck with a supply meter on each block, at the four corners (sweeps/leakage.toml), outside continuous integration |
 | `make mismatch` | settling and THD at ss_hot with eight fixed-seed mismatch samples (sweeps/mismatch.toml), outside continuous integration |
-| `make crossings` | the block benches and the function, settling and THD benches of the whole stage at the crossings of the supply, temperature and passive ranges (sweeps/crossings.toml), outside continuous integration |
+| `make crossings` | the block benches and the function, settling and THD benches of the whole stage at the crossings of the supply, temperature and passive ranges and of the skewed processes (sweeps/crossings.toml), outside continuous integration |
+| `make driver` | the function bench over the input's source impedance, step linearity and THD at the stated impedance, every corner (sweeps/driver.toml), then the highest impedance that holds (finegain.driver), outside continuous integration |
+| `make input_range` | the thd deck at code 0, full scale, with the input common mode at 0.8 V and 1.0 V, printing THD and the input gates' largest junction forward bias (sweeps/input_range.toml), outside continuous integration |
 | `make column` | the short column bench with 200 fixed-seed mismatch draws at tt and ss_hot (sweeps/column.toml), then the spread of its common mode, gain error and offsets, outside continuous integration |
 | `make contributors` | the column bench at tt with mismatch in one block at a time, to rank what sets the spread |
 
@@ -215,7 +221,7 @@ prints the pending list at its end.
 | cells/ | one subcircuit a block, and the top level finegain.spice |
 | layout/ | the klayout.db script that draws the capacitor array, and the script that merges parallel devices of its extraction |
 | benches/ | ngspice testbenches, one for each figure of the specification and each block target, and in benches/model the block decks of the model |
-| finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up) |
+| finegain/ | measurement code (records, gain per code, line fit, settling, THD, start-up, input charge, the driver sweep's highest impedance) |
 | gainmodel/ | the model of errors and noise, its netlist and block-run readers, and its two command benches |
 | tests/ | pytest tests of the measurement code, the netlist merge and the model, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | logic/ | the gain register and power-down synchronizer in SystemVerilog, their Icarus testbenches, their OpenROAD flow and the converter of the netlist to SPICE |
