@@ -486,17 +486,23 @@ Code through a power-down   kept, p1 parked below 75 uV, at     netlist, cells'
 
 A sensor holds one stage a column, so the figures that mismatch sets are
 given at four standard deviations. The next table gives them from the
-column run of 200 fixed-seed draws at each corner (``make column`` on
-revision e4a9f7f, extracted array, mismatch runs, section 4), as the mean's
-magnitude plus four times the 95% upper confidence bound of sigma.
+column run of 200 fixed-seed draws at tt and 199 at ss_hot (sweeps/column.toml
+on revisions 53a9b07 and 43e6f37, extracted array, mismatch runs,
+section 4), as the mean's magnitude plus four times the 95% upper
+confidence bound of sigma.
 
 ===============================  ==========  ==========  ==========
 Figure                           tt          ss_hot      Limit
 ===============================  ==========  ==========  ==========
-Output common-mode error         15.6 mV     15.6 mV     30 mV
-Gain error, code 0               0.021 dB    0.019 dB    0.1 dB
-Gain error, code 15              0.017 dB    0.015 dB    0.1 dB
+Output common-mode error         13.7 mV     25.1 mV     30 mV
+Gain error, code 0               0.021 dB    0.023 dB    0.1 dB
+Gain error, code 15              0.018 dB    0.016 dB    0.1 dB
 ===============================  ==========  ==========  ==========
+
+At ss_hot two draws read 33.4 and 32.5 mV of common-mode error, beyond the
+30 mV that each draw must hold, and one draw found no operating point.
+That row stands open (design failure note 47). At tt the worst draw is
+10.8 mV.
 
 The differential offset is column fixed-pattern noise. Its sigma is listed
 in the next table from the same run. It is removed by the readout's
@@ -505,10 +511,10 @@ correlated double sampling, so no limit is set on it.
 ===============================  ==========  ==========
 Offset sigma                     tt          ss_hot
 ===============================  ==========  ==========
-Output, code 0                   3.93 mV     3.89 mV
-Output, code 15                  4.73 mV     4.68 mV
-Input-referred, code 0           3.92 mV     3.88 mV
-Input-referred, code 15          3.35 mV     3.31 mV
+Output, code 0                   4.06 mV     4.01 mV
+Output, code 15                  4.90 mV     4.84 mV
+Input-referred, code 0           4.05 mV     4.00 mV
+Input-referred, code 15          3.46 mV     3.42 mV
 ===============================  ==========  ==========
 
 12 Power-down

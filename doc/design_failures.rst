@@ -684,3 +684,16 @@ shorted P to N, the same deck with KLU ran more than 15 CPU-minutes at tt
 without finishing, against 4 min 43 s with ngspice's default solver, so
 KLU was dropped and the deck keeps the default solver. The cause was not
 traced.
+
+47 Output common mode beyond 30 mV in two ss_hot draws of the column run
+=======================================================================
+
+The column run of the stage with the wells shorted P to N (200 draws a
+corner, sweeps/column.toml, revisions 53a9b07 and 43e6f37) held every tt
+draw within 10.8 mV, but at ss_hot two draws read 33.4 mV (sample 150)
+and 32.5 mV (sample 59) against the 30 mV of the row column_common_mode,
+with a sigma of 5.54 mV against 3.50 mV in the run of revision e4a9f7f,
+and one draw (sample 191) stopped because ngspice could not find its
+operating point. The eight ss_hot samples of continuous integration hold
+the common mode within 8.2 mV. The cause was not traced in this revision,
+and the row stands on the pending list.

@@ -113,18 +113,20 @@ gives 0.56 mV of common-mode spread.
 4 Spread across a column array
 ==============================
 
-The column run of revision e4a9f7f gave the figures in the next two
-tables, 200 draws at each corner (``make column SWEEP_JOBS=6``, verdict
-SIGNOFF PASS, with every draw within 30 mV and 0.1 dB). That revision holds
-the changes of section 3 and not the input gates' switched wells of the
-harmonic distortion record, which came later. The wells touch the array
-alone, whose mismatch gave 0.002 mV of common-mode spread (section 3), so
-the common-mode figures stand for the present stage, and its gain and
-offset figures were not run again. Sigma is the sample sigma, its upper
-bound the one-sided 95% confidence bound from the chi-square distribution
-with 199 degrees of freedom (finegain/statistics.py), and the fourth
-column is the mean's magnitude plus four times that bound. The worst draw
-is the one of largest magnitude, with its sample number.
+The column run of the present stage, whose input gates' wells are shorted
+P to N in the amplify phase, gave the figures in the next two tables:
+200 draws at tt and 199 at ss_hot of sweeps/column.toml on revision
+53a9b07, read by ``python3 -m finegain.column``. The tt draws come from
+``make column SWEEP_JOBS=4``, which was stopped after its 200 tt draws and
+69 ss_hot draws so that continuous integration could run alone, and the
+ss_hot draws from ``signoff sim -j 5 sweeps/column.toml column --corner
+ss_hot --samples 200`` on the same circuit (revision 43e6f37), of which
+199 gave figures. Every draw is within 0.1 dB, and at ss_hot two are
+beyond 30 mV of common-mode error. Sigma is the sample sigma, its upper bound
+the one-sided 95% confidence bound from the chi-square distribution with
+n - 1 degrees of freedom (finegain/statistics.py), and the fourth column
+is the mean's magnitude plus four times that bound. The worst draw is the
+one of largest magnitude, with its sample number.
 
 The figures at tt are listed in the next table.
 
@@ -132,13 +134,13 @@ The figures at tt are listed in the next table.
 Figure                              Mean       Sigma      Sigma, 95%   Mean plus   Worst draw
                                                           bound        4 sigma
 ==================================  =========  =========  ===========  ==========  ================
-Output common-mode error            0.38 mV    3.48 mV    3.80 mV      15.6 mV     11.21 mV (49)
-Gain error, code 0                  0.0125 dB  0.0019 dB  0.0020 dB    0.0207 dB   0.0174 dB (187)
-Gain error, code 15                 0.0089 dB  0.0018 dB  0.0020 dB    0.0168 dB   0.0132 dB (1)
-Output offset, code 0               -0.04 mV   3.93 mV    4.28 mV      17.2 mV     10.75 mV (100)
-Output offset, code 15              -0.12 mV   4.73 mV    5.16 mV      20.8 mV     12.91 mV (100)
-Input-referred offset, code 0       -0.04 mV   3.92 mV    4.28 mV      17.1 mV     10.74 mV (100)
-Input-referred offset, code 15      -0.09 mV   3.35 mV    3.65 mV      14.7 mV     9.12 mV (100)
+Output common-mode error            0.19 mV    3.09 mV    3.37 mV      13.69 mV    10.82 mV (185)
+Gain error, code 0                  0.0125 dB  0.0019 dB  0.0021 dB    0.0209 dB   0.0178 dB (32)
+Gain error, code 15                 0.0090 dB  0.0021 dB  0.0023 dB    0.0181 dB   0.0153 dB (133)
+Output offset, code 0               0.60 mV    4.06 mV    4.43 mV      18.31 mV    10.27 mV (117)
+Output offset, code 15              0.84 mV    4.90 mV    5.34 mV      22.21 mV    12.51 mV (117)
+Input-referred offset, code 0       0.60 mV    4.05 mV    4.42 mV      18.28 mV    10.25 mV (117)
+Input-referred offset, code 15      0.59 mV    3.46 mV    3.77 mV      15.69 mV    8.84 mV (117)
 ==================================  =========  =========  ===========  ==========  ================
 
 The figures at ss_hot are listed in the next table.
@@ -147,25 +149,45 @@ The figures at ss_hot are listed in the next table.
 Figure                              Mean       Sigma      Sigma, 95%   Mean plus   Worst draw
                                                           bound        4 sigma
 ==================================  =========  =========  ===========  ==========  ================
-Output common-mode error            0.35 mV    3.50 mV    3.81 mV      15.6 mV     11.27 mV (49)
-Gain error, code 0                  0.0106 dB  0.0018 dB  0.0020 dB    0.0186 dB   0.0154 dB (187)
-Gain error, code 15                 0.0074 dB  0.0017 dB  0.0019 dB    0.0150 dB   0.0113 dB (1)
-Output offset, code 0               0.05 mV    3.89 mV    4.24 mV      17.0 mV     10.77 mV (100)
-Output offset, code 15              0.03 mV    4.68 mV    5.10 mV      20.4 mV     12.94 mV (100)
-Input-referred offset, code 0       0.05 mV    3.88 mV    4.23 mV      17.0 mV     10.76 mV (100)
-Input-referred offset, code 15      0.02 mV    3.31 mV    3.61 mV      14.4 mV     9.15 mV (100)
+Output common-mode error            0.90 mV    5.54 mV    6.04 mV      25.07 mV    33.42 mV (150)
+Gain error, code 0                  0.0104 dB  0.0029 dB  0.0031 dB    0.0230 dB   0.0159 dB (32)
+Gain error, code 15                 0.0074 dB  0.0021 dB  0.0022 dB    0.0164 dB   0.0135 dB (133)
+Output offset, code 0               0.59 mV    4.01 mV    4.37 mV      18.06 mV    9.67 mV (117)
+Output offset, code 15              0.84 mV    4.84 mV    5.28 mV      21.95 mV    12.26 mV (117)
+Input-referred offset, code 0       0.59 mV    4.00 mV    4.36 mV      18.04 mV    9.66 mV (117)
+Input-referred offset, code 15      0.60 mV    3.42 mV    3.73 mV      15.51 mV    8.66 mV (117)
 ==================================  =========  =========  ===========  ==========  ================
 
-The output common-mode error holds 15.6 mV at four sigma on the upper
-bound of sigma at both corners, against the 30 mV that a column array
-needs. Before the changes of section 3, 20 draws at tt gave 41.6 mV on the
-same measure. The gain error stays within 0.021 dB at four sigma, against
-0.1 dB.
+At tt every draw holds the output common mode within 30 mV (10.8 mV at
+worst), and the mean plus four times the upper bound of sigma is 13.7 mV.
+At ss_hot it is 25.1 mV, but two draws lie beyond 30 mV (33.4 mV in
+sample 150 and 32.5 mV in sample 59), and one draw (sample 191) gave no
+figure because ngspice could not find its operating point, so the row
+column_common_mode is not met at ss_hot on this revision and stands on
+the pending list (design failure note 47). The run of revision e4a9f7f,
+before the input gates' wells were switched, held every ss_hot draw
+within 11.3 mV with a sigma of 3.50 mV, against 5.54 mV now. The cause
+was not traced in this revision. The ss_hot table above holds the 199
+draws that gave figures. The gain error stays within 0.023 dB at four
+sigma, against 0.1 dB.
 
 The differential offset is almost all the OTA's (section 3). Referred to
-the input it has a sigma of 3.9 mV at code 0 and 3.3 mV at code 15, and
-it appears as column fixed-pattern noise, which the readout's correlated
-double sampling removes. No limit is set on it.
+the input it has a sigma of 4.05 mV at code 0 and 3.46 mV at code 15 at
+tt, and it appears as column fixed-pattern noise, which the readout's
+correlated double sampling removes. No limit is set on it.
+
+Twenty-four draws of the revision with the wells on vdd, with other
+seeds, had given 5.0 and 4.2 mV. The sigma read from 24 draws lies
+between 0.71 and 1.29 times the true sigma with 95% probability, which
+puts 4.05 and 3.46 mV at 2.9 to 5.2 mV and 2.5 to 4.5 mV, so those
+figures lie inside the spread of so few draws. The wells add little to
+the offset: on the same 20 seeds at tt with mismatch in every block, the
+revision with the wells on vdd (2c30f09, ``make contributors``) and the
+present one gave 3.01 and 3.00 mV of input-referred offset sigma at code
+0, and draw by draw the present offset lies 0.12 mV lower with a spread
+of 0.05 mV. The array's own mismatch gave 0.06 mV of offset sigma on
+2c30f09. The present array has more devices than that revision's, so the
+array's devices draw other random numbers, while the OTA's draw the same.
 
 5 Eight samples in continuous integration
 =========================================

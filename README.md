@@ -135,11 +135,14 @@ within -70 dBc at every corner (`make driver` on revision 43e6f37,
 SIGNOFF PASS).
 
 Across a column array, 200 fixed-seed draws of a short whole-stage bench
-at tt and at ss_hot (`make column`, revision e4a9f7f) hold the output
-common-mode error within 15.6 mV at its mean plus four times the 95%
-upper bound of sigma, against 30 mV, and give an input-referred offset
-with a sigma of 3.9 mV at code 0 and 3.3 mV at code 15 (mismatch runs,
-sections 3 and 4). The offset is column fixed-pattern noise, which the
+at tt hold the output common-mode error within 13.7 mV at its mean plus
+four times the 95% upper bound of sigma, and every draw within 10.8 mV,
+against 30 mV. At ss_hot the same measure is 25.1 mV, but two of 200
+draws read 33.4 and 32.5 mV and one found no operating point, so the row
+column_common_mode stands open there (sweeps/column.toml on revisions
+53a9b07 and 43e6f37; mismatch runs, section 4; design failure note 47).
+The input-referred offset has a sigma of 4.05 mV at code 0 and 3.46 mV at
+code 15 at tt. The offset is column fixed-pattern noise, which the
 readout's correlated double sampling removes.
 
 The clean-clone run took 67 min 40 s on 8 cores with nothing else
