@@ -67,18 +67,19 @@ def settled_cycles(record):
         cycles.append(dict(start=start, stop=stop, sample=sample, steady=steady,
                            code=int(codes[1]), vip=float(vip[1]), vin=float(vin[1])))
 
+    def held(first, second):
+        return (first["steady"] and second["steady"] and first["code"] == second["code"]
+                and abs(first["vip"] - second["vip"]) < LEVEL_TOLERANCE
+                and abs(first["vin"] - second["vin"]) < LEVEL_TOLERANCE)
+
     settled = []
     run = 0
     for index, cycle in enumerate(cycles):
-        same = (index > 0 and cycle["steady"] and cycles[index - 1]["steady"]
-                and cycle["code"] == cycles[index - 1]["code"]
-                and abs(cycle["vip"] - cycles[index - 1]["vip"]) < LEVEL_TOLERANCE
-                and abs(cycle["vin"] - cycles[index - 1]["vin"]) < LEVEL_TOLERANCE)
-        run = run + 1 if same else (1 if cycle["steady"] else 0)
-        last = index + 1 == len(cycles) or not (
-            cycles[index + 1]["steady"] and cycles[index + 1]["code"] == cycle["code"]
-            and abs(cycles[index + 1]["vip"] - cycle["vip"]) < LEVEL_TOLERANCE
-            and abs(cycles[index + 1]["vin"] - cycle["vin"]) < LEVEL_TOLERANCE)
+        if index > 0 and held(cycles[index - 1], cycle):
+            run += 1
+        else:
+            run = 1 if cycle["steady"] else 0
+        last = index + 1 == len(cycles) or not held(cycle, cycles[index + 1])
         # the first cycle of a level holds its change
         if last and run >= 2:
             settled.append(cycle)

@@ -132,7 +132,7 @@ the project's 10 nA (datasheet, section 7). The driver may have a source
 impedance of up to 16 kOhm a side: there every code stays within
 0.002 dB of its gain at 2 kOhm, step linearity within 0.02 dB and THD
 within -70 dBc at every corner (`make driver` on revision 43e6f37,
-SIGNOFF PASS).
+extracted array, SIGNOFF PASS).
 
 Across a column array, 200 fixed-seed draws of a short whole-stage bench
 at tt hold the output common-mode error within 13.7 mV at its mean plus
