@@ -64,7 +64,9 @@ vdd, vss       supply     1.62 to 1.98 V
 inp, inn       input      differential input, common mode 0.9 V (0.8 to 1.0 V), full scale
                           1 Vpp/G(k) differential
 outp, outn     output     common mode 0.9 V, 1 Vpp differential full scale, valid at the
-                          end of the amplify phase, 1 pF sampling load a side
+                          end of the amplify phase, 1 pF sampling load a side through a
+                          sampling switch at least as strong as an lvt NMOS 8/0.15 um
+                          beside a PMOS 16/0.15 um
 clk            input      1 MHz, high 600 ns (sampling), low 400 ns (amplify)
 gain3..gain0   input      code k, gain3 the most significant bit
 reset_n        input      asynchronous reset of the gain register to code 0 and of the
@@ -712,7 +714,10 @@ The limits known at this revision are listed below.
 * Noise is an estimate from .noise plus kT/C.
 * The next stage in the benches is a model of a bottom-plate sampler with
   1 pF a side. Its read term (about 0.0045 dB) belongs to that model and
-  is carried by the stage's model, not by the stage.
+  is carried by the stage's model, not by the stage. Its sampling switch
+  is an lvt NMOS 8/0.15 um beside a PMOS 16/0.15 um. A standard-Vt gate
+  of half that width is nearly off near 0.9 V at ss_cold and leaves THD
+  failing the specification's -66 dBc there.
 * The fast Liberty corner of the register's flow is at 1.95 V, 30 mV
   below the stage's 1.98 V, which the 5% derate is taken to cover.
 * The output common mode overshoots on an instant supply step (Fine-gain

@@ -61,7 +61,7 @@ The ports of the `finegain` subcircuit are listed in the next table.
 |:-----|:----------|:------------|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | differential input, common mode 0.9 V, 1 Vpp/G(k) differential for full scale |
-| outp, outn | output | common mode 0.9 V, 1 Vpp differential full scale, valid at the end of the amplify phase, 1 pF load a side |
+| outp, outn | output | common mode 0.9 V, 1 Vpp differential full scale, valid at the end of the amplify phase, 1 pF load a side through a sampling switch at least as strong as an lvt NMOS 8/0.15 um beside a PMOS 16/0.15 um |
 | clk | input | 1 MHz, high 600 ns (sampling), low 400 ns (amplify) |
 | gain3 to gain0 | input | code k, gain3 the most significant bit, taken by the gain register as p1 rises, 4.1 to 7.3 ns after clk rises |
 | reset_n | input | asynchronous reset of the gain register to code 0 and of the power-down synchronizer to normal operation, active low |
