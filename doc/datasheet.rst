@@ -720,7 +720,9 @@ The limits known at this revision are listed below.
   is carried by the stage's model, not by the stage. Its sampling switch
   is an lvt NMOS 8/0.15 um beside a PMOS 16/0.15 um. A standard-Vt gate
   of half that width is nearly off near 0.9 V at ss_cold and leaves THD
-  failing the specification's -66 dBc there.
+  failing the specification's -66 dBc there (thd deck at ss_cold with
+  that gate in a copy of the next stage, revision eaeba63, extracted
+  array).
 * The fast Liberty corner of the register's flow is at 1.95 V, 30 mV
   below the stage's 1.98 V, which the 5% derate is taken to cover.
 * The output common mode overshoots on an instant supply step (Fine-gain
