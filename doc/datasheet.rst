@@ -661,27 +661,31 @@ edge.
 
 The limits known at this revision are listed below.
 
-* Continuous integration took 67 min 40 s on 8 cores with nothing else
-  running (clean clone of revision 43e6f37), against the 30 minutes it
-  aims at, and 48 min 14 s for revision 5e7b0a4 before the input-gate
-  wells were shorted P to N. The benches of the stage took 409
-  CPU-minutes, about half of them the 32 step-linearity runs with
-  mismatch (8 samples at each corner, 16 codes at both input polarities,
-  33 us each), and every whole-stage run simulates the extracted array
-  and the 302 transistors of the register and the power-down
-  synchronizer. Four attempts are recorded. The THD record was halved to
-  35 us (5 cycles in 32 samples). The register's netlist lost its port
-  buffers and its 8x clock tree (226 to 124 transistors). Solver settings
-  were timed on 4 us of the function bench at tt (KLU 24.2 s against
-  25.5 s, gear 28.3 s, trtol of 10 16% faster with the held sample 2e-5
-  off, device bypass no change, maximum steps of 20 and 50 ns 3 and 7%
-  faster), and none was taken. The linearity deck lost two of its three
-  warm-up cycles, 17% less CPU time a run at tt on the earlier array
-  with each figure within 0.00006 dB, and KLU, which cut its factoring
-  time on that array, did not finish at tt on the present one (design
-  failure note 46). One polarity a code with offsets from zero-input
-  samples was rejected, because on the records of 5e7b0a4 it differed
-  from the two-polarity gain by up to 0.00096 dB.
+* Continuous integration took 44 min 36 s on 8 cores with nothing else
+  running (clean clone of revision f70752c), against the 30 minutes it
+  aims at. The same circuits took 52 min 59 s and 67 min 40 s in the
+  clean-clone runs of revisions eaeba63 and 43e6f37, and revision 5e7b0a4,
+  before the input-gate wells were shorted P to N, took 48 min 14 s. Runs
+  of the same circuits on this machine kind have differed by a factor of
+  1.52 in wall time and of up to 1.82 in a bench's CPU-minutes (foyer-gain:
+  fine-gain switched-capacitor amplifier, section 3). The benches of the
+  stage took 279 CPU-minutes, about half of them the 32 step-linearity
+  runs with mismatch (8 samples at each corner,
+  16 codes at both input polarities, 33 us each), and every whole-stage
+  run simulates the extracted array and the 302 transistors of the
+  register and the power-down synchronizer. Four attempts are recorded.
+  The THD record was halved to 35 us (5 cycles in 32 samples). The
+  register's netlist lost its port buffers and its 8x clock tree (226 to
+  124 transistors). Solver settings were timed on 4 us of the function
+  bench at tt (KLU 24.2 s against 25.5 s, gear 28.3 s, trtol of 10 16%
+  faster with the held sample 2e-5 off, device bypass no change, maximum
+  steps of 20 and 50 ns 3 and 7% faster), and none was taken. The
+  linearity deck lost two of its three warm-up cycles, 17% less CPU time a
+  run at tt on the earlier array with each figure within 0.00006 dB, and
+  KLU, which cut its factoring time on that array, did not finish at tt on
+  the present one (design failure note 46). One polarity a code with
+  offsets from zero-input samples was rejected, because on the records of
+  5e7b0a4 it differed from the two-polarity gain by up to 0.00096 dB.
 * In power-down the summing nodes, the bottom plates and the half-unit
   middle nodes float, and the first sampling phase after it resets them.
   The benches hold the stage in power-down for 3.6 to 6 us, and no run

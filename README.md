@@ -145,43 +145,51 @@ The input-referred offset has a sigma of 4.05 mV at code 0 and 3.46 mV at
 code 15 at tt. The offset is column fixed-pattern noise, which the
 readout's correlated double sampling removes.
 
-The clean-clone run took 67 min 40 s on 8 cores with nothing else
-running, against the 30 minutes that continuous integration aims at, and
-this stands on the pending list with the attempts recorded in the
+The clean-clone run of f70752c took 44 min 36 s on 8 cores with nothing
+else running, against the 30 minutes that continuous integration aims at,
+and this stands on the pending list with the attempts recorded in the
 datasheet, section 13. The CPU-minutes of each bench of that run are
-listed in the next table, each run taken from the first to the last
-file time of its folder, beside the figures of the clean-clone run of
-5e7b0a4 (the power-down mode). The benches of the stage configuration
-took 409 CPU-minutes in all, against 364, and the planted faults took
-13.7 minutes of the run's time, most of it the input wells' fault, which
-extracts the array again and runs the input-charge bench at four
-corners.
+listed in the next table, each run taken from the first to the last file
+time of its folder, beside the figures of the clean-clone runs of 43e6f37
+and of 5e7b0a4 (the power-down mode). The benches of the stage
+configuration took 279 CPU-minutes in all, against 409 and 364, and the
+planted faults took 8.0 minutes of the run's time, the span of the input
+wells' fault, which extracts the array again and runs the input-charge
+bench at four corners. A blank reason in the table means a change within
+the spread between runs that the next paragraph gives.
 
-| Bench | Runs | CPU-minutes, 43e6f37 | CPU-minutes, 5e7b0a4 | Why it changed |
-|:------|-----:|---------------------:|---------------------:|:---------------|
-| linearity | 32 | 194.7 | 233.1 | one warm-up cycle instead of three (33.06 us), against a slower array |
-| function | 21 | 47.1 | 30.7 | the array with the wells shorted P to N |
-| thd | 5 | 33.0 | 25.7 | the same |
-| model | 4 | 30.5 | 18.1 | the same, and the linearity deck that it runs |
-| input_charge | 4 | 17.5 | new | 20.1 us a run |
-| wake_up_ramp | 4 | 15.5 | 8.3 | the array with the wells shorted P to N |
-| startup | 4 | 15.1 | 13.0 | the same |
-| supply_step | 4 | 11.8 | 6.4 | the same |
-| wake_up | 4 | 11.5 | 6.2 | the same |
-| code_change | 4 | 6.2 | 3.7 | the same |
-| settling | 4 | 5.9 | 5.7 | |
-| register | 4 | 5.2 | 3.4 | |
-| standby | 4 | 4.2 | 2.6 | |
-| every other bench | 41 | 11.0 | 7.4 | |
+| Bench | Runs | CPU-minutes, f70752c | CPU-minutes, 43e6f37 | CPU-minutes, 5e7b0a4 | Why it changed since 5e7b0a4 |
+|:------|-----:|---------------------:|---------------------:|---------------------:|:-----------------------------|
+| linearity | 32 | 143.3 | 194.7 | 233.1 | one warm-up cycle instead of three (33.06 us) |
+| function | 21 | 31.3 | 47.1 | 30.7 | |
+| thd | 5 | 22.2 | 33.0 | 25.7 | |
+| model | 4 | 18.2 | 30.5 | 18.1 | |
+| startup | 4 | 11.0 | 15.1 | 13.0 | |
+| input_charge | 4 | 10.0 | 17.5 | new | 20.1 us a run |
+| wake_up_ramp | 4 | 8.5 | 15.5 | 8.3 | |
+| supply_step | 4 | 7.1 | 11.8 | 6.4 | |
+| wake_up | 4 | 6.5 | 11.5 | 6.2 | |
+| settling | 4 | 4.3 | 5.9 | 5.7 | |
+| code_change | 4 | 4.0 | 6.2 | 3.7 | |
+| register | 4 | 3.2 | 5.2 | 3.4 | |
+| standby | 4 | 2.4 | 4.2 | 2.6 | |
+| every other bench | 41 | 7.3 | 11.0 | 7.4 | |
 
-The array whose wells are shorted P to N has 86 merged MOSFETs against
-64 and ten well nets that float in the amplify phase, and the whole-stage
-benches other than linearity took 1.0 to 1.9 times their CPU time of the
-5e7b0a4 run. The two runs were not made under the same load, and no
-bench was timed side by side on the two arrays, so that ratio was not
-traced further. The linearity deck's own cut was timed side by side on
-the earlier array: 17% less CPU time a run at tt and 19% at ss_cold, with
-each of the 32 figures within 0.00006 dB (design failure note 46).
+Revisions f70752c, eaeba63 and 43e6f37 simulate the same circuits with
+the same decks (between them only documents, the pending list and a
+refactor of the input-charge post changed), yet their clean-clone runs
+took 44 min 36 s, 52 min 59 s and 67 min 40 s, and each bench of the
+43e6f37 run took 1.36 to 1.82 times its CPU-minutes of the f70752c run.
+CPU-minutes read from file times therefore differ by up to 82% between
+clean-clone runs of this machine kind, for a cause not found; design
+failure note 41 records a like disagreement between side-by-side timings
+and clean-clone figures. Against 5e7b0a4 every bench other than linearity
+and input_charge took 0.75 to 1.11 times its CPU time, inside that spread,
+so no part of those changes is traced to the array whose wells are
+shorted P to N; no bench was timed side by side on the two arrays. The
+linearity deck's own cut was timed side by side on the earlier array: 17%
+less CPU time a run at tt and 19% at ss_cold, with each of the 32 figures
+within 0.00006 dB (design failure note 46).
 
 ## 4 Set-up
 
