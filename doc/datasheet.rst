@@ -670,10 +670,10 @@ The limits known at this revision are listed below.
   1.52 in wall time and of up to 1.82 in a bench's CPU-minutes (foyer-gain:
   fine-gain switched-capacitor amplifier, section 3). The benches of the
   stage took 279 CPU-minutes, about half of them the 32 step-linearity
-  runs with mismatch (8 samples at each corner,
-  16 codes at both input polarities, 33 us each), and every whole-stage
-  run simulates the extracted array and the 302 transistors of the
-  register and the power-down synchronizer. Four attempts are recorded.
+  runs with mismatch (8 samples at each corner, 16 codes at both input
+  polarities, 33 us each), and every whole-stage run simulates the
+  extracted array and the 302 transistors of the register and the
+  power-down synchronizer. Four attempts are recorded.
   The THD record was halved to 35 us (5 cycles in 32 samples). The
   register's netlist lost its port buffers and its 8x clock tree (226 to
   124 transistors). Solver settings were timed on 4 us of the function
